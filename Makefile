@@ -1,0 +1,37 @@
+# ==============================================================================
+# Makefile - mamvco build, benches and tests
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tune test unit signoff clean
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+all: tune
+
+tune:
+	signoff sim signoff/mamvco.toml tune --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole. OPEN (exit 0) means that all that failed
+# is on signoff/pending; FAIL stops the build.
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

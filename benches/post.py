@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# post.py - figures from the tune, startup and supply runs
+# ==============================================================================
+
+import os
+import sys
+
+from waves import (MeasureError, at_crossing, average, crossings, duty, extremes,
+                   frequency, periods, read_table, rising_steps, step_ends, worst)
+
+WINDOW          = 30e-9    # measured at the end of each control step
+SETTLE_AT       = 200e-9   # after enable
+SETTLE_SPAN     = 20e-9    # periods that begin in this span after SETTLE_AT are judged
+FINAL_FROM      = 400e-9
+FINAL_TO        = 500e-9
+TAIL_MIN_UA     = 10       # below this the bias is taken as dead
+DUTY_AT_GHZ     = (0.5, 1.0)
+POWER_AT_GHZ    = 1.0
+
+# Ring swing against the replica's drop (vdd - vlow). A four-stage ring does
+# not settle each half period, so its swing is short of the replica's; outside
+# these bounds the ring no longer follows the replica and tune gives no figure.
+RING_RATIO_MIN  = 0.45
+RING_RATIO_MAX  = 1.05
+
+COLUMNS = ["time", "v(drive)", "v(vdd)", "i(vvco)", "v(out)", "v(xdut.outp)",
+           "v(xdut.outn)", "v(xdut.vlow)", "i(vsense)"]
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def tail_ua(wave, start, stop):
+    return -average(wave["time"], wave["i(vsense)"], start, stop) * 1e6
+
+
+def load(path):
+    return read_table(path, COLUMNS)
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def measure_step(wave, stop):
+    """Frequency, duty, power and levels over the window that ends at stop."""
+    start = stop - WINDOW
+    time, vdd = wave["time"], wave["v(vdd)"]
+    supply = average(time, vdd, start, stop)
+    level = supply / 2
+    low, high = extremes(time, wave["v(xdut.outp)"], start, stop)
+    vlow = average(time, wave["v(xdut.vlow)"], start, stop)
+    return {
+        "control": average(time, wave["v(drive)"], start, stop),
+        "ghz": frequency(time, wave["v(out)"], level, start, stop) / 1e9,
+        "duty": 100 * duty(time, wave["v(out)"], level, start, stop),
+        "mw": -average(time, vdd * wave["i(vvco)"], start, stop) * 1e3,
+        "ring_low": low,
+        "replica_low": vlow,
+        "ring_ratio": (high - low) / (supply - vlow),
+        "tail_ua": tail_ua(wave, start, stop),
+    }
+
+
+def steps(wave):
+    return [measure_step(wave, stop) for stop in step_ends(wave["time"], wave["v(drive)"])]
+
+
+def check_bias(rows):
+    for row in rows:
+        if row["tail_ua"] < TAIL_MIN_UA:
+            raise MeasureError(f"tail {row['tail_ua']:.2f} uA at {row['control']:.2f} V, bias dead")
+
+
+def check_ring(rows):
+    for row in rows:
+        if not RING_RATIO_MIN <= row["ring_ratio"] <= RING_RATIO_MAX:
+            raise MeasureError(f"ring swing is {row['ring_ratio']:.2f} of the replica's at "
+                               f"{row['control']:.2f} V, outside {RING_RATIO_MIN} to {RING_RATIO_MAX}")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def tune(folder):
+    rows = steps(load(os.path.join(folder, "tune.txt")))
+    if len(rows) != 11:
+        raise MeasureError(f"{len(rows)} control steps, expected 11")
+    for row in rows:
+        print(f"step {row['control']:.2f} V: {row['ghz']:.4f} GHz, duty {row['duty']:.2f} %, "
+              f"{row['mw']:.3f} mW, tail {row['tail_ua']:.1f} uA, ring low {row['ring_low']:.4f} V, "
+              f"replica low {row['replica_low']:.4f} V, ring swing ratio {row['ring_ratio']:.3f}")
+    check_bias(rows)
+    check_ring(rows)
+
+    ghz = [row["ghz"] for row in rows]
+    figures = [("f_low_ghz", ghz[0]), ("f_mid_ghz", ghz[5]), ("f_high_ghz", ghz[-1]),
+               ("rising_steps", rising_steps(ghz))]
+    for target in DUTY_AT_GHZ:
+        figures.append(("duty_pct", at_crossing(target, ghz, [row["duty"] for row in rows])))
+    figures.append(("power_mw", at_crossing(POWER_AT_GHZ, ghz, [row["mw"] for row in rows])))
+    figures.append(("ring_ratio_min", min(row["ring_ratio"] for row in rows)))
+    for name, value in figures:
+        say(name, value)
+
+
+def settle_error(wave, enable):
+    """Worst period error after SETTLE_AT against the mean over the final span, in %."""
+    time, level = wave["time"], average(wave["time"], wave["v(vdd)"], 0, wave["time"][-1]) / 2
+    final = frequency(time, wave["v(out)"], level, enable + FINAL_FROM, enable + FINAL_TO)
+    judged = periods(time, wave["v(out)"], level, enable + SETTLE_AT, enable + SETTLE_AT + SETTLE_SPAN)
+    if not judged:
+        raise MeasureError("no whole period after the settling time")
+    return worst([100 * (1 / length - final) / final for _, length in judged])
+
+
+def startup(folder):
+    for end in ("low", "high"):
+        wave = load(os.path.join(folder, f"startup_{end}.txt"))
+        enable = crossings(wave["time"], wave["v(drive)"], 0.5 * wave["v(vdd)"][-1], "rise")
+        if len(enable) != 1:
+            raise MeasureError(f"{len(enable)} enable edges")
+        stop = wave["time"][-1]
+        check_bias([{"tail_ua": tail_ua(wave, stop - WINDOW, stop), "control": float("nan")}])
+        error = settle_error(wave, enable[0])
+        print(f"{end} control end: error {error:.3f} % at {SETTLE_AT * 1e9:.0f} ns")
+        say("settle_pct", abs(error))
+
+
+def supply(folder):
+    low = steps(load(os.path.join(folder, "supply_min.txt")))
+    high = steps(load(os.path.join(folder, "supply_max.txt")))
+    if len(low) != 3 or len(high) != 3:
+        raise MeasureError(f"{len(low)} and {len(high)} control steps, expected 3 each")
+    check_bias(low + high)
+    for at_min, at_max in zip(low, high):
+        shift = 100 * abs(at_max["ghz"] - at_min["ghz"]) / min(at_max["ghz"], at_min["ghz"])
+        print(f"control {at_min['control']:.2f} V: {at_min['ghz']:.4f} GHz at the lowest supply, "
+              f"{at_max['ghz']:.4f} GHz at the highest")
+        say("shift_pct", shift)
+
+
+BENCHES = {"tune": tune, "startup": startup, "supply": supply}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"no figure: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

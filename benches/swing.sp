@@ -1,0 +1,47 @@
+* swing - replica low level against the swing reference at both control ends
+.include circuits/ring.spice
+.include circuits/core.spice
+.include circuits/mamvco.spice
+
+* high = 0 runs the low control end, high = 1 the high end
+.param high = 0
+
+vvco     vdd      0  {vdd}
+vaux     aux      0  {vdd}
+
+vdrive   ctrlsrc  0  {vctrl_min + high * (vctrl_max - vctrl_min)}
+rctrl    ctrlsrc  vctrl  10k
+
+vrefsrc  refsrc   0  {vdd - vswing}
+rref     refsrc   vref   5k
+
+venable  drive    0  {vdd}
+xenable  drive    0 0 aux aux en  sky130_fd_sc_hd__buf_2
+
+xdut     vdd 0 vctrl vref en out  mamvco
+
+xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1
+cload    out 0  10f
+
+* copy of one delay-cell tail, as in tune
+vsense   sense    0  0.6
+xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.35 pd=26.32 ps=31.16
+
+.control
+set num_threads=1
+foreach end 0 1
+  alterparam high = $end
+  reset
+  op
+  let tail  = -i(vsense) * 1e6
+  let error = (v(xdut.vlow) - v(vref)) * 1000
+  echo "control end $end: tail $&tail uA, vlow $&v(xdut.vlow) V, vbp $&v(xdut.vbp) V"
+  * below 10 uA the bias is dead and the error would mean nothing
+  if tail > 10
+    echo "error_mv = $&error"
+  else
+    echo "no figure: tail current $&tail uA"
+  end
+end
+.endc
+.end

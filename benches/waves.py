@@ -1,0 +1,152 @@
+# ==============================================================================
+# waves.py - waveform reading and timing measurements
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read_table(path, needed):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    missing = [name for name in needed if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: ragged rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, header.index(name)] for name in needed}
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, edge):
+    """Interpolated times at which value crosses level on a rising or falling edge."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def inside(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
+
+
+def frequency(time, value, level, start, stop, cycles=3):
+    """Mean frequency from the rising edges in [start, stop]; needs whole cycles."""
+    rises = inside(crossings(time, value, level, "rise"), start, stop)
+    if len(rises) < cycles + 1:
+        raise MeasureError(f"{len(rises)} rising edges in {start:.3e} to {stop:.3e} s")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def periods(time, value, level, start, stop):
+    """Each whole period that begins in [start, stop], as (begin, length)."""
+    rises = crossings(time, value, level, "rise")
+    result = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        if start <= begin <= stop:
+            result.append((begin, end - begin))
+    return result
+
+
+def duty(time, value, level, start, stop, cycles=3):
+    """Mean share of each whole period in [start, stop] spent above level."""
+    rises = inside(crossings(time, value, level, "rise"), start, stop)
+    falls = crossings(time, value, level, "fall")
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > begin) & (falls < end)]
+        if len(fall) != 1:
+            raise MeasureError(f"period at {begin:.3e} s has {len(fall)} falling edges")
+        shares.append((fall[0] - begin) / (end - begin))
+    if len(shares) < cycles:
+        raise MeasureError(f"{len(shares)} whole periods in {start:.3e} to {stop:.3e} s")
+    return float(np.mean(shares))
+
+
+# ------------------------------------------------------------------------------
+# Levels and averages
+# ------------------------------------------------------------------------------
+
+def average(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two points in {start:.3e} to {stop:.3e} s")
+    t, v = time[keep], value[keep]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def extremes(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if not np.any(keep):
+        raise MeasureError(f"no points in {start:.3e} to {stop:.3e} s")
+    return float(value[keep].min()), float(value[keep].max())
+
+
+# ------------------------------------------------------------------------------
+# Steps and sweeps
+# ------------------------------------------------------------------------------
+
+def step_ends(time, drive, threshold=1e-3):
+    """Times at which a stepped drive changes, plus the end of the run."""
+    jumps = np.nonzero(np.abs(np.diff(drive)) > threshold)[0]
+    ends, last = [], -math.inf
+    for index in jumps:
+        if time[index] - last > 1e-9:
+            ends.append(float(time[index]))
+        last = time[index + 1]
+    ends.append(float(time[-1]))
+    return ends
+
+
+def rising_steps(values):
+    """Number of adjacent pairs over which the value rises."""
+    return int(sum(1 for a, b in zip(values[:-1], values[1:]) if b > a))
+
+
+def at_crossing(target, xs, ys):
+    """ys interpolated where xs first brackets target."""
+    for (x0, y0), (x1, y1) in zip(zip(xs[:-1], ys[:-1]), zip(xs[1:], ys[1:])):
+        if min(x0, x1) <= target <= max(x0, x1) and x0 != x1:
+            return y0 + (target - x0) * (y1 - y0) / (x1 - x0)
+    raise MeasureError(f"{target} is not between any two adjacent points")
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=abs)

@@ -1,0 +1,19 @@
+* ==============================================================================
+* mamvco.spice - replica-biased ring VCO, top level
+* ==============================================================================
+
+.subckt mamvco vdd vss vctrl vref en out
+
+* bias and enable
+xbias   vdd vss vctrl en enb vbn vfloor          vtoi
+
+* replica loop
+xcore   vdd vss vref vbn vfloor en vbp vlow      core
+
+* oscillator
+xring   vdd vss vbp vbn outp outn                ring
+
+* output
+xbuffer vdd vss outp outn en out                 buffer
+
+.ends mamvco

@@ -1,0 +1,9 @@
+# ==============================================================================
+# conftest.py - import paths for the tests
+# ==============================================================================
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))

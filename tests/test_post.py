@@ -1,0 +1,171 @@
+# ==============================================================================
+# test_post.py - bench figures from synthetic runs with known answers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+import post
+from waves import MeasureError
+
+STEP = 5e-12
+HOLD = 40e-9
+VDD  = 1.8
+VLOW = 1.2
+
+
+def clock(phase, share):
+    """Steep but continuous clock, high for share of each cycle, so edges interpolate."""
+    swing = np.clip(5 * (np.cos(2 * np.pi * phase) - np.cos(np.pi * share)), -1, 1)
+    return VDD / 2 * (1 + swing)
+
+
+def write(path, time, columns):
+    names = post.COLUMNS
+    table = np.column_stack([time] + [columns[name] for name in names[1:]])
+    np.savetxt(path, table, header=" ".join(names), comments="")
+
+
+def stepped(steps, ratio=0.6, tail=80.0):
+    """One run: each step holds (control, GHz, duty share, mW) for HOLD."""
+    time = np.arange(0, HOLD * len(steps), STEP)
+    index = np.minimum((time // HOLD).astype(int), len(steps) - 1)
+    control = np.array([s[0] for s in steps])[index]
+    ghz = np.array([s[1] for s in steps])[index]
+    share = np.array([s[2] for s in steps])[index]
+    power = np.array([s[3] for s in steps])[index]
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(ghz[:-1] * 1e9 * STEP)
+    out = clock(phase, share)
+    ring = VDD - (VDD - VLOW) * ratio * (0.5 + 0.5 * np.cos(2 * np.pi * phase))
+    return time, {
+        "v(drive)": control, "v(vdd)": np.full_like(time, VDD),
+        "i(vvco)": -power / 1e3 / VDD, "v(out)": out,
+        "v(xdut.outp)": ring, "v(xdut.outn)": 2 * VDD - (VDD - VLOW) * ratio - ring,
+        "v(xdut.vlow)": np.full_like(time, VLOW), "i(vsense)": np.full_like(time, -tail * 1e-6),
+    }
+
+
+TUNE = [(0.4 + 0.1 * k, 0.2 + 0.13 * k, 0.48 + 0.004 * k, 1.0 + 0.3 * k) for k in range(11)]
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# tune
+# ------------------------------------------------------------------------------
+
+def test_tune_known_answers(tmp_path, capsys):
+    write(tmp_path / "tune.txt", *stepped(TUNE))
+    post.tune(str(tmp_path))
+    found = figures(capsys)
+    assert found["f_low_ghz"][0] == pytest.approx(0.2, rel=1e-3)
+    assert found["f_mid_ghz"][0] == pytest.approx(0.85, rel=1e-3)
+    assert found["f_high_ghz"][0] == pytest.approx(1.5, rel=1e-3)
+    assert found["rising_steps"] == [10]
+    # 0.5 GHz lies between steps 2 and 3, 1.0 GHz between 6 and 7
+    low_duty = 100 * (0.48 + 0.004 * (2 + 0.04 / 0.13))
+    high_duty = 100 * (0.48 + 0.004 * (6 + 0.02 / 0.13))
+    assert found["duty_pct"][0] == pytest.approx(low_duty, abs=0.05)
+    assert found["duty_pct"][1] == pytest.approx(high_duty, abs=0.05)
+    assert found["power_mw"][0] == pytest.approx(1.0 + 0.3 * (6 + 0.02 / 0.13), rel=1e-3)
+    assert found["ring_ratio_min"][0] == pytest.approx(0.6, abs=0.01)
+
+
+def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
+    falling = [(c, 1.7 - g, d, p) for c, g, d, p in TUNE]
+    write(tmp_path / "tune.txt", *stepped(falling))
+    post.tune(str(tmp_path))
+    found = figures(capsys)
+    assert found["rising_steps"] == [0]
+    assert found["f_low_ghz"][0] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_tune_short_ring_swing_gives_no_figure(tmp_path, capsys):
+    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=0.3))
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
+    assert "f_mid_ghz" not in figures(capsys)
+
+
+def test_tune_dead_bias_gives_no_figure(tmp_path, capsys):
+    write(tmp_path / "tune.txt", *stepped(TUNE, tail=2.0))
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
+    assert "f_mid_ghz" not in figures(capsys)
+
+
+def test_tune_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
+
+
+def test_tune_exit_code_on_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "tune"]) == 1
+    assert post.main(["post.py", "nosuchbench"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# supply
+# ------------------------------------------------------------------------------
+
+def test_supply_shift_known(tmp_path, capsys):
+    low = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
+    high = [(0.4, 0.21, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.44, 0.5, 3.0)]
+    write(tmp_path / "supply_min.txt", *stepped(low))
+    write(tmp_path / "supply_max.txt", *stepped(high))
+    post.supply(str(tmp_path))
+    shifts = figures(capsys)["shift_pct"]
+    assert shifts[0] == pytest.approx(5.0, rel=1e-2)
+    assert shifts[1] == pytest.approx(0.0, abs=0.05)
+    assert shifts[2] == pytest.approx(100 * 0.06 / 1.44, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# startup
+# ------------------------------------------------------------------------------
+
+def settling(tmp_path, name, start_error, tau):
+    """Enable at 5 ns; frequency error decays from start_error with time constant tau."""
+    time = np.arange(0, 510e-9, STEP)
+    enable = 5e-9
+    final = 0.5e9
+    error = np.where(time > enable, start_error * np.exp(-(time - enable) / tau), start_error)
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(final * (1 + error[:-1]) * STEP)
+    columns = {
+        "v(drive)": np.where(time > enable, VDD, 0.0), "v(vdd)": np.full_like(time, VDD),
+        "i(vvco)": np.full_like(time, -1e-3), "v(out)": clock(phase, 0.5),
+        "v(xdut.outp)": np.full_like(time, VDD), "v(xdut.outn)": np.full_like(time, VLOW),
+        "v(xdut.vlow)": np.full_like(time, VLOW), "i(vsense)": np.full_like(time, -50e-6),
+    }
+    write(tmp_path / name, time, columns)
+
+
+def test_startup_known_error(tmp_path, capsys):
+    # 20 % at enable, 50 ns: 20 exp(-4) = 0.366 % at 200 ns, a little less over the next 20 ns
+    settling(tmp_path, "startup_low.txt", 0.20, 50e-9)
+    settling(tmp_path, "startup_high.txt", -0.20, 50e-9)
+    post.startup(str(tmp_path))
+    found = figures(capsys)["settle_pct"]
+    assert found[0] == pytest.approx(20 * np.exp(-4), rel=0.08)
+    assert found[1] == pytest.approx(20 * np.exp(-4), rel=0.08)
+
+
+def test_startup_slow_settling_is_large(tmp_path, capsys):
+    settling(tmp_path, "startup_low.txt", 0.20, 100e-9)
+    settling(tmp_path, "startup_high.txt", 0.20, 25e-9)
+    post.startup(str(tmp_path))
+    found = figures(capsys)["settle_pct"]
+    # the final span still carries 0.2 (exp(-4) - exp(-5)) of error on average
+    final = 0.2 * (np.exp(-4) - np.exp(-5))
+    assert found[0] == pytest.approx(100 * ((1 + 0.2 * np.exp(-2)) / (1 + final) - 1), rel=0.03)
+    assert found[1] < 0.01
