@@ -18,11 +18,12 @@ TAIL_MIN_UA     = 10       # below this the bias is taken as dead
 DUTY_AT_GHZ     = (0.5, 1.0)
 POWER_AT_GHZ    = 1.0
 
-# Ring swing against the replica's drop (vdd - vlow). A four-stage ring does
-# not settle each half period, so its swing is short of the replica's; outside
-# these bounds the ring no longer follows the replica and tune gives no figure.
-RING_RATIO_MIN  = 0.45
-RING_RATIO_MAX  = 1.05
+# The ring's low level may sit above the replica's by at most half the swing
+# reference drop (a four-stage ring does not settle within each half period)
+# and below it by at most RING_BELOW_MV. Outside that band the ring no longer
+# follows the replica, and tune gives no figure.
+RING_ABOVE_SHARE = 0.5
+RING_BELOW_MV    = 50
 
 COLUMNS = ["time", "v(drive)", "v(vdd)", "i(vvco)", "v(out)", "v(xdut.outp)",
            "v(xdut.outn)", "v(xdut.vlow)", "i(vsense)"]
@@ -59,7 +60,7 @@ def measure_step(wave, stop):
         "mw": -average(time, vdd * wave["i(vvco)"], start, stop) * 1e3,
         "ring_low": low,
         "replica_low": vlow,
-        "ring_ratio": (high - low) / (supply - vlow),
+        "ring_offset_mv": 1000 * (low - vlow),
         "tail_ua": tail_ua(wave, start, stop),
     }
 
@@ -74,11 +75,26 @@ def check_bias(rows):
             raise MeasureError(f"tail {row['tail_ua']:.2f} uA at {row['control']:.2f} V, bias dead")
 
 
-def check_ring(rows):
+def swing_drop():
+    """The swing reference drop, vdd - vref, from the corner."""
+    text = os.environ.get("SIGNOFF_VSWING")
+    if text is None:
+        raise MeasureError("SIGNOFF_VSWING is not set")
+    try:
+        drop = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VSWING is not a number: {text!r}") from None
+    if not 0 < drop < 1.0:
+        raise MeasureError(f"SIGNOFF_VSWING out of range: {drop}")
+    return drop
+
+
+def check_ring(rows, drop):
+    above = 1000 * RING_ABOVE_SHARE * drop
     for row in rows:
-        if not RING_RATIO_MIN <= row["ring_ratio"] <= RING_RATIO_MAX:
-            raise MeasureError(f"ring swing is {row['ring_ratio']:.2f} of the replica's at "
-                               f"{row['control']:.2f} V, outside {RING_RATIO_MIN} to {RING_RATIO_MAX}")
+        if not -RING_BELOW_MV <= row["ring_offset_mv"] <= above:
+            raise MeasureError(f"ring low level {row['ring_offset_mv']:.0f} mV from the replica's at "
+                               f"{row['control']:.2f} V, outside -{RING_BELOW_MV} to {above:.0f} mV")
 
 
 # ------------------------------------------------------------------------------
@@ -86,15 +102,16 @@ def check_ring(rows):
 # ------------------------------------------------------------------------------
 
 def tune(folder):
+    drop = swing_drop()
     rows = steps(load(os.path.join(folder, "tune.txt")))
     if len(rows) != 11:
         raise MeasureError(f"{len(rows)} control steps, expected 11")
     for row in rows:
         print(f"step {row['control']:.2f} V: {row['ghz']:.4f} GHz, duty {row['duty']:.2f} %, "
               f"{row['mw']:.3f} mW, tail {row['tail_ua']:.1f} uA, ring low {row['ring_low']:.4f} V, "
-              f"replica low {row['replica_low']:.4f} V, ring swing ratio {row['ring_ratio']:.3f}")
+              f"replica low {row['replica_low']:.4f} V, offset {row['ring_offset_mv']:.1f} mV")
     check_bias(rows)
-    check_ring(rows)
+    check_ring(rows, drop)
 
     ghz = [row["ghz"] for row in rows]
     figures = [("f_low_ghz", ghz[0]), ("f_mid_ghz", ghz[5]), ("f_high_ghz", ghz[-1]),
@@ -102,7 +119,7 @@ def tune(folder):
     for target in DUTY_AT_GHZ:
         figures.append(("duty_pct", at_crossing(target, ghz, [row["duty"] for row in rows])))
     figures.append(("power_mw", at_crossing(POWER_AT_GHZ, ghz, [row["mw"] for row in rows])))
-    figures.append(("ring_ratio_min", min(row["ring_ratio"] for row in rows)))
+    figures.append(("ring_offset_mv", max(row["ring_offset_mv"] for row in rows)))
     for name, value in figures:
         say(name, value)
 
@@ -150,8 +167,10 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
         BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"no figure: {error}")

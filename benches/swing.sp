@@ -34,8 +34,10 @@ foreach end 0 1
   reset
   op
   let tail  = -i(vsense) * 1e6
+  let low   = v(xdut.vlow)
+  let bias  = v(xdut.vbp)
   let error = (v(xdut.vlow) - v(vref)) * 1000
-  echo "control end $end: tail $&tail uA, vlow $&v(xdut.vlow) V, vbp $&v(xdut.vbp) V"
+  echo "control end $end: tail $&tail uA, vlow $&low V, vbp $&bias V"
   * below 10 uA the bias is dead and the error would mean nothing
   if tail > 10
     echo "error_mv = $&error"

@@ -49,6 +49,11 @@ def stepped(steps, ratio=0.6, tail=80.0):
 TUNE = [(0.4 + 0.1 * k, 0.2 + 0.13 * k, 0.48 + 0.004 * k, 1.0 + 0.3 * k) for k in range(11)]
 
 
+@pytest.fixture(autouse=True)
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VSWING", "0.6")
+
+
 def figures(capsys):
     found = {}
     for line in capsys.readouterr().out.splitlines():
@@ -76,7 +81,8 @@ def test_tune_known_answers(tmp_path, capsys):
     assert found["duty_pct"][0] == pytest.approx(low_duty, abs=0.05)
     assert found["duty_pct"][1] == pytest.approx(high_duty, abs=0.05)
     assert found["power_mw"][0] == pytest.approx(1.0 + 0.3 * (6 + 0.02 / 0.13), rel=1e-3)
-    assert found["ring_ratio_min"][0] == pytest.approx(0.6, abs=0.01)
+    # ring low level 1.8 - 0.6 * 0.6 = 1.44 V against the replica's 1.2 V
+    assert found["ring_offset_mv"][0] == pytest.approx(240, abs=2)
 
 
 def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
@@ -89,10 +95,38 @@ def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
 
 
 def test_tune_short_ring_swing_gives_no_figure(tmp_path, capsys):
+    # ring low level 420 mV above the replica's, past half the 0.6 V drop
     write(tmp_path / "tune.txt", *stepped(TUNE, ratio=0.3))
     with pytest.raises(MeasureError):
         post.tune(str(tmp_path))
     assert "f_mid_ghz" not in figures(capsys)
+
+
+def test_tune_ring_below_replica_gives_no_figure(tmp_path, capsys):
+    # ring low level 120 mV below the replica's
+    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=1.2))
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
+    assert "f_mid_ghz" not in figures(capsys)
+
+
+def test_tune_ring_bound_follows_the_drop(tmp_path, capsys, monkeypatch):
+    # 240 mV passes at a 0.6 V drop but not at 0.4 V, whose bound is 200 mV
+    write(tmp_path / "tune.txt", *stepped(TUNE))
+    monkeypatch.setenv("SIGNOFF_VSWING", "0.4")
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
+
+
+@pytest.mark.parametrize("value", [None, "", "0.6 V", "-0.6"])
+def test_tune_needs_the_swing_drop(tmp_path, monkeypatch, value):
+    write(tmp_path / "tune.txt", *stepped(TUNE))
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_VSWING")
+    else:
+        monkeypatch.setenv("SIGNOFF_VSWING", value)
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
 
 
 def test_tune_dead_bias_gives_no_figure(tmp_path, capsys):
@@ -111,6 +145,8 @@ def test_tune_exit_code_on_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "tune"]) == 1
     assert post.main(["post.py", "nosuchbench"]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["post.py", "tune"]) == 1
 
 
 # ------------------------------------------------------------------------------
