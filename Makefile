@@ -13,8 +13,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tune
 
+# The step table (frequency, duty, power and levels against control) is in
+# the post-processing log of the run.
 tune:
 	signoff sim signoff/mamvco.toml tune --corner tt
+	@grep '^step' build/signoff/mamvco.sim.tune/spec/tune/tt/post.log
 
 # ------------------------------------------------------------------------------
 # Tests

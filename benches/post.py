@@ -21,7 +21,8 @@ POWER_AT_GHZ    = 1.0
 # The ring's low level may sit above the replica's by at most half the swing
 # reference drop (a four-stage ring does not settle within each half period)
 # and below it by at most RING_BELOW_MV. Outside that band the ring no longer
-# follows the replica, and tune gives no figure.
+# follows the replica, and tune gives no figure but the offsets. The ring_follows
+# row of signoff/mamvco.toml holds the offsets to the same band at a 0.6 V drop.
 RING_ABOVE_SHARE = 0.5
 RING_BELOW_MV    = 50
 
@@ -45,24 +46,33 @@ def load(path):
 # Steps
 # ------------------------------------------------------------------------------
 
-def measure_step(wave, stop):
-    """Frequency, duty, power and levels over the window that ends at stop."""
+def measure_levels(wave, stop):
+    """Levels and tail current over the window that ends at stop."""
     start = stop - WINDOW
-    time, vdd = wave["time"], wave["v(vdd)"]
-    supply = average(time, vdd, start, stop)
-    level = supply / 2
+    time = wave["time"]
     low, high = extremes(time, wave["v(xdut.outp)"], start, stop)
     vlow = average(time, wave["v(xdut.vlow)"], start, stop)
     return {
         "control": average(time, wave["v(drive)"], start, stop),
-        "ghz": frequency(time, wave["v(out)"], level, start, stop) / 1e9,
-        "duty": 100 * duty(time, wave["v(out)"], level, start, stop),
-        "mw": -average(time, vdd * wave["i(vvco)"], start, stop) * 1e3,
         "ring_low": low,
         "replica_low": vlow,
         "ring_offset_mv": 1000 * (low - vlow),
         "tail_ua": tail_ua(wave, start, stop),
     }
+
+
+def measure_step(wave, stop):
+    """Frequency, duty, power and levels over the window that ends at stop."""
+    start = stop - WINDOW
+    time, vdd = wave["time"], wave["v(vdd)"]
+    level = average(time, vdd, start, stop) / 2
+    row = measure_levels(wave, stop)
+    row.update({
+        "ghz": frequency(time, wave["v(out)"], level, start, stop) / 1e9,
+        "duty": 100 * duty(time, wave["v(out)"], level, start, stop),
+        "mw": -average(time, vdd * wave["i(vvco)"], start, stop) * 1e3,
+    })
+    return row
 
 
 def steps(wave):
@@ -103,15 +113,28 @@ def check_ring(rows, drop):
 
 def tune(folder):
     drop = swing_drop()
-    rows = steps(load(os.path.join(folder, "tune.txt")))
-    if len(rows) != 11:
-        raise MeasureError(f"{len(rows)} control steps, expected 11")
+    wave = load(os.path.join(folder, "tune.txt"))
+    ends = step_ends(wave["time"], wave["v(drive)"])
+    if len(ends) != 11:
+        raise MeasureError(f"{len(ends)} control steps, expected 11")
+
+    # Levels come first, because a ring that has stopped still has levels and
+    # they are what the ring_follows row judges.
+    levels = [measure_levels(wave, stop) for stop in ends]
+    check_bias(levels)
+    for row in levels:
+        say("ring_offset_mv", row["ring_offset_mv"])
+    try:
+        check_ring(levels, drop)
+    except MeasureError as error:
+        print(f"no figure: {error}")
+        return
+
+    rows = [measure_step(wave, stop) for stop in ends]
     for row in rows:
         print(f"step {row['control']:.2f} V: {row['ghz']:.4f} GHz, duty {row['duty']:.2f} %, "
               f"{row['mw']:.3f} mW, tail {row['tail_ua']:.1f} uA, ring low {row['ring_low']:.4f} V, "
               f"replica low {row['replica_low']:.4f} V, offset {row['ring_offset_mv']:.1f} mV")
-    check_bias(rows)
-    check_ring(rows, drop)
 
     ghz = [row["ghz"] for row in rows]
     figures = [("f_low_ghz", ghz[0]), ("f_mid_ghz", ghz[5]), ("f_high_ghz", ghz[-1]),
@@ -119,7 +142,6 @@ def tune(folder):
     for target in DUTY_AT_GHZ:
         figures.append(("duty_pct", at_crossing(target, ghz, [row["duty"] for row in rows])))
     figures.append(("power_mw", at_crossing(POWER_AT_GHZ, ghz, [row["mw"] for row in rows])))
-    figures.append(("ring_offset_mv", max(row["ring_offset_mv"] for row in rows)))
     for name, value in figures:
         say(name, value)
 

@@ -17,8 +17,8 @@ xm5   outp outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=0.5  ad=0.58 as=0.58
 xm6   outp vbp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * tail
-* Four 6 um fingers, each equal to the vbn diode unit in vtoi, so the tail is
-* four times the V-to-I output. L of 1 um holds the supply shift.
+* Four 6 um fingers, the geometry of the vbn diode in vtoi, so the tail
+* copies the V-to-I output one to one. L of 1 um holds the supply shift.
 xm7   tail vbn  vss  vss sky130_fd_pr__nfet_01v8     w=24 l=1    nf=4 ad=3.48 as=4.35 pd=26.32 ps=31.16
 
 * estimated wire load

@@ -13,35 +13,51 @@ xinvn  enb    en     vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=0.15      
 * ------------------------------------------------------------------------------
 
 * weak-inversion core, area ratio 8
-* Short NMOS channels keep nref fast. The cascodes on xr2 and xr3 hold the
-* supply shift of the floor under 1 %.
-xr1    nref   nref   vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
-xr2    d2     nref   rs     vss sky130_fd_pr__nfet_01v8     w=16    l=0.5   nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9
-xc2    pref   vcn    d2     vss sky130_fd_pr__nfet_01v8     w=5     l=1           ad=1.45   as=1.45   pd=10.58  ps=10.58
-xr3    d3     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=2           ad=1.16   as=1.16   pd=8.58   ps=8.58
-xc3    nref   vcp    d3     vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
-xr4    pref   pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=2           ad=1.16   as=1.16   pd=8.58   ps=8.58
-* 29 kOhm, 2.7 uA core current at tt
-xrr    rs     vss    vss        sky130_fd_pr__res_high_po   w=1     l=90
+* The core runs at 10 uA with short lvt mirrors, so pref and nref settle
+* within 50 ns. Both mirror halves are cascoded on vcp, which gives xr3 and
+* xr4 the same drain voltage at every corner and keeps the floor spread and
+* its supply shift low.
+xr1    nref   nref   vss    vss sky130_fd_pr__nfet_01v8     w=8     l=0.5   nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+xr2    d2     nref   rs     vss sky130_fd_pr__nfet_01v8     w=64    l=0.5   nf=32 ad=9.28   as=9.86   pd=73.28  ps=77.86
+xc2    pref   vcn    d2     vss sky130_fd_pr__nfet_01v8     w=20    l=1     nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74
+xr3    d3     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xc3    nref   vcp    d3     vdd sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xr4    d4     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+xc4    pref   vcp    d4     vdd sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+* 7.6 kOhm, 10 uA core current at tt
+xrr    rs     vss    vss        sky130_fd_pr__res_high_po   w=2     l=47.5
 
 * start-up
-* kick is high while the core carries no current, so xs2 draws current from
-* pref into nref. Once nref is up, xs3 pulls kick low and xs2 turns off.
-xs1    kick   enb    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8           ad=0.122  as=0.122  pd=1.42   ps=1.42
-xs2    pref   kick   nref   vss sky130_fd_pr__nfet_01v8     w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
-xs3    kick   nref   vss    vss sky130_fd_pr__nfet_01v8     w=8     l=0.5   nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+* kick is high while the core carries no current. xs2 then draws current
+* from pref into nref, xs4 lifts vcn, xs5 holds the cascode gate vcp low and
+* xs6 pulls pgm down to charge the vbn gates early. Once nref is up, xs3
+* pulls kick low and all four turn off.
+xs1    kick   enb    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
+xs2    pref   kick   nref   vss sky130_fd_pr__nfet_01v8     w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
+xs3    kick   nref   vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.5   nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+xs4    vdd    kick   vcn    vss sky130_fd_pr__nfet_01v8     w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
+xs5    vcp    kick   vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
+* about 60 uA from pgm while kick is high
+xs6    pgm    kick   vss    vss sky130_fd_pr__nfet_01v8     w=1     l=1           ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * cascode bias
+* vcn comes from a cascoded copy of the core current, so it does not move
+* with the supply. The core cannot run before vcn is up, which is why the
+* start-up lifts vcn as well.
 xb1    vcp    vcp    sb1    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=4           ad=1.16   as=1.16   pd=8.58   ps=8.58
 xb2    sb1    enb    vdd    vdd sky130_fd_pr__pfet_01v8     w=2     l=0.35        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xb3    vcp    nref   vss    vss sky130_fd_pr__nfet_01v8     w=8     l=0.5   nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
-xb4    rtop   enb    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xrb2   rtop   vcn    vss        sky130_fd_pr__res_high_po   w=0.35  l=87
-xb5    vcn    vcn    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=2           ad=0.29   as=0.29   pd=2.58   ps=2.58
+xb4    db4    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=1           ad=1.16   as=1.16   pd=8.58   ps=8.58
+xb6    vcn    vcp    db4    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
+xb5    vcn    vcn    vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2           ad=0.145  as=0.145  pd=1.58   ps=1.58
 
-* floor copies, twice the core current
-xf1    sum    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-xf2    dfl    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+* floor copies
+* xf1 sinks twice the core current from pgm. The floor then passes through
+* the summing mirror, and its standing current keeps pgm fast at the low end.
+xf1    df1    nref   vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.5   nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9
+xfc    pgm    vcn    df1    vss sky130_fd_pr__nfet_01v8     w=16    l=0.5   nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9
+* half the core current into the vfloor diode
+xf2    dfl    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=1           ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 
 * ------------------------------------------------------------------------------
@@ -49,22 +65,42 @@ xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2
 * ------------------------------------------------------------------------------
 
 * degenerated NMOS
-* Headroom at ss_cold and 1.4 V: VDD_min - VSG_p - VDSsat_n = 1.71 - 0.88
-* - 0.19 = 0.64 V against 1.4 V - VGS_n = 1.4 - 0.94 = 0.46 V.
-xg1    pgm    vctrl  sgm    vss sky130_fd_pr__nfet_01v8     w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-* 13 kOhm sets 35 uA at 1.4 V, tt
-xrg    sgm    sw     vss        sky130_fd_pr__res_high_po   w=1     l=38
-xg2    sw     en     vss    vss sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+* At ss_cold, VDD 1.71 V, -40 C and 1.4 V, xm1 has VSG 0.87 V, pgm sits at
+* 0.84 V and sgm at 0.48 V. xg1 then has VDS 0.36 V against a VDSsat of
+* 0.17 V, which leaves 0.20 V of headroom.
+xg1    pgm    vctrl  sgm    vss sky130_fd_pr__nfet_01v8     w=32    l=2     nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9
+* 4.6 kOhm sets a tail of 135 uA at 1.4 V, tt. More current would run the
+* ring past what the buffer can follow at 1.71 V.
+xrg    sgm    sw     vss        sky130_fd_pr__res_high_po   w=4     l=54
+xg2    sw     en     vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+
+* low-end path
+* The follower shifts vctrl up by one lvt VSG, with its body on its source
+* so that the shift does not follow the supply. xl3 then conducts from
+* vctrl = 0.4 V at every corner, where xg1 is still off at tt and ss_cold.
+* xl4 caps the added current at 7 uA (tt), which is below the level where
+* the follower clips against VDD_min.
+xl1    vsh    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1           ad=0.29   as=0.29   pd=2.58   ps=2.58
+xl2    vss    vctrl  vsh    vsh sky130_fd_pr__pfet_01v8_lvt w=16    l=1     nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+xl3    pgm    vsh    sl3    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2           ad=0.145  as=0.145  pd=1.58   ps=1.58
+* 41 kOhm, 0.7 uA per 0.1 V step
+xrl    sl3    sl4    vss        sky130_fd_pr__res_high_po   w=0.35  l=45
+xl4    sl4    nref   vss    vss sky130_fd_pr__nfet_01v8     w=5     l=0.5         ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * summing mirror
-* W/L of 20 keeps VSG_p at 0.88 V for 30 uA at ss_cold. The floor joins
-* at sum, and one cascode holds both outputs against the supply.
-xm1    pgm    pgm    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=40    l=2     nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
-xm2    sum    pgm    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=40    l=2     nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
-xco    vbn    vcp    sum    vdd sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   nf=4  ad=2.9    as=4.35   pd=21.16  ps=31.74
+* W/L of 80 keeps VSG at 0.87 V for 117 uA at ss_cold. The diode side is
+* cascoded like the output, so both halves see the same drain voltage at
+* the high control end.
+xm1    s1     pgm    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=1     nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
+xcd    pgm    vcp    s1     vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
+xm2    sum    pgm    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=1     nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
+xco    vbn    vcp    sum    vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=16 ad=11.6   as=13.05  pd=84.64  ps=95.22
 
-* output diodes, one delay-cell tail finger each
-xd1    vbn    vbn    vss    vss sky130_fd_pr__nfet_01v8     w=6     l=1           ad=1.74   as=1.74   pd=12.58  ps=12.58
+* output diodes
+* xd1 has the geometry of one delay-cell tail, so each tail copies the
+* output current one to one, and four fingers drive the 1.3 pF of tail
+* gates. The OTA's single finger on vbn takes a quarter of a tail.
+xd1    vbn    vbn    vss    vss sky130_fd_pr__nfet_01v8     w=24    l=1     nf=4  ad=3.48   as=4.35   pd=26.32  ps=31.16
 xd2    vfloor vfloor vss    vss sky130_fd_pr__nfet_01v8     w=6     l=1           ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * disable
@@ -77,11 +113,12 @@ xo4    kick   enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15      
 xo5    vcp    enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo6    vbn    enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo7    vfloor enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo8    vcn    enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * estimated wire load
 cw1    vbn    vss    20f
 cw2    vfloor vss    10f
-cw3    pgm    vss    5f
+cw3    pgm    vss    10f
 cw4    pref   vss    5f
 
 .ends vtoi

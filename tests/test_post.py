@@ -27,7 +27,10 @@ def write(path, time, columns):
 
 
 def stepped(steps, ratio=0.6, tail=80.0):
-    """One run: each step holds (control, GHz, duty share, mW) for HOLD."""
+    """One run: each step holds (control, GHz, duty share, mW) for HOLD.
+
+    ratio is the ring swing as a share of the replica's, for the whole run or
+    step by step."""
     time = np.arange(0, HOLD * len(steps), STEP)
     index = np.minimum((time // HOLD).astype(int), len(steps) - 1)
     control = np.array([s[0] for s in steps])[index]
@@ -37,6 +40,7 @@ def stepped(steps, ratio=0.6, tail=80.0):
     phase = np.zeros_like(time)
     phase[1:] = np.cumsum(ghz[:-1] * 1e9 * STEP)
     out = clock(phase, share)
+    ratio = np.broadcast_to(np.asarray(ratio, dtype=float), (len(steps),))[index]
     ring = VDD - (VDD - VLOW) * ratio * (0.5 + 0.5 * np.cos(2 * np.pi * phase))
     return time, {
         "v(drive)": control, "v(vdd)": np.full_like(time, VDD),
@@ -82,7 +86,8 @@ def test_tune_known_answers(tmp_path, capsys):
     assert found["duty_pct"][1] == pytest.approx(high_duty, abs=0.05)
     assert found["power_mw"][0] == pytest.approx(1.0 + 0.3 * (6 + 0.02 / 0.13), rel=1e-3)
     # ring low level 1.8 - 0.6 * 0.6 = 1.44 V against the replica's 1.2 V
-    assert found["ring_offset_mv"][0] == pytest.approx(240, abs=2)
+    assert len(found["ring_offset_mv"]) == 11
+    assert found["ring_offset_mv"] == pytest.approx([240] * 11, abs=2)
 
 
 def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
@@ -94,28 +99,67 @@ def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
     assert found["f_low_ghz"][0] == pytest.approx(1.5, rel=1e-3)
 
 
-def test_tune_short_ring_swing_gives_no_figure(tmp_path, capsys):
+def test_tune_short_ring_swing_gives_only_offsets(tmp_path, capsys):
     # ring low level 420 mV above the replica's, past half the 0.6 V drop
     write(tmp_path / "tune.txt", *stepped(TUNE, ratio=0.3))
-    with pytest.raises(MeasureError):
-        post.tune(str(tmp_path))
-    assert "f_mid_ghz" not in figures(capsys)
+    post.tune(str(tmp_path))
+    found = figures(capsys)
+    assert found["ring_offset_mv"] == pytest.approx([420] * 11, abs=2)
+    assert "f_mid_ghz" not in found and "f_high_ghz" not in found
 
 
-def test_tune_ring_below_replica_gives_no_figure(tmp_path, capsys):
+def test_tune_ring_below_replica_gives_only_offsets(tmp_path, capsys):
     # ring low level 120 mV below the replica's
     write(tmp_path / "tune.txt", *stepped(TUNE, ratio=1.2))
+    post.tune(str(tmp_path))
+    found = figures(capsys)
+    assert found["ring_offset_mv"] == pytest.approx([-120] * 11, abs=2)
+    assert "f_low_ghz" not in found
+
+
+@pytest.mark.parametrize("step", [0, 10])
+def test_tune_one_short_step_refuses_figures(tmp_path, capsys, step):
+    ratio = [0.6] * 11
+    ratio[step] = 0.3
+    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=ratio))
+    post.tune(str(tmp_path))
+    found = figures(capsys)
+    assert found["ring_offset_mv"][step] == pytest.approx(420, abs=2)
+    assert found["ring_offset_mv"][10 - step] == pytest.approx(240, abs=2)
+    assert "f_mid_ghz" not in found
+
+
+def test_tune_stopped_ring_keeps_its_offsets(tmp_path, capsys):
+    # The ring stops at the top steps with a short swing, as with a halved
+    # delay-cell tail, so the offsets are printed and nothing else.
+    stopped = [(c, g if k < 8 else 0.0, d, p) for k, (c, g, d, p) in enumerate(TUNE)]
+    write(tmp_path / "tune.txt", *stepped(stopped, ratio=0.3))
+    post.tune(str(tmp_path))
+    found = figures(capsys)
+    assert len(found["ring_offset_mv"]) == 11
+    assert "f_high_ghz" not in found
+
+
+def test_tune_stopped_ring_in_band_fails(tmp_path, capsys):
+    # The ring stops at the top steps with its outputs 100 mV above the
+    # replica's low level, so no frequency can be measured there.
+    stopped = [(c, g if k < 8 else 0.0, d, p) for k, (c, g, d, p) in enumerate(TUNE)]
+    time, columns = stepped(stopped)
+    still = time >= 8 * HOLD
+    columns["v(xdut.outp)"][still] = VLOW + 0.1
+    columns["v(xdut.outn)"][still] = VLOW + 0.1
+    write(tmp_path / "tune.txt", time, columns)
     with pytest.raises(MeasureError):
         post.tune(str(tmp_path))
-    assert "f_mid_ghz" not in figures(capsys)
+    assert "f_high_ghz" not in figures(capsys)
 
 
 def test_tune_ring_bound_follows_the_drop(tmp_path, capsys, monkeypatch):
     # 240 mV passes at a 0.6 V drop but not at 0.4 V, whose bound is 200 mV
     write(tmp_path / "tune.txt", *stepped(TUNE))
     monkeypatch.setenv("SIGNOFF_VSWING", "0.4")
-    with pytest.raises(MeasureError):
-        post.tune(str(tmp_path))
+    post.tune(str(tmp_path))
+    assert "f_mid_ghz" not in figures(capsys)
 
 
 @pytest.mark.parametrize("value", [None, "", "0.6 V", "-0.6"])

@@ -1,0 +1,33 @@
+* vtoi_off - supply current and output levels with enable low
+
+vvco     vdd      0  {vdd}
+vaux     aux      0  {vdd}
+
+vdrive   ctrlsrc  0  {vctrl_max}
+rctrl    ctrlsrc  vctrl  10k
+
+venable  drive    0  0
+xenable  drive    0 0 aux aux en  sky130_fd_sc_hd__buf_2
+
+xdut     vdd 0 vctrl en enb vbn vfloor  vtoi
+
+vtail    tail     0  1.0
+xtail1   tail vbn    0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.35 pd=26.32 ps=31.16
+xotaf    tail vfloor 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+
+.control
+set num_threads=1
+* Levels come from a transient, because a failed operating point would
+* silently turn into one.
+tran 100p 200n
+meas tran idle  avg i(vvco) from=150n to=200n
+meas tran bias  avg v(vbn)    from=150n to=200n
+meas tran share avg v(vfloor) from=150n to=200n
+let idle_ua   = -idle * 1e6
+let vbn_mv    = bias * 1e3
+let vfloor_mv = share * 1e3
+echo "idle_ua = $&idle_ua"
+echo "vbn_mv = $&vbn_mv"
+echo "vfloor_mv = $&vfloor_mv"
+.endc
+.end

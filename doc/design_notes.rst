@@ -1,0 +1,262 @@
+=====================
+mamvco design notes
+=====================
+
+Each note below records a design failure met while the blocks were sized,
+with its cause and the fix now in the circuit. Figures are from schematic
+simulations at the corner named.
+
+1. Delay cell and ring
+======================
+
+1.1 Loop railed at the floor current
+------------------------------------
+
+With a strong diode half (W 8 um, L 0.35 um) the diode alone carried more
+than the floor tail current at the 0.6 V drop, so the OTA drove ``vbp`` to
+VDD and the replica stayed below the reference at the 0.4 V end. The diode
+half was cut to W 2 um, L 0.5 um (5.5 uA at 0.6 V at tt, 16 uA at ff_hot),
+which leaves the biased half conducting at every corner.
+
+1.2 Ring swing short of the replica's at ss_cold
+------------------------------------------------
+
+At ss_cold the lvt diode half (threshold about 0.69 V at -40 C) does not
+conduct at the 0.6 V drop, so the load of a falling output is a saturated
+current source and the output only creeps towards the replica's level. The
+tune bench reads the ring's low level 217 mV above the replica's at 0.4 V and
+up to 287 mV above it at 1.2 V, a ring swing of about 0.38 V. At tt the
+difference is 89 mV at 0.4 V and grows to 251 mV at 1.2 V, where the outputs
+have no time to settle. The swing drop is already the largest that the
+specification allows, so no fix is in the circuit. The tune bench refuses
+its figures beyond 300 mV, which leaves 13 mV at ss_cold on the schematic.
+
+1.3 Supply shift near its limit at the 0.4 V end
+------------------------------------------------
+
+The supply bench reads 3.79 % at 0.4 V at ss_cold and 3.36 % at tt, against
+the specification's 4 %. The V-to-I output moves only 0.73 % there
+(vtoi_staircase bench), so most of the shift comes from the ring itself at its
+smallest tail current. The tail devices (L 1 um) see the whole supply change
+across their drains, and the ring's low level is not clamped at ss_cold
+(1.2). No fix is in the circuit yet. A longer tail channel, changed together
+in every device on ``vbn``, is the first thing to try.
+
+2. Replica loop
+===============
+
+2.1 Phase margin of 22 degrees
+------------------------------
+
+A 3.2 kOhm nulling resistor put the Miller zero in the right half-plane at
+the 0.4 V end, where the replica load's gm is smallest, and the loop bench
+read 22 degrees. The resistor was raised to about 1.15/gm of the replica load
+at 0.4 V (6.7 kOhm at tt), which moves the zero into the left half-plane at
+every corner.
+
+2.2 Replica gain of 3
+---------------------
+
+At 0.4 V and tt the replica stage gave a gain of only 3 (9.5 dB), because
+both load halves sit near triode at the small floor current. The OTA gain
+was raised instead of the replica's, see 2.4.
+
+2.3 Crossover pushed up at the high end
+---------------------------------------
+
+With B = 1 the large nulling resistor lifted the crossover at the 1.4 V end
+to 200 to 300 MHz, past the replica pole. B = 0.5 keeps B gm1 (Rz - 1/gm)
+below one there, and the 1.4 V crossover is 57 MHz at tt.
+
+2.4 OTA gain of 34 dB
+---------------------
+
+The first mirrors left M5 with 0.41 V across it and the OTA gain at 34 dB.
+Wider and longer lvt mirrors (M3 and M4 W 30 um L 1.5 um, M5 and M6 W 15 um
+L 1.5 um) raised A0 to 41 dB at 0.4 V and 45 dB at 1.4 V at tt.
+
+2.5 Weak loop at the 0.4 V end at ff_hot
+----------------------------------------
+
+At ff_hot and 0.4 V the lvt loads need little gate drive for the floor
+current, so ``vbp`` sits 0.19 V below VDD, M5 leaves saturation and A0 falls
+to 17.5 dB. The replica's low level then sits 13.5 mV above the reference.
+This is inside the swing_error limit but uses half of it, and no fix is in
+the circuit yet.
+
+3. Bias
+=======
+
+3.1 Start-up current never turned off
+-------------------------------------
+
+An always-on start-up device kept feeding the reference core after start and
+moved the floor current. The pull-up on the start-up node ``kick`` is now a
+weak lvt device (W 0.42 um), so ``xs3`` pulls ``kick`` low once the core
+conducts and the start-up devices turn off. The pull-up still draws about
+12 uA through ``xs3`` while the block runs.
+
+3.2 Supply shift of 1.2 to 2 %
+------------------------------
+
+The uncascoded reference and mirror outputs moved 1.2 to 2 % of the output
+current for VDD 1.71 to 1.89 V. Cascodes on the reference core and a shared
+cascode on the summing mirror's output cut the shift to at most 0.93 %.
+
+3.3 Disable switches leaked at 100 C
+------------------------------------
+
+lvt disable pull-ups leaked about 4 % of the floor current at ff_hot. They
+are standard-threshold pfet_01v8 devices now, because they never carry
+signal or bias current.
+
+3.4 Floor copies 30 % low
+-------------------------
+
+The floor copies were drawn with other finger counts than the reference, and
+the copies read 30 % low. The copies now have the same finger width as the
+diode they copy.
+
+3.5 Slow start from a large gate area
+-------------------------------------
+
+Long channels in the reference core took 300 ns to charge. Shorter channels
+(L 0.5 um on the NMOS core) cut that time.
+
+3.6 Cascode bias starved the reference
+--------------------------------------
+
+The cascode gate sat at a level that starved the reference while the block
+was disabled and during start. The cascode gate is pulled to ground while
+disabled, and its bias now starts with the reference.
+
+3.7 Disabled current of 40 uA
+-----------------------------
+
+The transconductor's resistor conducted while ``en`` was low. A series NMOS
+switch in the resistor's leg now opens it.
+
+3.8 Cascode bias followed the supply
+------------------------------------
+
+A resistor-set bias on the PMOS cascode gate ``vcp`` moved with VDD and
+added to the supply shift. ``vcp`` is now set by a copy of the reference
+current into a long-channel lvt diode.
+
+3.9 Slow start at the 0.4 V end
+-------------------------------
+
+The startup bench read a 5.4 % frequency error 200 ns after enable at the
+0.4 V end at tt, and at ss_cold the floor carried no current until 160 ns
+after enable, so the supply bench measured an unsettled ring (20.9 %). Three
+causes added up. The 1.3 pF of tail gates on ``vbn`` hung on one small diode
+fed by 5 uA, the reference core charged about 400 fF on ``pref`` at 2.7 uA
+through a weak kick, and at ff_hot only 0.27 uA reached the 1 pF on ``pgm``.
+The ``vbn`` diode now has the geometry of one delay-cell tail at four times
+the current, the core runs at 10 uA with L 1 um mirrors, and the floor enters
+``pgm`` as a standing current. The tail current is now within 0.5 % of its
+final value 54 to 72 ns after enable at the 0.4 V end (vtoi_settle bench).
+
+3.10 Circular waits at start-up
+-------------------------------
+
+The core needed the cascode bias ``vcn`` before it could conduct, ``vcn``
+needed the core, and a high ``vcp`` starved the core's PMOS cascode. Start-up
+stalled for about 250 ns at ss_cold. While ``kick`` is high the start-up now
+lifts ``vcn``, holds ``vcp`` low and pulls ``pgm`` down, and all of these
+turn off with ``kick``.
+
+3.11 Mirror of ratio 1:4 at L 0.5 um
+------------------------------------
+
+A short-channel 1:4 summing mirror gave +28 % at the ff_hot low end and
+-15 % at the ss_cold high end, from DIBL between a diode side at VSG and an
+output side at another drain voltage. The mirror is now 1:1 at L 1 um with
+both sides cascoded on ``vcp``.
+
+3.12 Coupling at enable lifted pgm to 2.05 V
+--------------------------------------------
+
+``vcp`` rose at enable and coupled into ``pgm`` through the diode-side
+cascode. The start-up holds ``vcp`` low while ``kick`` is high.
+
+3.13 Cascode bias from a resistor
+---------------------------------
+
+A resistor-fed ``vcn`` moved 38 mV over the supply range and moved the
+0.4 V output current by 2.4 to 2.7 %. ``vcn`` now comes from a cascoded copy
+of the core current.
+
+3.14 No tuning below 0.5 V
+--------------------------
+
+The gate-only transconductor does not conduct below about 0.5 V at tt and
+0.65 V at ss_cold, so the 0.4 to 0.5 V step of the tune bench was flat
+(tunes read 9 of 10 at tt). A low-end path was added. An lvt follower shifts
+``vctrl`` up by one VSG, and an NMOS over 41 kOhm adds current into ``pgm``
+from 0.4 V at every corner. A limiter on the reference gate caps the added
+current at about 1.7 uA a tail finger. The smallest rise over a 0.1 V step is
+now 5.0 % of the tail current at ss_cold (vtoi_staircase bench).
+
+3.15 Limiter above the follower's clip level
+--------------------------------------------
+
+With a W 8 um limiter the follower clipped against VDD before the limiter
+took over at 1.4 V, so the added current followed VDD and the block's supply
+shift at 1.4 V was 1.1 to 1.2 %. The limiter was cut to W 5 um.
+
+3.16 Low-end path at its limit at 0.4 V
+---------------------------------------
+
+The first low-end sizing reached its limit at 0.4 V at ss_cold, and that
+step rose by only 3.8 %. A wider follower at lower current and a
+strong-inversion NMOS over 41 kOhm moved the limit up.
+
+3.17 Reference without its start-up
+-----------------------------------
+
+With the start-up devices (xs1 to xs6 and the kick pull-down) removed, the
+vtoi_settle bench reads no tail current at the 0.4 V end and 38 uA instead
+of 169 uA at the 1.4 V end at tt, because the core stays in its zero state
+in the transient. The loop bench's operating point still found the running
+state in that copy at all three corners, so an operating point alone would
+not have shown the fault.
+
+3.18 Ring past the buffer's reach at 1.71 V
+-------------------------------------------
+
+After the changes of 3.9 the tail at 1.4 V rose to 169 uA at tt, and the
+ring ran at about 1.9 GHz with a swing of 0.34 V. At a 1.71 V supply the
+buffer output then reached only 0.63 V, and the supply bench found no edges
+at 1.4 V. The transconductor's resistor was raised from 3.25 to 4.6 kOhm,
+which sets 135 uA at 1.4 V and f_high to 1.60 GHz at tt and 1.53 GHz at
+ss_cold, still well above the specification's 1.0 GHz.
+
+4. Output buffer
+================
+
+4.1 Active-load pre-amplifier missed mid-rail
+---------------------------------------------
+
+The first pre-amplifier with an active load could not bring its output to
+mid-rail over the corners. Two symmetrical pre-amplifiers of opposite
+polarity with lvt diode loads and ratio-2 mirrors replaced it.
+
+4.2 NAND enable stage skewed the edges
+--------------------------------------
+
+A NAND gate in the signal path for enable skewed the edges by 25 to 45 ps.
+Enable now clamps the pre-amplifier outputs, ``oa`` low and ``ob`` high, and
+the signal path holds inverters only.
+
+4.3 Slow mirror and weak pull-ups
+---------------------------------
+
+A slow NMOS mirror and weak pull-ups gave 33 ps of skew. The NMOS mirror uses
+the minimum length and the first inverters have strong PMOS devices.
+
+4.4 Clamps fought the cross-coupling
+------------------------------------
+
+Both sides clamped to the same level drew current through the cross-coupled
+pair while disabled. The clamps now hold the two sides at opposite levels.

@@ -34,7 +34,7 @@ each under `circuits/`.
 |---|---|---|
 | `delay_cell` | vdd vss inp inn outp outn vbp vbn | NMOS pair, diode and biased lvt loads, NMOS tail |
 | `ring` | vdd vss vbp vbn outp outn | four delay cells with one crossed link |
-| `vtoi` | vdd vss vctrl en enb vbn vfloor | degenerated transconductor, PTAT floor with static start-up, lvt mirror into the `vbn` diode, `vfloor`, enable inverter |
+| `vtoi` | vdd vss vctrl en enb vbn vfloor | degenerated transconductor with a follower path for the low end, PTAT floor with static start-up, lvt mirror into the four-finger `vbn` diode, `vfloor`, enable inverter |
 | `replica` | vdd vss vbp vbn vlow | one half of a delay cell with its input at VDD |
 | `ota` | vdd vss inp inn out vbn vfloor en | symmetrical OTA, tail on `vbn` plus a share on `vfloor` |
 | `core` | vdd vss vref vbn vfloor en vbp vlow | `ota`, `replica`, Miller capacitor and nulling resistor |
@@ -43,7 +43,44 @@ each under `circuits/`.
 
 ## 2 Results
 
-RESULTS
+The results below come from `signoff sim signoff/mamvco.toml BENCH --corner
+CORNER`, one run of each bench at each corner of the specification, on the
+schematic with estimated wire loads. No figure comes from an extracted layout
+yet, because the core is not drawn, and none from the model, which is not
+built yet. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
+high resistors and capacitors) and ff_hot (ff, 1.89 V, 100 C, low resistors
+and capacitors). Where a row is judged at both control ends or at both duty
+frequencies, the worst value is given.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_tt, f at 0.9 V | tune | 0.5 to 1.0 GHz (tt) | 0.792 GHz | 0.686 GHz | 0.942 GHz |
+| band_low, f at 0.4 V | tune | at most 0.5 GHz | 0.229 GHz | 0.224 GHz | 0.343 GHz |
+| band_high, f at 1.4 V | tune | at least 1.0 GHz | 1.598 GHz | 1.528 GHz | 1.692 GHz |
+| tunes, rising 0.1 V steps | tune | at least 10 | 10 | 10 | 10 |
+| duty at 0.5 and 1.0 GHz | tune | 45 to 55 % | 49.29 % | 50.28 % | 48.89 % |
+| power at 1.0 GHz | tune | at most 7 mW (tt) | 1.86 mW | 1.49 mW | 2.34 mW |
+| swing_error, 20 mismatch samples | swing | within 25 mV | 10.0 mV | 8.8 mV | 17.2 mV |
+| loop_pm, both ends | loop | at least 55 deg | 75.7 deg | 89.1 deg | 72.8 deg |
+| supply_shift, 1.71 to 1.89 V | supply | at most 4 % | 3.36 % | 3.79 % | 2.72 % |
+| settle, 200 ns after enable | startup | at most 1 % | 0.010 % | 0.078 % | 0.011 % |
+| model_agreement | model | at most 5 % | not built | | |
+| jitter (stretch) | model | at most 2 ps | not built | | |
+| swing_error_tight (stretch) | swing | within 10 mV | 10.0 mV, missed | 8.8 mV | 17.2 mV, missed |
+
+The configuration adds rows of its own, given in the next table with their
+figures from the same runs. The ring_follows row judges the ring's low level
+minus the replica's at each of the eleven tune steps, and the tune bench gives
+no other figure when a step lies outside that band. The bias rows judge the
+V-to-I block alone with its gate loads.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring_follows, ring minus replica low level | tune | -50 to 300 mV | 89 to 251 mV | 217 to 287 mV | 74 to 209 mV |
+| bias_start, tail within 0.5 % after enable | vtoi_settle | at most 100 ns | 68.5 ns | 55.5 ns | 72.1 ns |
+| bias_steps, smallest rise over a 0.1 V step | vtoi_staircase | at least 3 % | 7.10 % | 5.04 % | 10.84 % |
+| bias_supply, tail shift for 1.71 to 1.89 V | vtoi_staircase | at most 1 % | 0.55 % | 0.73 % | 0.63 % |
+| bias_off, supply current with enable low | vtoi_off | at most 1 uA | 0.0006 uA | 0.00004 uA | 0.29 uA |
 
 ## 3 Use
 
@@ -70,3 +107,18 @@ one list of what is not met yet.
 | `signoff/` | sign-off configuration, the specification's limits, the pending list |
 | `tests/` | measurement tests, their cases, planted faults |
 | `doc/` | design review findings, design notes |
+
+The benches in `benches/` are listed in the next table. Each one runs at every
+corner under `signoff run`, and any one of them runs alone with `signoff sim
+signoff/mamvco.toml BENCH --corner CORNER`.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| `tune` | whole VCO, control stepped 0.4 to 1.4 V | f_low_ghz, f_mid_ghz, f_high_ghz, rising_steps, duty_pct, power_mw, ring_offset_mv |
+| `startup` | whole VCO from enable, at both control ends | settle_pct |
+| `supply` | whole VCO at 1.71 and 1.89 V, control 0.4, 0.9 and 1.4 V | shift_pct |
+| `loop` | whole VCO, loop broken by Tian's injection at both control ends | pm_deg, crossover_mhz, a0_db, replica_gain_db, tail_ua |
+| `swing` | whole VCO operating point at both control ends, with mismatch | error_mv (tail current in its log) |
+| `vtoi_settle` | vtoi with its gate loads, from enable | reach_ns, settle_ns, floor_settle_ns |
+| `vtoi_staircase` | vtoi with its gate loads, control stepped | rising_steps, min_rise_pct, shift_pct |
+| `vtoi_off` | vtoi with enable low | idle_ua, vbn_mv, vfloor_mv |
