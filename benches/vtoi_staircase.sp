@@ -4,12 +4,13 @@
 * Schedule
 * ------------------------------------------------------------------------------
 * pick = 0 runs the corner supply, 1 vdd_min, 2 vdd_max
-.param pick   = 0
-.param supply = {pick == 0 ? vdd : (pick == 1 ? vdd_min : vdd_max)}
-.param tfirst = 150n
-.param tstep  = 60n
-.param tedge  = 1n
-.param dctrl  = {(vctrl_max - vctrl_min) / 10}
+.param pick    = 0
+.param nominal = {vdd}
+.param supply  = {pick == 0 ? nominal : (pick == 1 ? vdd_min : vdd_max)}
+.param tfirst  = 150n
+.param tstep   = 60n
+.param tedge   = 1n
+.param dctrl   = {(vctrl_max - vctrl_min) / 10}
 
 * ------------------------------------------------------------------------------
 * Supplies and drives
