@@ -30,9 +30,10 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
      - lvt mirrors M3 to M6, pair headroom budget at ss_cold and at the ff,
        100 C, 1.71 V crossing, mirror areas sized for the lvt mismatch.
      - loop bench prints A0 at every corner (CI).
-     - Open. A0 is 41 to 45 dB at both ends at tt and ss_cold. At ff_hot and 0.4 V A0 falls to 19 dB, where the OTA output
-       device leaves saturation (design notes 2.5). The headroom table of
-       the datasheet is not written yet and is on the pending list.
+     - Open. A0 is 41 to 45 dB at both ends at tt and ss_cold. At ff_hot
+       and 0.4 V A0 falls to 19 dB, where the OTA output device leaves
+       saturation (design notes 2.5). The headroom table of the datasheet
+       is not written yet and is on the pending list.
    * - 2
      - serious
      - V-to-I transconductor in triode above about 1.15 V control at ss_cold,
