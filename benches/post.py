@@ -50,7 +50,7 @@ def measure_levels(wave, stop):
     """Levels and tail current over the window that ends at stop."""
     start = stop - WINDOW
     time = wave["time"]
-    low, high = extremes(time, wave["v(xdut.outp)"], start, stop)
+    low, _ = extremes(time, wave["v(xdut.outp)"], start, stop)
     vlow = average(time, wave["v(xdut.vlow)"], start, stop)
     return {
         "control": average(time, wave["v(drive)"], start, stop),
@@ -61,18 +61,21 @@ def measure_levels(wave, stop):
     }
 
 
-def measure_step(wave, stop):
-    """Frequency, duty, power and levels over the window that ends at stop."""
+def measure_output(wave, stop):
+    """Frequency, duty and power over the window that ends at stop."""
     start = stop - WINDOW
     time, vdd = wave["time"], wave["v(vdd)"]
     level = average(time, vdd, start, stop) / 2
-    row = measure_levels(wave, stop)
-    row.update({
+    return {
         "ghz": frequency(time, wave["v(out)"], level, start, stop) / 1e9,
         "duty": 100 * duty(time, wave["v(out)"], level, start, stop),
         "mw": -average(time, vdd * wave["i(vvco)"], start, stop) * 1e3,
-    })
-    return row
+    }
+
+
+def measure_step(wave, stop):
+    """Frequency, duty, power and levels over the window that ends at stop."""
+    return {**measure_levels(wave, stop), **measure_output(wave, stop)}
 
 
 def steps(wave):
@@ -130,7 +133,7 @@ def tune(folder):
         print(f"no figure: {error}")
         return
 
-    rows = [measure_step(wave, stop) for stop in ends]
+    rows = [{**row, **measure_output(wave, stop)} for row, stop in zip(levels, ends)]
     for row in rows:
         print(f"step {row['control']:.2f} V: {row['ghz']:.4f} GHz, duty {row['duty']:.2f} %, "
               f"{row['mw']:.3f} mW, tail {row['tail_ua']:.1f} uA, ring low {row['ring_low']:.4f} V, "
