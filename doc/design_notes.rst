@@ -66,7 +66,7 @@ was raised instead of the replica's, see 2.4.
 
 With B = 1 the large nulling resistor lifted the crossover at the 1.4 V end
 to 200 to 300 MHz, past the replica pole. B = 0.5 keeps B gm1 (Rz - 1/gm)
-below one there, and the 1.4 V crossover is 57 MHz at tt.
+below one there, and the loop bench now reads a 1.4 V crossover of 43 MHz at tt.
 
 2.4 OTA gain of 34 dB
 ---------------------
