@@ -42,7 +42,7 @@ iinj     0      vlow  dc 0 ac 0
 
 * copy of one delay-cell tail
 vsense   sense    0  0.6
-xsense   sense vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.35 pd=26.32 ps=31.16
+xsense   sense vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16
 
 .control
 set num_threads=1

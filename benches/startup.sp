@@ -31,7 +31,7 @@ xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1
 cload    out 0  10f
 
 vsense   sense    0  0.6
-xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.35 pd=26.32 ps=31.16
+xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ cload    out 0  10f
 * Copy of one delay-cell tail on vbn, drain held at a typical tail voltage,
 * so the bench can report the tail current without probing a device.
 vsense   sense    0  0.6
-xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.35 pd=26.32 ps=31.16
+xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16
 
 .control
 set num_threads=1

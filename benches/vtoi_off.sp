@@ -12,7 +12,7 @@ xenable  drive    0 0 aux aux en  sky130_fd_sc_hd__buf_2
 xdut     vdd 0 vctrl en enb vbn vfloor  vtoi
 
 vtail    tail     0  1.0
-xtail1   tail vbn    0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.35 pd=26.32 ps=31.16
+xtail1   tail vbn    0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16
 xotaf    tail vfloor 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 .control

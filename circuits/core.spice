@@ -2,11 +2,13 @@
 * core.spice - replica bias loop with Miller compensation
 * ==============================================================================
 
-.subckt core vdd vss vref vbn vfloor en vbp vlow
+.subckt core vdd vss vref fb vbn vfloor en vbp vlow
 
 * loop
-* A rising vbp lowers vlow, so vlow drives the non-inverting input.
-xota  vdd vss vlow vref vbp vbn vfloor en  ota
+* A rising vbp lowers vlow, so vlow drives the non-inverting input. That
+* input is the port fb, tied to vlow at the top level, so that a bench can
+* break the loop outside the drawn core.
+xota  vdd vss fb   vref vbp vbn vfloor en  ota
 xrep  vdd vss vbp vbn vlow                 replica
 
 * miller compensation

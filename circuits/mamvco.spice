@@ -8,7 +8,7 @@
 xbias   vdd vss vctrl en enb vbn vfloor          vtoi
 
 * replica loop
-xcore   vdd vss vref vbn vfloor en vbp vlow      core
+xcore   vdd vss vref vlow vbn vfloor en vbp vlow core
 
 * oscillator
 xring   vdd vss vbp vbn outp outn                ring

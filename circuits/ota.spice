@@ -23,9 +23,9 @@ xm7   d6   d6     vss  vss sky130_fd_pr__nfet_01v8     w=4  l=4        ad=1.16 a
 xm8   out  d6     vss  vss sky130_fd_pr__nfet_01v8     w=4  l=4        ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * tail
-* One vtoi unit tracks the delay-cell tail, four floor units keep the slew
+* Two tail fingers track the delay-cell tail, four floor units keep the slew
 * rate at the low control end.
-xm9a  tail vbn    vss  vss sky130_fd_pr__nfet_01v8     w=6  l=1        ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm9a  tail vbn    vss  vss sky130_fd_pr__nfet_01v8     w=6  l=1   nf=2 ad=0.87 as=1.74 pd=7.16  ps=12.58
 xm9b  tail vfloor vss  vss sky130_fd_pr__nfet_01v8     w=24 l=1   nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * disable pull-up

@@ -54,8 +54,8 @@ xb5    vcn    vcn    vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2         
 * floor copies
 * xf1 sinks twice the core current from pgm. The floor then passes through
 * the summing mirror, and its standing current keeps pgm fast at the low end.
-xf1    df1    nref   vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.5   nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9
-xfc    pgm    vcn    df1    vss sky130_fd_pr__nfet_01v8     w=16    l=0.5   nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9
+xf1    df1    nref   vss    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
+xfc    pgm    vcn    df1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
 * half the core current into the vfloor diode
 xf2    dfl    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=1           ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
@@ -71,7 +71,7 @@ xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2
 xg1    pgm    vctrl  sgm    vss sky130_fd_pr__nfet_01v8     w=32    l=2     nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9
 * 4.6 kOhm sets a tail of 135 uA at 1.4 V, tt. More current would run the
 * ring past what the buffer can follow at 1.71 V.
-xrg    sgm    sw     vss        sky130_fd_pr__res_high_po   w=4     l=54
+xrg    sgm    sw     vss        sky130_fd_pr__res_high_po   w=4     l=67.5
 xg2    sw     en     vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 
 * low-end path
@@ -98,9 +98,9 @@ xco    vbn    vcp    sum    vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=1
 
 * output diodes
 * xd1 has the geometry of one delay-cell tail, so each tail copies the
-* output current one to one, and four fingers drive the 1.3 pF of tail
-* gates. The OTA's single finger on vbn takes a quarter of a tail.
-xd1    vbn    vbn    vss    vss sky130_fd_pr__nfet_01v8     w=24    l=1     nf=4  ad=3.48   as=4.35   pd=26.32  ps=31.16
+* output current one to one, and eight fingers drive the 1.3 pF of tail
+* gates. The OTA's two fingers on vbn take a quarter of a tail.
+xd1    vbn    vbn    vss    vss sky130_fd_pr__nfet_01v8     w=24    l=1     nf=8  ad=3.48   as=4.35   pd=28.64  ps=28.16
 xd2    vfloor vfloor vss    vss sky130_fd_pr__nfet_01v8     w=6     l=1           ad=1.74   as=1.74   pd=12.58  ps=12.58
 
 * disable
