@@ -2,10 +2,12 @@
 # Makefile - mamvco build, benches and tests
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON    ?= python3
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+JOBS      ?= 4
 
-.PHONY: all tune test unit signoff clean
+.PHONY: all tune test unit signoff crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -35,6 +37,16 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Long transients at the crossings
+# ------------------------------------------------------------------------------
+# Run by hand, not in CI. Each bench prints its figures for every crossing, and
+# the logs stay in build/crossings.
+
+crossings:
+	signoff sim signoff/crossings.toml tune startup supply --corner $(CROSSINGS) \
+		-j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

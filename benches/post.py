@@ -22,9 +22,13 @@ POWER_AT_GHZ    = 1.0
 # reference drop (a four-stage ring does not settle within each half period)
 # and below it by at most RING_BELOW_MV. Outside that band the ring no longer
 # follows the replica, and tune gives no figure but the offsets. The ring_follows
-# row of signoff/mamvco.toml holds the offsets to the same band at a 0.6 V drop.
+# row of signoff/mamvco.toml holds the offsets to the same band at a 0.4 V drop.
 RING_ABOVE_SHARE = 0.5
 RING_BELOW_MV    = 50
+
+# The ring's swing is judged at the steps inside the band, where the loop is
+# designed to hold it.
+SWING_BAND_GHZ   = (0.5, 1.0)
 
 COLUMNS = ["time", "v(drive)", "v(vdd)", "i(vvco)", "v(out)", "v(xdut.outp)",
            "v(xdut.outn)", "v(xdut.vlow)", "i(vsense)"]
@@ -50,11 +54,13 @@ def measure_levels(wave, stop):
     """Levels and tail current over the window that ends at stop."""
     start = stop - WINDOW
     time = wave["time"]
-    low, _ = extremes(time, wave["v(xdut.outp)"], start, stop)
+    low, high = extremes(time, wave["v(xdut.outp)"], start, stop)
+    low_n, high_n = extremes(time, wave["v(xdut.outn)"], start, stop)
     vlow = average(time, wave["v(xdut.vlow)"], start, stop)
     return {
         "control": average(time, wave["v(drive)"], start, stop),
         "ring_low": low,
+        "ring_swing": min(high - low, high_n - low_n),
         "replica_low": vlow,
         "ring_offset_mv": 1000 * (low - vlow),
         "tail_ua": tail_ua(wave, start, stop),
@@ -102,6 +108,15 @@ def swing_drop():
     return drop
 
 
+def ring_swings(rows, drop):
+    """Single-ended ring swing, the smaller of the two outputs, as a share of the drop.
+
+    Only steps inside SWING_BAND_GHZ count."""
+    low, high = SWING_BAND_GHZ
+    return [(row["control"], 100 * row["ring_swing"] / drop) for row in rows
+            if low <= row["ghz"] <= high]
+
+
 def check_ring(rows, drop):
     above = 1000 * RING_ABOVE_SHARE * drop
     for row in rows:
@@ -137,7 +152,15 @@ def tune(folder):
     for row in rows:
         print(f"step {row['control']:.2f} V: {row['ghz']:.4f} GHz, duty {row['duty']:.2f} %, "
               f"{row['mw']:.3f} mW, tail {row['tail_ua']:.1f} uA, ring low {row['ring_low']:.4f} V, "
-              f"replica low {row['replica_low']:.4f} V, offset {row['ring_offset_mv']:.1f} mV")
+              f"replica low {row['replica_low']:.4f} V, offset {row['ring_offset_mv']:.1f} mV, "
+              f"ring swing {100 * row['ring_swing'] / drop:.1f} % of the drop")
+
+    swings = ring_swings(rows, drop)
+    if not swings:
+        print(f"no figure: no step between {SWING_BAND_GHZ[0]} and {SWING_BAND_GHZ[1]} GHz "
+              f"for the ring swing")
+    for _, share in swings:
+        say("ring_swing_pct", share)
 
     ghz = [row["ghz"] for row in rows]
     figures = [("f_low_ghz", ghz[0]), ("f_mid_ghz", ghz[5]), ("f_high_ghz", ghz[-1]),

@@ -21,15 +21,12 @@ which leaves the biased half conducting at every corner.
 1.2 Ring swing short of the replica's at ss_cold
 ------------------------------------------------
 
-At ss_cold the lvt diode half (threshold about 0.69 V at -40 C) does not
-conduct at the 0.6 V drop, so the load of a falling output is a saturated
-current source and the output only creeps towards the replica's level. The
-tune bench reads the ring's low level 217 mV above the replica's at 0.4 V and
-up to 287 mV above it at 1.2 V, a ring swing of about 0.38 V. At tt the
-difference is 89 mV at 0.4 V and grows to 251 mV at 1.2 V, where the outputs
-have no time to settle. The swing drop is already the largest that the
-specification allows, so no fix is in the circuit. The tune bench refuses
-its figures beyond 300 mV, which leaves 13 mV at ss_cold on the schematic.
+At ss_cold the lvt diode half (threshold about 0.69 V at -40 C) did not
+conduct at the 0.6 V drop, so the load of a falling output was a saturated
+current source and the output only crept towards the replica's level. The
+tune bench read the ring's low level 217 mV above the replica's at 0.4 V and
+up to 287 mV above it at 1.2 V, a ring swing of about 0.38 V. The swing drop
+is now 0.4 V and the biased load works in triode at the low level (1.4).
 
 1.3 Supply shift near its limit at the 0.4 V end
 ------------------------------------------------
@@ -41,6 +38,32 @@ smallest tail current. The tail devices (L 1 um) see the whole supply change
 across their drains, and the ring's low level is not clamped at ss_cold
 (1.2). No fix is in the circuit yet. A longer tail channel, changed together
 in every device on ``vbn``, is the first thing to try.
+
+1.4 Ring swing set by the loads
+-------------------------------
+
+With the 0.4 V drop and the load of 1.2 (biased half W 2 um L 0.5 um,
+``vbp`` 1.24 V at tt) the biased half was saturated at the replica's low
+level and the diode half barely conducted, so a falling output approached
+that level with almost no net current. The ring's single-ended swing at
+0.9 V was about 57 % of the drop at tt, and f_mid read 1.01 GHz, above the
+specification's band. The biased half is now W 3 um L 0.5 um. At the replica's
+low level it needs a VSG of about twice its threshold for the 1.0 GHz
+current, so it works in triode there, and its current still doubles across
+the band. The ring's swing is now 77 to 83 % of the drop at the in-band
+tune steps at tt (tune bench, ring_swing row).
+
+1.5 Replica at one full tail short at ss_cold
+---------------------------------------------
+
+With the triode load and a replica tail equal to a ring tail, the ring's
+swing at ss_cold and 0.5 GHz was only 62 to 66 % of the drop. The ring's
+outputs settle only part of the way within a half period, so a ring output
+that swings from a load biased for exactly one tail current turns before it
+reaches the replica's level. The replica tail now has 7 of the ring tail's 8
+fingers, so the loop biases the load for 14 % less current than a ring tail
+carries, and a ring output runs on past the replica's level within the half
+period.
 
 2. Replica loop
 ===============

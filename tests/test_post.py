@@ -11,7 +11,8 @@ from waves import MeasureError
 STEP = 5e-12
 HOLD = 40e-9
 VDD  = 1.8
-VLOW = 1.2
+DROP = 0.4
+VLOW = VDD - DROP
 
 
 def clock(phase, share):
@@ -55,7 +56,7 @@ TUNE = [(0.4 + 0.1 * k, 0.2 + 0.13 * k, 0.48 + 0.004 * k, 1.0 + 0.3 * k) for k i
 
 @pytest.fixture(autouse=True)
 def corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VSWING", "0.6")
+    monkeypatch.setenv("SIGNOFF_VSWING", str(DROP))
 
 
 def figures(capsys):
@@ -85,9 +86,11 @@ def test_tune_known_answers(tmp_path, capsys):
     assert found["duty_pct"][0] == pytest.approx(low_duty, abs=0.05)
     assert found["duty_pct"][1] == pytest.approx(high_duty, abs=0.05)
     assert found["power_mw"][0] == pytest.approx(1.0 + 0.3 * (6 + 0.02 / 0.13), rel=1e-3)
-    # ring low level 1.8 - 0.6 * 0.6 = 1.44 V against the replica's 1.2 V
+    # ring low level 1.8 - 0.6 * 0.4 = 1.56 V against the replica's 1.4 V
     assert len(found["ring_offset_mv"]) == 11
-    assert found["ring_offset_mv"] == pytest.approx([240] * 11, abs=2)
+    assert found["ring_offset_mv"] == pytest.approx([160] * 11, abs=2)
+    # steps 3 to 6 (0.59 to 0.98 GHz) lie in the band, each with 60 % of the drop
+    assert found["ring_swing_pct"] == pytest.approx([60] * 4, abs=0.5)
 
 
 def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
@@ -100,20 +103,21 @@ def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
 
 
 def test_tune_short_ring_swing_gives_only_offsets(tmp_path, capsys):
-    # ring low level 420 mV above the replica's, past half the 0.6 V drop
+    # ring low level 280 mV above the replica's, past half the 0.4 V drop
     write(tmp_path / "tune.txt", *stepped(TUNE, ratio=0.3))
     post.tune(str(tmp_path))
     found = figures(capsys)
-    assert found["ring_offset_mv"] == pytest.approx([420] * 11, abs=2)
+    assert found["ring_offset_mv"] == pytest.approx([280] * 11, abs=2)
+    assert "ring_swing_pct" not in found
     assert "f_mid_ghz" not in found and "f_high_ghz" not in found
 
 
 def test_tune_ring_below_replica_gives_only_offsets(tmp_path, capsys):
-    # ring low level 120 mV below the replica's
+    # ring low level 80 mV below the replica's
     write(tmp_path / "tune.txt", *stepped(TUNE, ratio=1.2))
     post.tune(str(tmp_path))
     found = figures(capsys)
-    assert found["ring_offset_mv"] == pytest.approx([-120] * 11, abs=2)
+    assert found["ring_offset_mv"] == pytest.approx([-80] * 11, abs=2)
     assert "f_low_ghz" not in found
 
 
@@ -124,8 +128,8 @@ def test_tune_one_short_step_refuses_figures(tmp_path, capsys, step):
     write(tmp_path / "tune.txt", *stepped(TUNE, ratio=ratio))
     post.tune(str(tmp_path))
     found = figures(capsys)
-    assert found["ring_offset_mv"][step] == pytest.approx(420, abs=2)
-    assert found["ring_offset_mv"][10 - step] == pytest.approx(240, abs=2)
+    assert found["ring_offset_mv"][step] == pytest.approx(280, abs=2)
+    assert found["ring_offset_mv"][10 - step] == pytest.approx(160, abs=2)
     assert "f_mid_ghz" not in found
 
 
@@ -155,14 +159,48 @@ def test_tune_stopped_ring_in_band_fails(tmp_path, capsys):
 
 
 def test_tune_ring_bound_follows_the_drop(tmp_path, capsys, monkeypatch):
-    # 240 mV passes at a 0.6 V drop but not at 0.4 V, whose bound is 200 mV
+    # 160 mV passes at a 0.4 V drop but not at 0.3 V, whose bound is 150 mV
     write(tmp_path / "tune.txt", *stepped(TUNE))
-    monkeypatch.setenv("SIGNOFF_VSWING", "0.4")
+    monkeypatch.setenv("SIGNOFF_VSWING", "0.3")
     post.tune(str(tmp_path))
     assert "f_mid_ghz" not in figures(capsys)
 
 
-@pytest.mark.parametrize("value", [None, "", "0.6 V", "-0.6"])
+def test_tune_ring_swing_in_band_only(tmp_path, capsys):
+    # A short swing at 0.2 GHz (step 0) and at 1.5 GHz (step 10) lies outside
+    # the band and is not judged. Step 4 (0.72 GHz) swings 0.55 of the drop.
+    ratio = [0.8] * 11
+    ratio[0] = ratio[10] = 0.52
+    ratio[4] = 0.55
+    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=ratio))
+    post.tune(str(tmp_path))
+    found = figures(capsys)
+    assert found["ring_swing_pct"] == pytest.approx([80, 55, 80, 80], abs=0.5)
+
+
+@pytest.mark.parametrize("short", ["v(xdut.outp)", "v(xdut.outn)"])
+def test_tune_ring_swing_takes_the_smaller_output(tmp_path, capsys, short):
+    # One output swings 0.32 V (80 %), the other is squeezed to 0.2 V (50 %)
+    # about its own centre at every step.
+    time, columns = stepped(TUNE, ratio=0.8)
+    centre = (columns[short].max() + columns[short].min()) / 2
+    columns[short] = centre + (columns[short] - centre) * 0.2 / 0.32
+    write(tmp_path / "tune.txt", time, columns)
+    post.tune(str(tmp_path))
+    assert figures(capsys)["ring_swing_pct"] == pytest.approx([50] * 4, abs=0.5)
+
+
+def test_tune_no_step_in_band_gives_no_swing(tmp_path, capsys):
+    fast = [(c, 1.2 + 0.1 * k, d, p) for k, (c, g, d, p) in enumerate(TUNE)]
+    write(tmp_path / "tune.txt", *stepped(fast))
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "ring_swing_pct" not in output
+    assert "no figure: no step between 0.5 and 1.0 GHz" in output
+
+
+@pytest.mark.parametrize("value", [None, "", "0.4 V", "-0.4"])
 def test_tune_needs_the_swing_drop(tmp_path, monkeypatch, value):
     write(tmp_path / "tune.txt", *stepped(TUNE))
     if value is None:
