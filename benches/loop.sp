@@ -1,5 +1,6 @@
 * loop - replica bias loop gain by Tian's injection at both control ends
 .include circuits/ring.spice
+.include circuits/core.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and drives
@@ -20,23 +21,15 @@ venable  drive    0  {vdd}
 xenable  drive    0 0 aux aux en  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Bias and ring
+* Bias, core and ring
 * ------------------------------------------------------------------------------
-xbias    vdd 0 vctrl en enb vbn vfloor  vtoi
-xring    vdd 0 vbp vbn outp outn        ring
-
-* ------------------------------------------------------------------------------
-* Replica loop, wired as in core
-* ------------------------------------------------------------------------------
-xota     vdd 0 probe vref vbp vbn vfloor en  ota
-xrep     vdd 0 vbp vbn vlow                  replica
-xcc      vbp  mid       sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xrz      mid  vlow 0    sky130_fd_pr__res_high_po  w=1  l=20
-cwb      vbp  0  20f
+xbias    vdd 0 vctrl en enb vbn vfloor          vtoi
+xcore    vdd 0 vref probe vbn vfloor en vbp vlow  core
+xring    vdd 0 vbp vbn outp outn                ring
 
 * Tian probe
-* The series source sits between vlow and the OTA gate, so vlow keeps the
-* OTA input load in both runs.
+* The series source sits between vlow and the core's fb port, outside the
+* core, so vlow keeps the OTA input load in both runs.
 vinj     probe  vlow  dc 0 ac 0
 iinj     0      vlow  dc 0 ac 0
 
