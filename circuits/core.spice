@@ -12,10 +12,12 @@ xota  vdd vss fb   vref vbp vbn vfloor en  ota
 xrep  vdd vss vbp vbn vlow                 replica
 
 * miller compensation
-* Rz is about 1.15/gm of the replica load at the 0.4 V end (6.7 kOhm at tt),
-* so the Miller zero stays in the left half-plane at every corner.
-xcc   vbp  mid       sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xrz   mid  vlow vss  sky130_fd_pr__res_high_po  w=1  l=20
+* Rz is about 19 kOhm, 1.7/gm of the replica load at the 0.4 V end at tt and
+* above 1/gm at ff_hot, so the Miller zero stays in the left half-plane. A
+* larger Rz or Cc slows the settling tail after start-up, whose time constant
+* is Cc (Rz + 1/gm) at ss_cold.
+xcc   vbp  mid       sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xrz   mid  vlow vss  sky130_fd_pr__res_high_po  w=1  l=56
 
 * estimated wire load
 cwb   vbp  vss 20f

@@ -5,27 +5,34 @@
 .subckt ota vdd vss inp inn out vbn vfloor en
 
 * input pair
-* Weak inversion (gm/ID about 21 at tt) for a low VDSsat under the lvt diodes.
-xm1   d1   inp    tail vss sky130_fd_pr__nfet_01v8     w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xm2   d2   inn    tail vss sky130_fd_pr__nfet_01v8     w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* Moderate inversion (gm/ID about 15 at tt) on purpose: slew current per unit
+* of crossover is ID/gm, so the pair carries the current that start-up needs
+* without pushing the crossover past the replica pole at the 0.4 V end.
+xm1   d1   inp    tail vss sky130_fd_pr__nfet_01v8     w=8  l=1   nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
+xm2   d2   inn    tail vss sky130_fd_pr__nfet_01v8     w=8  l=1   nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 
-* pmos mirrors, B = 0.5
-* Mirror ratio of one half keeps B gm1 (Rz - 1/gm) below one at the high
-* control end, so the fixed nulling resistor cannot lift the crossover there.
-* Area 45 um2 on the diodes sets the lvt offset, L = 1.5 the gain.
-xm3   d1   d1     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=4.35 as=8.70 pd=30.58 ps=61.16
-xm5   out  d1     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.5      ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm4   d2   d2     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=4.35 as=8.70 pd=30.58 ps=61.16
-xm6   d6   d2     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.5      ad=4.35 as=4.35 pd=30.58 ps=30.58
+* pmos mirrors, B = 1
+* The output halves run at the diodes' current density, a VSDsat of 0.21 V at
+* ff, 100 C, high R, so vbp reaches about VDD - 0.2 V. L = 1.5 on the output
+* halves sets the gain; the diodes stay at L = 1 to keep the mirror pole high.
+xm3   d1   d1     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm5   out  d1     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm4   d2   d2     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm6   d6   d2     vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * nmos mirror
-xm7   d6   d6     vss  vss sky130_fd_pr__nfet_01v8     w=4  l=4        ad=1.16 as=1.16 pd=8.58  ps=8.58
-xm8   out  d6     vss  vss sky130_fd_pr__nfet_01v8     w=4  l=4        ad=1.16 as=1.16 pd=8.58  ps=8.58
+* W/L of 8 holds VDSsat near 0.1 V at ss_cold, so xm8 stays saturated with
+* vbp down to 0.2 V, and sets the balanced output (d6) at 0.6 to 0.7 V, the
+* middle of the vbp range. L = 4 for the output resistance.
+xm7   d6   d6     vss  vss sky130_fd_pr__nfet_01v8     w=32 l=4   nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm8   out  d6     vss  vss sky130_fd_pr__nfet_01v8     w=32 l=4   nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * tail
-* Two tail fingers track the delay-cell tail, four floor units keep the slew
-* rate at the low control end.
-xm9a  tail vbn    vss  vss sky130_fd_pr__nfet_01v8     w=6  l=1   nf=2 ad=0.87 as=1.74 pd=7.16  ps=12.58
+* One finger of the delay-cell tail unit (W3 L1) gives an eighth of a ring
+* tail; four floor units keep the slew rate at the low control end. A second
+* tracking finger costs phase margin at the 1.4 V end at ss_cold, where the
+* high-R nulling resistor already holds the loop gain up past the zero.
+xm9a  tail vbn    vss  vss sky130_fd_pr__nfet_01v8     w=3  l=1        ad=0.87 as=0.87 pd=6.58  ps=6.58
 xm9b  tail vfloor vss  vss sky130_fd_pr__nfet_01v8     w=24 l=1   nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * disable pull-up
