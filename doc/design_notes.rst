@@ -88,8 +88,10 @@ was raised instead of the replica's, see 2.4.
 ---------------------------------------
 
 With B = 1 the large nulling resistor lifted the crossover at the 1.4 V end
-to 200 to 300 MHz, past the replica pole. B = 0.5 keeps B gm1 (Rz - 1/gm)
-below one there, and the loop bench now reads a 1.4 V crossover of 43 MHz at tt.
+to 200 to 300 MHz, past the replica pole. B was set to 0.5, which kept
+B gm1 (Rz - 1/gm) below one there. With the triode load B = 0.5 no longer
+settled in time (2.8), and B is back near 1 with the pair in moderate
+inversion (2.7).
 
 2.4 OTA gain of 34 dB
 ---------------------
@@ -101,11 +103,49 @@ L 1.5 um) raised A0 to 41 dB at 0.4 V and 45 dB at 1.4 V at tt.
 2.5 Weak loop at the 0.4 V end at ff_hot
 ----------------------------------------
 
-At ff_hot and 0.4 V the lvt loads need little gate drive for the floor
-current, so ``vbp`` sits 0.19 V below VDD, M5 leaves saturation and A0 falls
-to 17.5 dB. The replica's low level then sits 13.5 mV above the reference.
-This is inside the swing_error limit but uses half of it, and no fix is in
-the circuit yet.
+At ff_hot and 0.4 V the saturated lvt loads of the 0.6 V drop needed little
+gate drive for the floor current, so ``vbp`` sat 0.19 V below VDD, M5 left
+saturation and A0 fell to 17.5 dB. The triode load of 1.4 now holds ``vbp``
+near 1.34 V there (ff, 100 C, 1.89 V, high R and C), where M5 has 0.55 V
+across it against a VDSsat of 0.21 V.
+
+2.6 Miller zero in the right half-plane with the triode load
+------------------------------------------------------------
+
+With the triode load the loop bench read 36.6 degrees at tt and 26.6 degrees
+at ff_hot at the 0.4 V end. There 1/gm of the replica load is about 11 kOhm,
+above the 7 kOhm nulling resistor, so the zero had moved into the right
+half-plane. The resistor is now about 19 kOhm (W 1 um L 56 um).
+
+2.7 Crossover beside the replica pole with B = 1
+------------------------------------------------
+
+B = 1 with the weak-inversion pair (W 24 um L 0.5 um) put the crossover at
+the 0.4 V end at 27 to 35 MHz, next to the replica pole, and the phase margin
+at ff_hot was 32 degrees. The pair is now W 8 um L 1 um in moderate inversion
+(gm/ID about 15 at tt), which gives more slew current for the same crossover.
+A wider NMOS mirror (W 48 um L 4 um) cost another 17 degrees through its pole
+at the ff_hot low end, and the mirror is W 32 um L 4 um.
+
+2.8 Slow creep after the slew
+-----------------------------
+
+With Cc of 1.46 pF the startup bench read 5.66 % at 200 ns at ss_cold and
+0.4 V, although ``vlow`` was within 2.4 mV by then. At that end the ring's
+frequency moves about 1 % for each millivolt of ``vbp``, and after the slew
+``vbp`` crept back with a time constant of about Cc (Rz + 1/gm). Cc is now
+0.88 pF with the OTA current scaled to it, and the settling error is
+0.27 % there.
+
+2.9 OTA gain short of 50 dB
+---------------------------
+
+The output stage now reaches ``vbp`` of 0.26 V at ss_cold with the control
+at VDD, with the NMOS mirror saturated, but A0 is 39 to 40 dB at most
+corners and 32 dB at the 1.4 V end of the ff, 100 C, 1.71 V crossing. The
+limit is the output conductance of M5, and a longer M5 lowers the mirror pole
+on ``d1``. The systematic swing error is at most 6.8 mV. With mismatch the
+swing_error_tight stretch row is missed (design review, finding 20).
 
 3. Bias
 =======

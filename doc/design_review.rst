@@ -130,9 +130,37 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
        steps, so tune gives no band figure at all, and a fault planted
        against band_high was not caught for that reason.
 
-2. Checked and found sound
+2. Second review
+================
+
+The first circuit was reviewed from its netlists and waveforms, run at the
+corner crossings and with bad inputs, and the repairs proposed for it were
+read by a reviewer who looked for faults in them. The swing drop of the
+specification was lowered from 0.6 to 0.4 V at that review (finding 15).
+The table below gives findings 12 to 21 in the same form as the first
+table. The crossings are the corners of ``signoff/crossings.toml``, run in CI
+for the short benches. Figures are from the schematic runs named in the
+README's results tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 34 28 15 10
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+@@SECOND@@
+
+3. Checked and found sound
 ==========================
 
-The reviewers found no fault in the loop's sign and its single equilibrium at
-start, the delay-cell pair and tail headroom at 1.71 V, the power budget, and
-the delay-cell pair offset.
+The first reviewers found no fault in the loop's sign and its single
+equilibrium at start, the delay-cell pair and tail headroom at 1.71 V, the
+power budget, and the delay-cell pair offset. The second review found the
+Miller zero in the left half-plane with the nulling resistor then in place,
+the ring pair and tail in saturation at ss_cold up to 300 uA, about 0.45 V
+across the OTA pair at ss_cold, one loop equilibrium from enable, and Tian's
+injection at ``fb`` exact with an extracted core.

@@ -6,7 +6,9 @@ control voltage of 0.4 to 1.4 V from a 1.71 to 1.89 V supply, -40 to 100 C. A
 four-stage ring of NMOS differential pairs with symmetric lvt PMOS loads sets
 the frequency through its tail current. A replica half-cell and a symmetrical
 OTA hold the ring's swing by setting the shared load bias so that the
-replica's low level equals the swing reference, VDD - 0.6 V. The OTA's tail
+replica's low level equals the swing reference, VDD - 0.4 V. The biased half
+of each load works in triode at that level, so the ring's outputs follow the
+replica's level across the band. The OTA's tail
 tracks the ring's tail current with a fixed share from the floor reference
 beside it, so the loop keeps its phase margin over the whole control range.
 
@@ -34,10 +36,10 @@ each under `circuits/`.
 |---|---|---|
 | `delay_cell` | vdd vss inp inn outp outn vbp vbn | NMOS pair, diode and biased lvt loads, NMOS tail |
 | `ring` | vdd vss vbp vbn outp outn | four delay cells with one crossed link |
-| `vtoi` | vdd vss vctrl en enb vbn vfloor | degenerated transconductor with a follower path for the low end, PTAT floor with static start-up, lvt mirror into the four-finger `vbn` diode, `vfloor`, enable inverter |
+| `vtoi` | vdd vss vctrl en enb vbn vfloor | degenerated transconductor with a follower path for the low end, PTAT floor with static start-up, lvt mirror into the `vbn` diode of one tail's geometry, `vfloor`, enable inverter |
 | `replica` | vdd vss vbp vbn vlow | one half of a delay cell with its input at VDD |
 | `ota` | vdd vss inp inn out vbn vfloor en | symmetrical OTA, tail on `vbn` plus a share on `vfloor` |
-| `core` | vdd vss vref vbn vfloor en vbp vlow | `ota`, `replica`, Miller capacitor and nulling resistor |
+| `core` | vdd vss vref fb vbn vfloor en vbp vlow | `ota`, `replica`, Miller capacitor and nulling resistor; `fb` is the OTA's non-inverting input, tied to `vlow` in `mamvco` |
 | `buffer` | vdd vss inp inn en out | differential to CMOS, output low when disabled |
 | `mamvco` | vdd vss vctrl vref en out | top level |
 
