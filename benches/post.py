@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# post.py - figures from the tune, startup and supply runs
+# post.py - figures from the tune, startup, supply and rail runs
 # ==============================================================================
 
 import os
 import sys
 
-from waves import (MeasureError, at_crossing, average, crossings, duty, extremes,
-                   frequency, periods, read_table, rising_steps, step_ends, worst)
+from waves import (MeasureError, at_crossing, average, crossings, cycles, duty, extremes,
+                   frequency, periods, read_table, rising_steps, schmitt_rises, step_ends, worst)
 
 WINDOW          = 30e-9    # measured at the end of each control step
 SETTLE_AT       = 200e-9   # after enable
@@ -25,6 +25,20 @@ POWER_AT_GHZ    = 1.0
 # row of signoff/mamvco.toml holds the offsets to the same band at a 0.6 V drop.
 RING_ABOVE_SHARE = 0.5
 RING_BELOW_MV    = 50
+
+# rail: edges are counted over RAIL_WINDOW ending RAIL_MARGIN before the end
+# of a run of RAIL_RUN, so that an edge follows the window in each wave.
+# Logic levels switch at 30 and 70 % of VDD, the ring's differential at
+# plus and minus RING_BAND, so a wiggle that stays inside makes no edge.
+RAIL_RUN        = 550e-9
+RAIL_WINDOW     = 250e-9
+RAIL_MARGIN     = 5e-9
+RAIL_LOW        = 0.3
+RAIL_HIGH       = 0.7
+RING_BAND       = 0.1
+RING_CYCLES_MIN = 10
+RAIL_ENDS       = ("vdd", "max", "zero")
+RAIL_JUDGED     = ("vdd", "zero")
 
 COLUMNS = ["time", "v(drive)", "v(vdd)", "i(vvco)", "v(out)", "v(xdut.outp)",
            "v(xdut.outn)", "v(xdut.vlow)", "i(vsense)"]
@@ -185,7 +199,61 @@ def supply(folder):
         say("shift_pct", shift)
 
 
-BENCHES = {"tune": tune, "startup": startup, "supply": supply}
+def rail_columns():
+    names = ["time", "v(vdd)"]
+    for end in RAIL_ENDS:
+        names += [f"v(out_{end})", f"v(q_{end})", f"v(x{end}.outp)", f"v(x{end}.outn)"]
+    return names
+
+
+def rail_counts(wave, end, start, stop):
+    """Cycles of the ring, the buffer output and the divider over [start, stop]."""
+    time = wave["time"]
+    vdd = average(time, wave["v(vdd)"], start, stop)
+    low, high = RAIL_LOW * vdd, RAIL_HIGH * vdd
+    ring = wave[f"v(x{end}.outp)"] - wave[f"v(x{end}.outn)"]
+    counts = {
+        "ring": cycles(schmitt_rises(time, ring, -RING_BAND, RING_BAND), start, stop),
+        "out": cycles(schmitt_rises(time, wave[f"v(out_{end})"], low, high), start, stop),
+        "divider": cycles(schmitt_rises(time, wave[f"v(q_{end})"], low, high), start, stop),
+    }
+    if counts["ring"] < RING_CYCLES_MIN:
+        raise MeasureError(f"ring at control {end} makes {counts['ring']:.1f} cycles "
+                           f"in {(stop - start) * 1e9:.0f} ns")
+    return counts
+
+
+def missed(counts):
+    """Edges the buffer and the divider miss against the ring, in whole edges."""
+    return (round(abs(counts["ring"] - counts["out"]))
+            + round(abs(counts["ring"] / 2 - counts["divider"])))
+
+
+def rail(folder):
+    wave = read_table(os.path.join(folder, "rail.txt"), rail_columns())
+    last = wave["time"][-1]
+    if last < RAIL_RUN * (1 - 1e-6):
+        raise MeasureError(f"run ends at {last * 1e9:.1f} ns, short of {RAIL_RUN * 1e9:.0f} ns")
+    stop = last - RAIL_MARGIN
+    start = stop - RAIL_WINDOW
+
+    ghz, edges = {}, 0
+    for end in RAIL_ENDS:
+        counts = rail_counts(wave, end, start, stop)
+        ghz[end] = counts["ring"] / (stop - start) / 1e9
+        print(f"control {end}: ring {counts['ring']:.2f}, out {counts['out']:.2f}, "
+              f"divider {counts['divider']:.2f} cycles, {ghz[end]:.4f} GHz, missed {missed(counts)}")
+        if end in RAIL_JUDGED:
+            edges += missed(counts)
+
+    say("missed_edges", edges)
+    say("f_vdd_ghz", ghz["vdd"])
+    say("f_max_ghz", ghz["max"])
+    say("f_zero_ghz", ghz["zero"])
+    say("order_pct", 100 * (ghz["vdd"] / ghz["max"] - 1))
+
+
+BENCHES = {"tune": tune, "startup": startup, "supply": supply, "rail": rail}
 
 
 def main(argv):

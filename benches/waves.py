@@ -59,6 +59,36 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def schmitt_rises(time, value, low, high):
+    """Times at which value rises through high after last having been below low.
+
+    A level that wanders between low and high makes no edge."""
+    if not low < high:
+        raise MeasureError(f"hysteresis band {low} to {high} is empty")
+    state = np.full(len(value), -1)
+    state[value <= low] = 0
+    state[value >= high] = 1
+    known = np.where(state >= 0, np.arange(len(value)), 0)
+    held = state[np.maximum.accumulate(known)]
+    index = np.nonzero((held[:-1] == 0) & (held[1:] == 1))[0] + 1
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = value[index - 1], value[index]
+    return t0 + (high - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cycles(edges, start, stop):
+    """Cycles in [start, stop], with a fraction of the period at each end.
+
+    The edge count is interpolated at both ends, so a periodic wave gives the
+    window over its period whatever its phase. Where no edge lies beyond an
+    end, the whole edges in the window are counted instead."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) >= 2 and edges[0] <= start and edges[-1] >= stop:
+        count = np.arange(len(edges), dtype=float)
+        return float(np.interp(stop, edges, count) - np.interp(start, edges, count))
+    return float(len(inside(edges, start, stop)))
+
+
 def inside(times, start, stop):
     return times[(times >= start) & (times <= stop)]
 

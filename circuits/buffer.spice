@@ -9,14 +9,16 @@ xmei   enb   en    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as
 xmep   enb   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * bias reference
-* About 18 uA at tt. The poly resistor keeps the spread near that of VDD - VGS.
+* About 36 uA at tt, so that the pre-amplifiers follow the 2.2 GHz ring of
+* ff_hot with the control at VDD. The poly resistor keeps the spread near that
+* of VDD - VGS.
 xmsw   rtop  enb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb    rtop  nb    vss      sky130_fd_pr__res_high_po   w=0.35 l=50
+xrb    rtop  nb    vss      sky130_fd_pr__res_high_po   w=0.35 l=25
 xmbd   nb    nb    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbo   nb    enb   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pre-amplifier a
-* Small pair for 3.4 fF per input. Mirrors of ratio 2 give about 70 uA at oa,
+* Small pair for 3.4 fF per input. Mirrors of ratio 2 give about 140 uA at oa,
 * and the short NMOS mirror keeps the falling edge close behind the rising one.
 xm1a   d1a   inp   ta   vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xm2a   d2a   inn   ta   vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58

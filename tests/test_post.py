@@ -2,11 +2,16 @@
 # test_post.py - bench figures from synthetic runs with known answers
 # ==============================================================================
 
+import os
+import shutil
+
 import numpy as np
 import pytest
 
 import post
 from waves import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 STEP = 5e-12
 HOLD = 40e-9
@@ -249,3 +254,105 @@ def test_startup_slow_settling_is_large(tmp_path, capsys):
     final = 0.2 * (np.exp(-4) - np.exp(-5))
     assert found[0] == pytest.approx(100 * ((1 + 0.2 * np.exp(-2)) / (1 + final) - 1), rel=0.03)
     assert found[1] < 0.01
+
+
+# ------------------------------------------------------------------------------
+# rail
+# ------------------------------------------------------------------------------
+
+RAIL_STEP = 20e-12
+RAIL_GHZ  = {"vdd": 1.6, "max": 1.2, "zero": 0.2}
+
+
+def rail_end(time, ghz, dropped=0):
+    """One instance: ring, buffer output and divider at ghz.
+
+    Every dropped-th buffer cycle is only a 0.1 V wiggle, and the divider
+    toggles on the buffer cycles that remain."""
+    phase = time * ghz * 1e9
+    ring = 0.3 * np.cos(2 * np.pi * phase)
+    cycle = np.floor(phase + 0.25).astype(int)
+    out = clock(phase, 0.5)
+    rises = cycle
+    if dropped:
+        lost = cycle % dropped == 0
+        out = np.where(lost, 0.05 + 0.05 * np.cos(2 * np.pi * phase), out)
+        rises = cycle - cycle // dropped
+    divider = np.where(rises % 2 == 1, VDD, 0.0)
+    return {"outp": VDD - 0.2 + ring / 2, "outn": VDD - 0.2 - ring / 2, "out": out, "q": divider}
+
+
+def write_rail(path, ghz=RAIL_GHZ, dropped=None, stop=550e-9):
+    time = np.arange(0, stop, RAIL_STEP)
+    dropped = dropped or {}
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    for end in post.RAIL_ENDS:
+        waves = rail_end(time, ghz[end], dropped.get(end, 0))
+        columns[f"v(out_{end})"] = waves["out"]
+        columns[f"v(q_{end})"] = waves["q"]
+        columns[f"v(x{end}.outp)"] = waves["outp"]
+        columns[f"v(x{end}.outn)"] = waves["outn"]
+    names = post.rail_columns()
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path / "rail.txt", table, header=" ".join(names), comments="")
+
+
+def test_rail_clean_run_misses_nothing(tmp_path, capsys):
+    write_rail(tmp_path)
+    post.rail(str(tmp_path))
+    found = figures(capsys)
+    assert found["missed_edges"] == [0]
+    assert found["f_vdd_ghz"][0] == pytest.approx(1.6, rel=1e-3)
+    assert found["f_max_ghz"][0] == pytest.approx(1.2, rel=1e-3)
+    assert found["f_zero_ghz"][0] == pytest.approx(0.2, rel=1e-3)
+    assert found["order_pct"][0] == pytest.approx(100 * (1.6 / 1.2 - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("end", ["vdd", "zero"])
+def test_rail_dropped_cycles_count(tmp_path, capsys, end):
+    # A fifth of the buffer cycles lost: 80 of 400 at the VDD end over
+    # 250 ns at 1.6 GHz, 10 of 50 at the ground end, and the divider then
+    # lags the ring by half as many again.
+    write_rail(tmp_path, dropped={end: 5})
+    post.rail(str(tmp_path))
+    lost = RAIL_GHZ[end] * 1e9 * post.RAIL_WINDOW / 5
+    assert figures(capsys)["missed_edges"][0] == pytest.approx(1.5 * lost, abs=2)
+
+
+def test_rail_flat_output_misses_every_cycle(tmp_path, capsys):
+    write_rail(tmp_path, dropped={"vdd": 1})
+    post.rail(str(tmp_path))
+    cycles = RAIL_GHZ["vdd"] * 1e9 * post.RAIL_WINDOW
+    assert figures(capsys)["missed_edges"][0] == pytest.approx(1.5 * cycles, abs=2)
+
+
+def test_rail_order_falls_below_zero(tmp_path, capsys):
+    write_rail(tmp_path, ghz={"vdd": 1.1, "max": 1.2, "zero": 0.2})
+    post.rail(str(tmp_path))
+    assert figures(capsys)["order_pct"][0] == pytest.approx(100 * (1.1 / 1.2 - 1), rel=1e-3)
+
+
+def test_rail_stopped_ring_fails(tmp_path, capsys):
+    write_rail(tmp_path, ghz={"vdd": 1.6, "max": 1.2, "zero": 0.0})
+    with pytest.raises(MeasureError):
+        post.rail(str(tmp_path))
+    assert "missed_edges" not in figures(capsys)
+
+
+def test_rail_short_run_fails(tmp_path):
+    write_rail(tmp_path, stop=300e-9)
+    with pytest.raises(MeasureError):
+        post.rail(str(tmp_path))
+
+
+@pytest.mark.parametrize("case", ["rail_garbled.txt", "rail_missing_column.txt"])
+def test_rail_bad_file_fails(tmp_path, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "rail.txt")
+    with pytest.raises(MeasureError):
+        post.rail(str(tmp_path))
+
+
+def test_rail_exit_code_on_missing_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "rail"]) == 1
+    assert "no figure" in capsys.readouterr().out

@@ -7,8 +7,8 @@ import os
 import numpy as np
 import pytest
 
-from waves import (MeasureError, at_crossing, average, crossings, duty, frequency,
-                   periods, read_table, rising_steps, step_ends, worst)
+from waves import (MeasureError, at_crossing, average, crossings, cycles, duty, frequency,
+                   periods, read_table, rising_steps, schmitt_rises, step_ends, worst)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -80,6 +80,41 @@ def test_periods_begin_in_span():
     found = periods(time, value, 0.9, 10e-9, 12.5e-9)
     assert len(found) == 3
     assert all(length == pytest.approx(1e-9, rel=1e-3) for _, length in found)
+
+
+def test_schmitt_rises_on_rising_ramps_only():
+    time, value = square(1.0, 0.25, 10e-9)
+    rises = schmitt_rises(time, value, 0.54, 1.26)
+    assert len(rises) == 10
+    # 70 % of the 20 ps ramp past each cycle start, not on the falling ramp at 0.25 ns
+    assert rises[3] == pytest.approx(3e-9 + 14e-12, abs=1e-12)
+
+
+def test_schmitt_rises_ignore_a_wiggle():
+    time, value = square(1.0, 0.5, 20e-9)
+    small = 0.05 + 0.05 * np.sin(2 * np.pi * 1e9 * time)
+    value = np.where((time > 5e-9) & (time < 15e-9), small, value)
+    assert len(schmitt_rises(time, value, 0.54, 1.26)) == 10
+    assert len(crossings(time, value, 0.05, "rise")) > 10
+
+
+def test_schmitt_rises_need_a_band():
+    time, value = square(1.0, 0.5, 10e-9)
+    with pytest.raises(MeasureError):
+        schmitt_rises(time, value, 0.9, 0.9)
+
+
+@pytest.mark.parametrize("start", [2.0e-9, 2.3e-9, 2.9e-9])
+def test_cycles_whatever_the_phase(start):
+    time, value = square(2.0, 0.5, 60e-9)
+    rises = schmitt_rises(time, value, 0.54, 1.26)
+    assert cycles(rises, start, start + 40.25e-9) == pytest.approx(80.5, abs=1e-3)
+
+
+def test_cycles_of_a_stopped_wave_are_whole():
+    rises = np.array([1e-9, 2e-9, 3e-9])
+    assert cycles(rises, 0.5e-9, 10e-9) == 3.0
+    assert cycles(np.array([]), 0, 10e-9) == 0.0
 
 
 # ------------------------------------------------------------------------------
