@@ -207,7 +207,8 @@ def rail_columns():
 
 
 def rail_counts(wave, end, start, stop):
-    """Cycles of the ring, the buffer output and the divider over [start, stop]."""
+    """Cycles of the ring, the buffer output and the divider over [start, stop],
+    and the ring's peak differential level."""
     time = wave["time"]
     vdd = average(time, wave["v(vdd)"], start, stop)
     low, high = RAIL_LOW * vdd, RAIL_HIGH * vdd
@@ -217,6 +218,7 @@ def rail_counts(wave, end, start, stop):
         "out": cycles(schmitt_rises(time, wave[f"v(out_{end})"], low, high), start, stop),
         "divider": cycles(schmitt_rises(time, wave[f"v(q_{end})"], low, high), start, stop),
     }
+    counts["swing"] = extremes(time, ring, start, stop)[1]
     if counts["ring"] < RING_CYCLES_MIN:
         raise MeasureError(f"ring at control {end} makes {counts['ring']:.1f} cycles "
                            f"in {(stop - start) * 1e9:.0f} ns")
@@ -242,7 +244,8 @@ def rail(folder):
         counts = rail_counts(wave, end, start, stop)
         ghz[end] = counts["ring"] / (stop - start) / 1e9
         print(f"control {end}: ring {counts['ring']:.2f}, out {counts['out']:.2f}, "
-              f"divider {counts['divider']:.2f} cycles, {ghz[end]:.4f} GHz, missed {missed(counts)}")
+              f"divider {counts['divider']:.2f} cycles, {ghz[end]:.4f} GHz, missed {missed(counts)}, "
+              f"ring peak {1000 * counts['swing']:.0f} mV")
         if end in RAIL_JUDGED:
             edges += missed(counts)
 

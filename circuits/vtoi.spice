@@ -69,8 +69,9 @@ xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2
 * 0.84 V and sgm at 0.48 V. xg1 then has VDS 0.36 V against a VDSsat of
 * 0.17 V, which leaves 0.20 V of headroom.
 xg1    pgm    vctrl  sgm    vss sky130_fd_pr__nfet_01v8     w=32    l=2     nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9
-* 4.6 kOhm sets a tail of 135 uA at 1.4 V, tt. More current would run the
-* ring past what the buffer can follow at 1.71 V.
+* 5.75 kOhm sets a tail of 114 uA at 1.4 V, tt. Above 1.4 V xg1 runs out of
+* drain headroom under the lvt diode, which holds the tail at VDD to 1.3 to
+* 1.6 times that at 1.4 V.
 xrg    sgm    sw     vss        sky130_fd_pr__res_high_po   w=4     l=67.5
 xg2    sw     en     vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 
