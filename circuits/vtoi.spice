@@ -52,7 +52,7 @@ xb6    vcn    vcp    db4    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5       
 xb5    vcn    vcn    vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2           ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * floor copies
-* xf1 sinks twice the core current from pgm. The floor then passes through
+* xf1 sinks 1.75 times the core current from pgm. The floor then passes through
 * the summing mirror, and its standing current keeps pgm fast at the low end.
 xf1    df1    nref   vss    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
 xfc    pgm    vcn    df1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
@@ -65,9 +65,9 @@ xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2
 * ------------------------------------------------------------------------------
 
 * degenerated NMOS
-* At ss_cold, VDD 1.71 V, -40 C and 1.4 V, xm1 has VSG 0.87 V, pgm sits at
-* 0.84 V and sgm at 0.48 V. xg1 then has VDS 0.36 V against a VDSsat of
-* 0.17 V, which leaves 0.20 V of headroom.
+* At ss_cold, VDD 1.71 V, -40 C and 1.4 V, xm1 has VSG 0.85 V, pgm sits at
+* 0.86 V and sgm at 0.50 V. xg1 then has VDS 0.35 V against a VDSsat of
+* 0.15 V, which leaves 0.20 V of headroom.
 xg1    pgm    vctrl  sgm    vss sky130_fd_pr__nfet_01v8     w=32    l=2     nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9
 * 5.75 kOhm sets a tail of 114 uA at 1.4 V, tt. Above 1.4 V xg1 runs out of
 * drain headroom under the lvt diode, which holds the tail at VDD to 1.3 to
@@ -100,7 +100,7 @@ xco    vbn    vcp    sum    vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=1
 * output diodes
 * xd1 has the geometry of one delay-cell tail, so each tail copies the
 * output current one to one, and eight fingers drive the 1.3 pF of tail
-* gates. The OTA's two fingers on vbn take a quarter of a tail.
+* gates. The OTA's one finger on vbn takes an eighth of a tail.
 xd1    vbn    vbn    vss    vss sky130_fd_pr__nfet_01v8     w=24    l=1     nf=8  ad=3.48   as=4.35   pd=28.64  ps=28.16
 xd2    vfloor vfloor vss    vss sky130_fd_pr__nfet_01v8     w=6     l=1           ad=1.74   as=1.74   pd=12.58  ps=12.58
 
