@@ -295,6 +295,31 @@ at 1.4 V. The transconductor's resistor was raised from 3.25 to 4.6 kOhm,
 which sets 135 uA at 1.4 V and f_high to 1.60 GHz at tt and 1.53 GHz at
 ss_cold, still well above the specification's 1.0 GHz.
 
+3.19 Range wider than the band with the triode load
+---------------------------------------------------
+
+With the triode load the ring reaches 1.0 GHz at about 70 to 76 uA of tail
+current at every corner, but the 4.6 kOhm resistor of 3.18 gave up to
+169 uA at 1.4 V and more with the control at VDD. At those currents the OTA
+ran out of ``vbp`` and the ring's frequency could fall as the control rose.
+The resistor is now about 5.75 kOhm (W 4 um L 67.5 um) and the floor copies
+sink 1.75 times the core current, which gives 95 to 141 uA at 1.4 V and
+128 to 209 uA with the control at VDD over the corners and crossings (vtoi
+benches at each corner).
+
+3.20 Replica out of regulation with the control at VDD
+------------------------------------------------------
+
+The current with the control at VDD is bounded only by the transconductor's
+own headroom, 1.3 to 1.6 times the 1.4 V current. That bound does not follow
+the load. With the control at VDD the replica's low level sits 38 to 59 mV
+below the reference at ff_hot, the ff, 100 C, 1.71 V crossing, sf and ss,
+100 C, with ``vbp`` at 0.11 to 0.15 V (operating points of the whole circuit).
+The ring's swing then grows, but its frequency still rises, by 17 to 46 %
+from 1.4 V to VDD (rail bench), so the loop of a PLL cannot lock up there.
+A bound taken from a copy of the ring load is not in the circuit, and the
+design review lists it as open.
+
 4. Output buffer
 ================
 
@@ -323,3 +348,19 @@ the minimum length and the first inverters have strong PMOS devices.
 
 Both sides clamped to the same level drew current through the cross-coupled
 pair while disabled. The clamps now hold the two sides at opposite levels.
+
+4.5 Output stuck low above 1.9 GHz
+----------------------------------
+
+With the control held at VDD the ring ran at 2.21 GHz at ff_hot and
+1.94 GHz at the ff, 100 C, 1.71 V crossing, and ``out`` stayed below 0.09 V.
+The pre-amplifier output ``oa`` was slew-limited and swung only between 0.60
+and 1.33 V, below the first inverter's threshold, so the weak cross-coupled
+inverters held their state. The bias resistor was halved (W 0.35 um
+L 25 um), which doubles the bias to about 36 uA and gives about 140 uA at
+``oa``. Three times the bias gained almost nothing, and smaller first
+inverters, feedback resistors and weaker cross-coupling did no better. The
+buffer alone, driven by a sine of 0.17 V on each side, follows about
+2.5 GHz at ff_hot and 1.9 to 2.0 GHz at ss_cold, where the kit's
+divide-by-two stops near 2.1 GHz. The ring at VDD runs at 1.95 GHz at the
+ss, -40 C, low R and C crossing, so the margin there is a few per cent.
