@@ -299,10 +299,11 @@ ss_cold, still well above the specification's 1.0 GHz.
 ---------------------------------------------------
 
 With the triode load the ring reaches 1.0 GHz at about 70 to 76 uA of tail
-current at every corner, but the 4.6 kOhm resistor of 3.18 gave up to
-169 uA at 1.4 V and more with the control at VDD. At those currents the OTA
-ran out of ``vbp`` and the ring's frequency could fall as the control rose.
-The resistor is now about 5.75 kOhm (W 4 um L 67.5 um) and the floor copies
+current at every corner, but the 4.6 kOhm resistor of 3.18 set 135 uA at
+1.4 V at tt, and more at ff_hot and with the control at VDD. Far above the
+1.0 GHz current the replica asks for ``vbp`` near 0 V, past what the OTA
+reaches, and the frequency can fall as the control rises (design review,
+finding 16). The resistor is now about 5.75 kOhm (W 4 um L 67.5 um) and the floor copies
 sink 1.75 times the core current, which gives 95 to 141 uA at 1.4 V and
 128 to 209 uA with the control at VDD over the corners and crossings (vtoi
 benches at each corner).
