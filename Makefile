@@ -45,8 +45,10 @@ signoff:
 # the logs stay in build/crossings.
 
 crossings:
+	@mkdir -p build
 	signoff sim signoff/crossings.toml tune startup supply --corner $(CROSSINGS) \
-		-j $(JOBS) --out build/crossings
+		-j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
