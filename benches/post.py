@@ -185,7 +185,28 @@ def supply(folder):
         say("shift_pct", shift)
 
 
-BENCHES = {"tune": tune, "startup": startup, "supply": supply}
+# ------------------------------------------------------------------------------
+# Duty under mismatch
+# ------------------------------------------------------------------------------
+
+DUTY_COLUMNS = ["time", "v(vdd)", "v(out)", "i(vsense)"]
+DUTY_WINDOW  = 50e-9    # judged at the end of the run
+
+
+def duty_cycle(folder):
+    wave = read_table(os.path.join(folder, "duty.txt"), DUTY_COLUMNS)
+    time = wave["time"]
+    stop = time[-1]
+    start = stop - DUTY_WINDOW
+    check_bias([{"tail_ua": tail_ua(wave, start, stop), "control": float("nan")}])
+    level = average(time, wave["v(vdd)"], start, stop) / 2
+    ghz = frequency(time, wave["v(out)"], level, start, stop) / 1e9
+    share = duty(time, wave["v(out)"], level, start, stop)
+    say("duty_pct", 100 * share)
+    say("ghz", ghz)
+
+
+BENCHES = {"tune": tune, "startup": startup, "supply": supply, "duty": duty_cycle}
 
 
 def main(argv):

@@ -2,6 +2,9 @@
 # test_post.py - bench figures from synthetic runs with known answers
 # ==============================================================================
 
+import os
+import shutil
+
 import numpy as np
 import pytest
 
@@ -12,6 +15,8 @@ STEP = 5e-12
 HOLD = 40e-9
 VDD  = 1.8
 VLOW = 1.2
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def clock(phase, share):
@@ -249,3 +254,68 @@ def test_startup_slow_settling_is_large(tmp_path, capsys):
     final = 0.2 * (np.exp(-4) - np.exp(-5))
     assert found[0] == pytest.approx(100 * ((1 + 0.2 * np.exp(-2)) / (1 + final) - 1), rel=0.03)
     assert found[1] < 0.01
+
+
+# ------------------------------------------------------------------------------
+# duty
+# ------------------------------------------------------------------------------
+
+def duty_run(path, share, ghz=0.8, early_share=None, tail=80.0, stop=250e-9):
+    """Clock of share and ghz; before the last 60 ns it may run at early_share."""
+    time = np.arange(0, stop, STEP)
+    phase = time * ghz * 1e9
+    shares = np.full_like(time, share)
+    if early_share is not None:
+        shares[time < stop - 60e-9] = early_share
+    table = np.column_stack([time, np.full_like(time, VDD), clock(phase, shares),
+                             np.full_like(time, -tail * 1e-6)])
+    np.savetxt(path / "duty.txt", table, header=" ".join(post.DUTY_COLUMNS), comments="")
+
+
+def test_duty_known_answer(tmp_path, capsys):
+    duty_run(tmp_path, 0.40)
+    post.duty_cycle(str(tmp_path))
+    found = figures(capsys)
+    assert found["duty_pct"] == [pytest.approx(40.0, abs=0.2)]
+    assert found["ghz"] == [pytest.approx(0.8, rel=1e-3)]
+
+
+def test_duty_inverted_output_reads_the_complement(tmp_path, capsys):
+    duty_run(tmp_path, 0.60)
+    post.duty_cycle(str(tmp_path))
+    assert figures(capsys)["duty_pct"] == [pytest.approx(60.0, abs=0.2)]
+
+
+def test_duty_judges_the_end_of_the_run(tmp_path, capsys):
+    duty_run(tmp_path, 0.52, ghz=0.5, early_share=0.30)
+    post.duty_cycle(str(tmp_path))
+    found = figures(capsys)
+    assert found["duty_pct"] == [pytest.approx(52.0, abs=0.2)]
+    assert found["ghz"] == [pytest.approx(0.5, rel=1e-3)]
+
+
+def test_duty_dead_bias_gives_no_figure(tmp_path, capsys):
+    duty_run(tmp_path, 0.50, tail=2.0)
+    with pytest.raises(MeasureError):
+        post.duty_cycle(str(tmp_path))
+    assert "duty_pct" not in figures(capsys)
+
+
+def test_duty_stopped_output_fails(tmp_path, capsys):
+    duty_run(tmp_path, 0.50, ghz=0.0)
+    with pytest.raises(MeasureError):
+        post.duty_cycle(str(tmp_path))
+    assert "duty_pct" not in figures(capsys)
+
+
+@pytest.mark.parametrize("case", ["duty_garbled.txt", "duty_missing_column.txt"])
+def test_duty_bad_run_fails(tmp_path, capsys, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "duty.txt")
+    with pytest.raises(MeasureError):
+        post.duty_cycle(str(tmp_path))
+    assert "duty_pct" not in figures(capsys)
+
+
+def test_duty_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "duty"]) == 1
