@@ -34,8 +34,8 @@ SWING_BAND_GHZ   = (0.5, 1.0)
 # of a run of RAIL_RUN, so that an edge follows the window in each wave.
 # Logic levels switch at 30 and 70 % of VDD, the ring's differential at
 # plus and minus RING_BAND, so a wiggle that stays inside makes no edge.
-RAIL_RUN        = 550e-9
-RAIL_WINDOW     = 250e-9
+RAIL_RUN        = 400e-9
+RAIL_WINDOW     = 150e-9
 RAIL_MARGIN     = 5e-9
 RAIL_LOW        = 0.3
 RAIL_HIGH       = 0.7

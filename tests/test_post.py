@@ -322,8 +322,8 @@ def rail_end(time, ghz, dropped=0):
     return {"outp": VDD - 0.2 + ring / 2, "outn": VDD - 0.2 - ring / 2, "out": out, "q": divider}
 
 
-def write_rail(path, ghz=RAIL_GHZ, dropped=None, stop=550e-9):
-    time = np.arange(0, stop, RAIL_STEP)
+def write_rail(path, ghz=RAIL_GHZ, dropped=None, stop=None):
+    time = np.arange(0, stop or post.RAIL_RUN + RAIL_STEP, RAIL_STEP)
     dropped = dropped or {}
     columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     for end in post.RAIL_ENDS:
@@ -380,7 +380,7 @@ def test_rail_stopped_ring_fails(tmp_path, capsys):
 
 
 def test_rail_short_run_fails(tmp_path):
-    write_rail(tmp_path, stop=300e-9)
+    write_rail(tmp_path, stop=0.8 * post.RAIL_RUN)
     with pytest.raises(MeasureError):
         post.rail(str(tmp_path))
 
