@@ -46,7 +46,7 @@ signoff:
 
 crossings:
 	@mkdir -p build
-	signoff sim signoff/crossings.toml tune startup supply --corner $(CROSSINGS) \
+	signoff sim signoff/long/crossings_long.toml tune startup supply --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
 
