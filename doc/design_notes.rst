@@ -31,13 +31,30 @@ is now 0.4 V and the biased load works in triode at the low level (1.4).
 1.3 Supply shift near its limit at the 0.4 V end
 ------------------------------------------------
 
-The supply bench reads 3.79 % at 0.4 V at ss_cold and 3.36 % at tt, against
-the specification's 4 %. The V-to-I output moves only 0.73 % there
-(vtoi_staircase bench), so most of the shift comes from the ring itself at its
-smallest tail current. The tail devices (L 1 um) see the whole supply change
-across their drains, and the ring's low level is not clamped at ss_cold
-(1.2). No fix is in the circuit yet. A longer tail channel, changed together
-in every device on ``vbn``, is the first thing to try.
+The supply bench read 3.79 % at 0.4 V at ss_cold with the loads of 1.2,
+against the specification's 4 %, and the design target is 3 %. With the
+triode load it reads 3.34 % at ss_cold and 3.22 % at the ff, -40 C, 1.89 V
+crossing at 0.4 V (supply bench, before the OTA of 2.7). The V-to-I output
+moves only about 0.7 % there, so most of the shift comes from the ring's
+tails at their smallest current (14 uA at ss_cold). Three changes were tried
+and none is in the circuit:
+
+* A longer single tail gains almost nothing in the kit's models. With the
+  drain stepped from 0.45 to 0.63 V at 25 uA and ss_cold, the current rises
+  2.1 % at L 1 um, 2.2 % at W 48 um L 2 um and 1.4 % at L 4 um.
+* A self-cascoded tail (W 16 um under W 32 um, eight fingers each, with the
+  replica tail, the ``vbn`` diode and the OTA's tracking tail in the same
+  unit) cut the shift to 2.7 % at ss_cold and 2.3 % at the crossing, but
+  the vbn settling took 111.7 ns at tt, against 100 ns in bias_start.
+* The same self-cascode at today's gate area (W 8 um under W 16 um) gave
+  2.1 % and 2.0 %, and bias_start held at 81.5 ns, but the cascode raises
+  ``vbn`` by about 0.2 V at 100 uA. The V-to-I output cascode then runs out
+  of headroom at the lowest supply, and bias_supply read 1.84 % at ff_hot
+  and 1.4 V against 1 %. Wider lower devices brought it to 1.15 to 1.33 %,
+  still above the limit.
+
+A self-cascoded tail needs a V-to-I output stage with room for ``vbn`` near
+1.0 V at 1.71 V, which is left for a later revision.
 
 1.4 Ring swing set by the loads
 -------------------------------
