@@ -93,6 +93,10 @@ make          # typical tune bench: frequency against control
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
+`make crossings` runs the long transients (tune, startup, supply) once at
+every crossing, which takes about 20 minutes on 8 cores and is not part of
+CI.
+
 `make test` is what `.ci/run` calls after installing what it needs. It needs
 `signoff`, the project's sign-off tool, installed on the machine, together
 with ngspice and the SKY130 kit under `$PDK_ROOT`. The last line of a
@@ -106,20 +110,23 @@ one list of what is not met yet.
 |---|---|
 | `circuits/` | block subcircuits |
 | `benches/` | ngspice benches and their measurement scripts |
-| `signoff/` | sign-off configuration, the specification's limits, the pending list |
+| `signoff/` | sign-off configurations (`mamvco.toml` at the corners of the specification, `crossings.toml` at the corner crossings), the specification's limits, the pending list |
+| `signoff/long/` | the long transients at the crossings, run by `make crossings` and not in CI |
 | `tests/` | measurement tests, their cases, planted faults |
 | `doc/` | design review findings, design notes |
 
 The benches in `benches/` are listed in the next table. Each one runs at every
-corner under `signoff run`, and any one of them runs alone with `signoff sim
-signoff/mamvco.toml BENCH --corner CORNER`.
+corner of its configuration under `signoff run`, and any one of them runs
+alone with `signoff sim signoff/mamvco.toml BENCH --corner CORNER`.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `tune` | whole VCO, control stepped 0.4 to 1.4 V | f_low_ghz, f_mid_ghz, f_high_ghz, rising_steps, duty_pct, power_mw, ring_offset_mv |
+| `tune` | whole VCO, control stepped 0.4 to 1.4 V | f_low_ghz, f_mid_ghz, f_high_ghz, rising_steps, duty_pct, power_mw, ring_offset_mv, ring_swing_pct |
 | `startup` | whole VCO from enable, at both control ends | settle_pct |
 | `supply` | whole VCO at 1.71 and 1.89 V, control 0.4, 0.9 and 1.4 V | shift_pct |
-| `loop` | whole VCO, loop broken by Tian's injection at both control ends | pm_deg, crossover_mhz, a0_db, replica_gain_db, tail_ua |
+| `rail` | three whole VCOs with the control held at VDD, 1.4 V and 0 V from the start, each with the kit's divide-by-two | missed_edges, f_vdd_ghz, f_max_ghz, f_zero_ghz, order_pct |
+| `duty` | whole VCO at 0.9 V control, with mismatch | duty_pct, ghz |
+| `loop` | bias, ring and `core`, loop broken by Tian's injection between `vlow` and `fb` at both control ends | pm_deg, crossover_mhz, a0_db, replica_gain_db, tail_ua |
 | `swing` | whole VCO operating point at both control ends, with mismatch | error_mv (tail current in its log) |
 | `vtoi_settle` | vtoi with its gate loads, from enable | reach_ns, settle_ns, floor_settle_ns |
 | `vtoi_staircase` | vtoi with its gate loads, control stepped | rising_steps, min_rise_pct, shift_pct |
