@@ -382,3 +382,38 @@ buffer alone, driven by a sine of 0.17 V on each side, follows about
 2.5 GHz at ff_hot and 1.9 to 2.0 GHz at ss_cold, where the kit's
 divide-by-two stops near 2.1 GHz. The ring at VDD runs at 1.95 GHz at the
 ss, -40 C, low R and C crossing, so the margin there is a few per cent.
+
+4.6 Duty cycle under mismatch
+-----------------------------
+
+The duty bench (whole circuit at 0.9 V, ten mismatch samples) reads 43.3 to
+56.3 % at tt (sigma 4.2 %) with the buffer of 4.5 at half its present bias,
+and 45.0 to 56.7 % at ss_cold (sigma 4.0 %) at the present bias, against
+the specification's 45 to 55 %. A run with each gate shifted by 20 mV, one
+at a time and weighted by the kit's mismatch spread, puts about 5 % sigma at
+tt and finds the sources. Pre-amplifier a's NMOS mirror (W 1 um L 0.15 um)
+gives 2.6 and 2.4 %, pair a 1.3 % for each device, mirror b 1.3 and 1.1 %,
+the a-side PMOS devices 0.7 to 1.0 % each, the ring about 1 % in all and the
+first inverters about 0.5 %. Four changes were tried and none is in the
+circuit:
+
+* Pairs, PMOS devices and NMOS mirrors of twice the width, the mirrors at
+  L 0.3 um: 46.2 to 54.4 % at tt (sigma 2.6 %), too thin a margin for the
+  other corners.
+* NMOS mirrors at L 0.6 um and PMOS devices at L 0.5 um: 38.2 to 61.7 %
+  (sigma 7.2 %), because the slower mirror node raises the sensitivity more
+  than the larger area lowers the mismatch.
+* The pre-amplifiers replaced by one stage of AC-coupled self-biased
+  inverters (50 fF MIM, 93 kOhm feedback) on each side: sigma 2.0 % at tt,
+  with one sample at 55.1 %. That stage swings only about 0.75 V, and the
+  next inverter's own offset then skews the edge.
+* Two such stages on each side: 48.1 to 52.1 % at tt, 47.5 to 52.1 % at
+  ss_cold and 48.2 to 52.8 % at ff_hot (sigma 1.5 to 1.7 %), but at the
+  ss, -40 C, low R and C crossing each stage gains only about 1.5 at
+  1.6 GHz, because the lvt PMOS at L 0.35 um has about 0.1 V of overdrive
+  at 1.71 V. The rail bench then misses 451 edges with the control at VDD
+  and 367 at 1.4 V.
+
+The duty_mismatch row stays on the pending list. The next step is a
+self-biased stage without the slow PMOS, for instance an NMOS common-source
+stage with a poly load, after the present pre-amplifiers.
