@@ -387,9 +387,9 @@ ss, -40 C, low R and C crossing, so the margin there is a few per cent.
 -----------------------------
 
 The duty bench (whole circuit at 0.9 V, ten mismatch samples) reads 43.3 to
-56.3 % at tt (sigma 4.2 %) with the buffer of 4.5 at half its present bias,
-and 45.0 to 56.7 % at ss_cold (sigma 4.0 %) at the present bias, against
-the specification's 45 to 55 %. A run with each gate shifted by 20 mV, one
+56.3 % at tt (sigma 4.2 %) with the buffer before the bias change of 4.5,
+and 45.0 to 56.7 % at ss_cold (sigma 4.0 %) after it, against the
+specification's 45 to 55 %. A run with each gate shifted by 20 mV, one
 at a time and weighted by the kit's mismatch spread, puts about 5 % sigma at
 tt and finds the sources. Pre-amplifier a's NMOS mirror (W 1 um L 0.15 um)
 gives 2.6 and 2.4 %, pair a 1.3 % for each device, mirror b 1.3 and 1.1 %,
