@@ -30,13 +30,24 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole. OPEN (exit 0) means that all that failed
-# is on signoff/pending; FAIL stops the build.
+# Every configuration is run whole, side by side, each into its own log, and
+# the logs are printed in turn. OPEN (exit 0) means that all that failed is on
+# signoff/pending; FAIL stops the build.
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/signoff-$$(basename $$config .toml).log; \
+		echo; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Long transients at the crossings
