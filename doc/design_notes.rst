@@ -33,8 +33,8 @@ is now 0.4 V and the biased load works in triode at the low level (1.4).
 
 The supply bench read 3.79 % at 0.4 V at ss_cold with the loads of 1.2,
 against the specification's 4 %, and the design target is 3 %. With the
-triode load it reads 3.34 % at ss_cold and 3.22 % at the ff, -40 C, 1.89 V
-crossing at 0.4 V (supply bench, before the OTA of 2.7). The V-to-I output
+triode load and the present OTA it reads 3.36 % at ss_cold and 3.21 % at the
+ff, -40 C, 1.89 V crossing at 0.4 V (supply bench). The V-to-I output
 moves only about 0.7 % there, so most of the shift comes from the ring's
 tails at their smallest current (14 uA at ss_cold). Three changes were tried
 and none is in the circuit:
@@ -67,8 +67,9 @@ that level with almost no net current. The ring's single-ended swing at
 specification's band. The biased half is now W 3 um L 0.5 um. At the replica's
 low level it needs a VSG of about twice its threshold for the 1.0 GHz
 current, so it works in triode there, and its current still doubles across
-the band. The ring's swing is now 77 to 83 % of the drop at the in-band
-tune steps at tt (tune bench, ring_swing row).
+the band. The ring's swing is now 76.7 to 82.4 % of the drop at the in-band
+tune steps at tt, and 69 to 88 % over every corner and crossing (tune
+bench, ring_swing row).
 
 1.5 Replica at one full tail short at ss_cold
 ---------------------------------------------
@@ -152,7 +153,7 @@ With Cc of 1.46 pF the startup bench read 5.66 % at 200 ns at ss_cold and
 frequency moves about 1 % for each millivolt of ``vbp``, and after the slew
 ``vbp`` crept back with a time constant of about Cc (Rz + 1/gm). Cc is now
 0.88 pF with the OTA current scaled to it, and the settling error is
-0.27 % there.
+0.26 % there.
 
 2.9 OTA gain short of 50 dB
 ---------------------------
@@ -333,7 +334,7 @@ own headroom, 1.3 to 1.6 times the 1.4 V current. That bound does not follow
 the load. With the control at VDD the replica's low level sits 38 to 59 mV
 below the reference at ff_hot, the ff, 100 C, 1.71 V crossing, sf and ss,
 100 C, with ``vbp`` at 0.11 to 0.15 V (operating points of the whole circuit).
-The ring's swing then grows, but its frequency still rises, by 17 to 46 %
+The ring's swing then grows, but its frequency still rises, by 18 to 46 %
 from 1.4 V to VDD (rail bench), so the loop of a PLL cannot lock up there.
 A bound taken from a copy of the ring load is not in the circuit, and the
 design review lists it as open.

@@ -9,9 +9,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second review of the plan added finding 11.
 The table below gives each failing case, its severity, the fix taken and the
 run that covers it. Status says what the latest runs show. Figures come from
-the schematic runs named in the README's results table. The crossings were run
-with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
-100 C, ff_hot at 1.71 V).
+the schematic runs named in the README's results tables, which include the
+corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +29,10 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
      - lvt mirrors M3 to M6, pair headroom budget at ss_cold and at the ff,
        100 C, 1.71 V crossing, mirror areas sized for the lvt mismatch.
      - loop bench prints A0 at every corner (CI).
-     - Open. A0 is 41 to 45 dB at both ends at tt and ss_cold. At ff_hot
-       and 0.4 V A0 falls to 19 dB, where the OTA output device leaves
-       saturation (design notes 2.5). The headroom table of the datasheet
-       is not written yet and is on the pending list.
+     - Open. A0 is 36.6 to 40.4 dB at both ends at every corner and
+       crossing, and 32.1 dB at the 1.4 V end of the ff, 100 C, 1.71 V
+       crossing (design notes 2.9). The headroom table of the datasheet is
+       not written yet and is on the pending list.
    * - 2
      - serious
      - V-to-I transconductor in triode above about 1.15 V control at ss_cold,
@@ -41,9 +40,9 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
      - Long-channel lvt mirror, headroom inequality checked at ss_cold,
        res_high_po degeneration.
      - tune at ss_cold (band_high), supply at 1.4 V (CI).
-     - Closed. f_high is 1.53 GHz at ss_cold and the supply shift at 1.4 V
-       is 2.29 %. The transconductor keeps 0.20 V above VDSsat at ss_cold
-       and 1.4 V.
+     - Closed. f_high is 1.31 GHz at ss_cold and the V-to-I output moves
+       at most 0.76 % over the supply (bias_supply). The transconductor
+       keeps 0.20 V above VDSsat at ss_cold and 1.4 V.
    * - 3
      - serious
      - Loop unstable at the 0.4 V end, where the replica pole sits at or below
@@ -51,8 +50,8 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
      - Replica load is the second stage of a Miller loop, Cc from vbp to vlow
        with a poly nulling resistor.
      - loop bench at both control ends, every corner (CI).
-     - Closed. The phase margin is at least 72.8 degrees at both ends and
-       all three corners.
+     - Closed. The phase margin is at least 61.3 degrees at both ends at
+       every corner and crossing.
    * - 4
      - serious
      - Settling misses 200 ns at 0.4 V when the OTA tail only tracks the ring
@@ -60,15 +59,15 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
      - Fixed OTA tail share from the floor reference beside the tracking
        share.
      - startup bench at both ends, every corner (CI).
-     - Closed at the three corners, with a settling error of at most
-       0.078 % (ss_cold). The ss, 100 C crossing reads 0.023 %.
+     - Closed, with a settling error of at most 0.26 % (ss_cold, 0.4 V) at
+       the corners and 0.13 % at the crossings.
    * - 5
      - serious
      - A strong-inversion floor spreads 2.2 times at ff_hot and breaks
        band_low.
      - Weak-inversion PTAT floor over res_high_po.
      - tune at ff_hot (band_low, CI).
-     - Closed. f_low is 0.343 GHz at ff_hot, and 0.334 GHz at the ff,
+     - Closed. f_low is 0.444 GHz at ff_hot, and 0.432 GHz at the ff,
        100 C, 1.71 V crossing.
    * - 6
      - serious
@@ -78,9 +77,9 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
        replica's.
      - tune prints both levels at each step and refuses its figures outside
        the band of finding 11 (CI).
-     - Open at ss_cold. The diode half conducts at tt and ff_hot, but not
-       at -40 C, and there the ring's low level sits 217 to 287 mV above
-       the replica's (design notes 1.2). The tune bench's bound holds it.
+     - Closed by the triode load of the second review (finding 13). The
+       ring's low level sits 16 to 128 mV above the replica's at every
+       corner and crossing.
    * - 7
      - moderate
      - An operating point can land on the floor reference's zero-current
@@ -97,9 +96,9 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
      - Buffer pre-amplifier in triode with pfet_01v8 loads at ss_cold.
      - lvt or resistor loads in the pre-amplifiers.
      - duty rows at every corner (CI), sf and fs crossings (block runs).
-     - Closed at the three corners, with a duty cycle of 48.9 to 50.3 %.
-       The sf and fs crossings were run on the buffer alone while it was
-       sized (48.6 to 50.4 %). That block bench is not kept.
+     - Closed without mismatch, with a duty cycle of 49.1 to 50.7 % at
+       every corner and crossing. Under mismatch the duty cycle misses
+       (finding 19).
    * - 9
      - moderate
      - 120 whole-circuit swing transients would take most of the CI time.
@@ -125,10 +124,10 @@ with ``signoff sim`` and its ``--at`` option on the corner named (ss_cold at
        fault is planted against ring_follows.
      - ring_follows at every corner, tune post-processing tests, the
        half_tail fault (CI).
-     - Closed. The ring's low level sits 74 to 287 mV above the replica's
-       on the schematic. With the tail halved the ring stops at the upper
-       steps, so tune gives no band figure at all, and a fault planted
-       against band_high was not caught for that reason.
+     - Closed. The ring's low level sits 16 to 128 mV above the replica's
+       on the schematic. With the tail halved it sits 255 to 334 mV above
+       at tt, so tune gives no band figure at all, and a fault planted
+       against band_high would not be caught for that reason.
 
 2. Second review
 ================
@@ -152,7 +151,119 @@ README's results tables.
      - Fix
      - Covered by
      - Status
-@@SECOND@@
+   * - 12
+     - serious
+     - ``vctrl`` held at VDD through 10 kOhm ran the ring at 1.62 to
+       2.88 GHz with ``out`` under 0.1 V at tt, ff_hot and three crossings,
+       and the divide-by-two stopped at ss_cold, which locks up a PLL.
+     - V-to-I range narrowed (design notes 3.19), buffer bias doubled so
+       that the buffer follows the fastest ring (design notes 4.5).
+     - rail bench with ``vctrl`` at VDD, 1.4 V and 0 V from the start,
+       rows rail_edges and rail_order at every corner and crossing (CI).
+     - Closed on the schematic. No edge is missed at any corner or crossing,
+       and f at VDD is 18 to 46 % above f at 1.4 V. The buffer's margin over
+       the kit's divide-by-two is a few per cent at the ss, -40 C, low R and
+       C crossing (design notes 4.5).
+   * - 13
+     - serious
+     - Ring swing set by saturated loads (0.354 V at tt, 0.320 V at ss_cold
+       against a 0.6 V drop at 0.9 V), and the ring's low level 13 to 16 mV
+       inside the ring_follows band at ss_cold and sf.
+     - Biased load W 3 um L 0.5 um, in triode at the replica's low level
+       across the band, and a replica tail of 7/8 of a ring tail (design
+       notes 1.4 and 1.5). ring_follows tightened to half the 0.4 V drop.
+     - tune prints each step's swing, ring_swing row at least 65 % of the
+       drop at the in-band steps, every corner (CI).
+     - Closed on the schematic. The ring swings 69 to 88 % of the drop at the
+       in-band steps, and its low level sits 16 to 128 mV above the
+       replica's at every corner and crossing.
+   * - 14
+     - serious
+     - swing_error 31.3 mV at the ff, 100 C, 1.89 V, high R and C crossing
+       (4 of 20 samples over 25 mV), with ``vbp`` 0.2 V below VDD and the
+       OTA output device in triode.
+     - Triode load, which holds ``vbp`` near 1.34 V there, and an OTA
+       output stage sized for ``vbp`` from 0.2 V to VDD - 0.2 V (design
+       notes 2.5 and 2.9).
+     - swing_error with 20 samples at every crossing (crossings
+       configuration, CI).
+     - Closed on the schematic. swing_error reads -5.1 to 14.5 mV at that
+       crossing and at most 14.5 mV in magnitude at every corner and
+       crossing.
+   * - 15
+     - serious
+     - At a 0.6 V drop a triode load needs ``vbp`` at 0.12 V at 1.0 GHz at
+       ss_cold, below the OTA's reach, so band_high, the ring swing and
+       swing_error would fail together.
+     - Drop lowered to 0.4 V in the specification's lock. OTA NMOS mirror
+       W 32 um L 4 um (VDSsat near 0.1 V at ss_cold) and PMOS outputs at
+       the diodes' current density.
+     - Every bench at the 0.4 V drop. The loop bench prints A0, and the
+       swing bench the ``vbp`` of each end in its log (CI).
+     - Closed on the schematic. With the control at VDD, ``vbp`` reaches
+       0.26 V at ss_cold with the loop in regulation, and band_high reads
+       1.31 GHz there.
+   * - 16
+     - serious
+     - With a triode load the replica loses regulation once the current
+       passes about 1.2 times the 1.0 GHz current at ss_cold, and then the
+       frequency can fall as the control rises.
+     - V-to-I range narrowed to 95 to 141 uA at 1.4 V (design notes 3.19).
+       The bound taken from a copy of the load is not built (design notes
+       3.20).
+     - rail_order at every corner and crossing, swing_error at 1.4 V (CI).
+     - Open in part. rail_order and swing_error hold at every corner and
+       crossing. With the control at VDD the replica sits up to 59 mV below
+       the reference at the hot corners, because the bound does not come
+       from the load (design notes 3.20). It is on the pending list.
+   * - 17
+     - moderate
+     - supply_shift 3.79 % at ss_cold and 3.85 % at the ff, -40 C, 1.89 V
+       crossing at the 0.4 V end, against 4 %.
+     - Cascoded or longer delay-cell tails, target 3 %. Longer tails gain
+       almost nothing in the kit, and self-cascoded tails broke bias_start
+       or bias_supply (design notes 1.3). No change is in the circuit.
+     - supply bench at every corner (CI) and at every crossing outside CI.
+     - Target missed, row met. The shift is at most 3.36 % at ss_cold and
+       3.26 % at fs, at the 0.4 V end. It is on the pending list.
+   * - 18
+     - moderate
+     - The loop bench copied the core's netlist by hand and would miss the
+       drawn core.
+     - Port ``fb`` on ``core``, tied to ``vlow`` in ``mamvco``. The loop
+       bench instantiates ``core`` and injects between ``vlow`` and ``fb``.
+     - loop bench at every corner and crossing (CI).
+     - Closed on the schematic. The drawn core is not built yet.
+   * - 19
+     - moderate
+     - The duty cycle was never run with mismatch.
+     - duty bench at 0.9 V with 10 fixed-seed samples, row duty_mismatch.
+       Four buffer changes were tried (design notes 4.6).
+     - duty_mismatch at every corner and crossing (CI).
+     - Open. duty_mismatch misses at every corner and crossing, 42.4 to
+       59.2 % (sigma 3.3 to 5.3 %). It is on the pending list.
+   * - 20
+     - moderate
+     - With a triode load the OTA sits far from its balanced output, about
+       5 mV of systematic error at 40 dB, and swing_error_tight misses.
+     - NMOS mirror W 32 um L 4 um, so that the balanced output (``d6``)
+       sits at 0.6 to 0.7 V in the middle of the ``vbp`` range. A0 stays
+       at 39 to 40 dB (design notes 2.9).
+     - swing bench, swing_error_tight (stretch) at every corner and
+       crossing (CI).
+     - Open, stretch row. swing_error_tight misses by up to 4.5 mV (worst
+       14.5 mV at the ff, 100 C, 1.89 V, high R and C crossing). The
+       systematic error is at most 6.8 mV. It is on the pending list.
+   * - 21
+     - moderate
+     - With B = 0.5 the slew of ``vbp`` alone took 152 ns at ss_cold and
+       0.4 V, about 238 ns with the rest of start-up, against 200 ns.
+     - B about 1, input pair in moderate inversion, Cc 0.88 pF and
+       Rz about 19 kOhm (design notes 2.6 to 2.8).
+     - startup bench at both ends, every corner (CI), and at every
+       crossing outside CI.
+     - Closed. settle reads at most 0.26 % at ss_cold, 0.4 V, and at most
+       0.13 % at the crossings.
 
 3. Checked and found sound
 ==========================

@@ -45,44 +45,111 @@ each under `circuits/`.
 
 ## 2 Results
 
-The results below come from `signoff sim signoff/mamvco.toml BENCH --corner
-CORNER`, one run of each bench at each corner of the specification, on the
-schematic with estimated wire loads. No figure comes from an extracted layout
-yet, because the core is not drawn, and none from the model, which is not
-built yet. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C,
-high resistors and capacitors) and ff_hot (ff, 1.89 V, 100 C, low resistors
-and capacitors). Where a row is judged at both control ends or at both duty
-frequencies, the worst value is given.
+All figures below come from the schematic with estimated wire loads. No
+figure comes from an extracted layout yet, because the core is not drawn, and
+none from the model, which is not built yet. The corners of the
+specification are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high
+resistors and capacitors) and ff_hot (ff, 1.89 V, 100 C, low resistors and
+capacitors). Where a bench prints several values at a corner (both control
+ends, both duty frequencies, each tune step or each mismatch sample), the
+range is given.
+
+### 2.1 Corners of the specification
+
+The rows of the specification are given in the next table, from `signoff run
+signoff/mamvco.toml` at the revision that added this table.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt, f at 0.9 V | tune | 0.5 to 1.0 GHz (tt) | 0.792 GHz | 0.686 GHz | 0.942 GHz |
-| band_low, f at 0.4 V | tune | at most 0.5 GHz | 0.229 GHz | 0.224 GHz | 0.343 GHz |
-| band_high, f at 1.4 V | tune | at least 1.0 GHz | 1.598 GHz | 1.528 GHz | 1.692 GHz |
+| function_tt, f at 0.9 V | tune | 0.5 to 1.0 GHz (tt) | 0.794 GHz | | |
+| band_low, f at 0.4 V | tune | at most 0.5 GHz | 0.332 GHz | 0.290 GHz | 0.444 GHz |
+| band_high, f at 1.4 V | tune | at least 1.0 GHz | 1.469 GHz | 1.312 GHz | 1.713 GHz |
 | tunes, rising 0.1 V steps | tune | at least 10 | 10 | 10 | 10 |
-| duty at 0.5 and 1.0 GHz | tune | 45 to 55 % | 49.29 % | 50.28 % | 48.89 % |
-| power at 1.0 GHz | tune | at most 7 mW (tt) | 1.86 mW | 1.49 mW | 2.34 mW |
-| swing_error, 20 mismatch samples | swing | within 25 mV | 10.0 mV | 8.8 mV | 17.2 mV |
-| loop_pm, both ends | loop | at least 55 deg | 75.7 deg | 89.1 deg | 72.8 deg |
-| supply_shift, 1.71 to 1.89 V | supply | at most 4 % | 3.36 % | 3.79 % | 2.72 % |
-| settle, 200 ns after enable | startup | at most 1 % | 0.010 % | 0.078 % | 0.011 % |
+| duty at 0.5 and 1.0 GHz | tune | 45 to 55 % | 49.72 to 49.88 % | 50.27 to 50.39 % | 49.39 to 49.61 % |
+| power at 1.0 GHz | tune | at most 7 mW (tt) | 1.98 mW | | |
+| swing_error, 20 mismatch samples | swing | within 25 mV | -7.0 to 12.4 mV | -8.7 to 10.5 mV | -7.2 to 13.3 mV |
+| loop_pm, both ends | loop | at least 55 deg | 73.2 to 94.4 deg | 85.5 to 86.8 deg | 61.6 to 90.9 deg |
+| supply_shift, 1.71 to 1.89 V | supply | at most 4 % | 2.50 to 2.95 % | 2.61 to 3.36 % | 2.48 to 2.77 % |
+| settle, 200 ns after enable | startup | at most 1 % | 0.003 to 0.006 % | 0.050 to 0.259 % | 0.003 to 0.025 % |
 | model_agreement | model | at most 5 % | not built | | |
 | jitter (stretch) | model | at most 2 ps | not built | | |
-| swing_error_tight (stretch) | swing | within 10 mV | 10.0 mV, missed | 8.8 mV | 17.2 mV, missed |
+| swing_error_tight (stretch) | swing | within 10 mV | 12.4 mV, missed | 10.5 mV, missed | 13.3 mV, missed |
 
-The configuration adds rows of its own, given in the next table with their
-figures from the same runs. The ring_follows row judges the ring's low level
-minus the replica's at each of the eleven tune steps, and the tune bench gives
-no other figure when a step lies outside that band. The bias rows judge the
-V-to-I block alone with its gate loads.
+The configuration adds rows of its own, given in the next table from the
+same run. ring_follows judges the ring's low level minus the replica's at
+each tune step, and the tune bench gives no other figure when a step lies
+outside that band. ring_swing judges the smaller single-ended swing of the
+two ring outputs at the tune steps between 0.5 and 1.0 GHz. The rail bench
+holds the control at VDD, at 1.4 V and at 0 V from the start, and counts the
+edges of `out` and of the kit's divide-by-two against the ring's. The bias
+rows judge the V-to-I block alone with its gate loads.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ring_follows, ring minus replica low level | tune | -50 to 300 mV | 89 to 251 mV | 217 to 287 mV | 74 to 209 mV |
-| bias_start, tail within 0.5 % after enable | vtoi_settle | at most 100 ns | 68.5 ns | 55.5 ns | 72.1 ns |
-| bias_steps, smallest rise over a 0.1 V step | vtoi_staircase | at least 3 % | 7.10 % | 5.04 % | 10.84 % |
-| bias_supply, tail shift for 1.71 to 1.89 V | vtoi_staircase | at most 1 % | 0.55 % | 0.73 % | 0.63 % |
+| ring_follows, ring minus replica low level | tune | -50 to 200 mV | 28 to 92 mV | 37 to 128 mV | 28 to 50 mV |
+| ring_swing, share of the drop in band | tune | at least 65 % | 76.7 to 82.4 % | 73.5 to 81.6 % | 78.7 to 80.7 % |
+| rail_edges, missed edges at VDD and 0 V | rail | at most 0 | 0 | 0 | 0 |
+| rail_order, f at VDD over f at 1.4 V | rail | at least 0 % | 34.1 % | 25.8 % | 31.1 % |
+| duty_mismatch, 10 samples at 0.9 V | duty | 45 to 55 % | 44.8 to 55.5 %, missed | 45.0 to 56.7 %, missed | 43.9 to 55.4 %, missed |
+| bias_start, tail within 0.5 % after enable | vtoi_settle | at most 100 ns | 71.5 ns | 55.7 ns | 74.6 ns |
+| bias_steps, smallest rise over a 0.1 V step | vtoi_staircase | at least 3 % | 7.89 % | 5.65 % | 11.06 % |
+| bias_supply, tail shift for 1.71 to 1.89 V | vtoi_staircase | at most 1 % | 0.56 % | 0.76 % | 0.62 % |
 | bias_off, supply current with enable low | vtoi_off | at most 1 uA | 0.0006 uA | 0.00004 uA | 0.29 uA |
+
+With the control at VDD the ring runs at 1.97 GHz at tt, 1.65 GHz at
+ss_cold and 2.25 GHz at ff_hot, and at 0 V at 0.31, 0.25 and 0.43 GHz (rail
+bench). The duty_mismatch row is missed at every corner (sigma 3.6 to
+4.0 %) and stands on the pending list (design notes 4.6).
+
+### 2.2 Crossings, short benches
+
+The crossings are process, temperature, supply and passives taken apart from
+the corners of the specification: ss_hot (ss, 1.71 V, 100 C, high R and C),
+ff_hot_low (ff, 1.71 V, 100 C, low), ff_cold (ff, 1.89 V, -40 C, low),
+ss_cold_rc_low (ss, 1.71 V, -40 C, low), ff_hot_rc_high (ff, 1.89 V, 100 C,
+high), sf and fs (1.80 V, 27 C). The next table is from `signoff run
+signoff/crossings.toml`, which CI runs, at the same revision.
+
+| Row | Limit | ss_hot | ff_hot_low | ff_cold | ss_cold_rc_low | ff_hot_rc_high | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| swing_error (mV, 20 samples) | within 25 | -8.9 to 11.8 | -9.4 to 11.9 | -5.3 to 12.8 | -10.1 to 9.7 | -5.1 to 14.5 | -9.0 to 11.8 | -5.6 to 12.8 |
+| loop_pm (deg) | at least 55 | 79.5 | 61.3 | 67.3 | 72.8 | 77.7 | 77.6 | 66.6 |
+| rail_edges | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rail_order (%) | at least 0 | 22.6 | 18.3 | 45.9 | 23.6 | 39.0 | 24.8 | 36.1 |
+| f at VDD (GHz), rail | | 1.498 | 1.972 | 2.692 | 1.983 | 1.925 | 1.892 | 1.921 |
+| duty_mismatch (%, 10 samples) | 45 to 55 | 44.6 to 55.6 | 43.8 to 56.4 | 44.8 to 55.5 | 44.7 to 57.5 | 44.3 to 55.0 | 42.4 to 59.2 | 44.8 to 54.6 |
+| bias_start (ns) | at most 100 | 88.4 | 74.2 | 53.4 | 48.3 | 90.8 | 60.1 | 83.0 |
+| bias_steps (%) | at least 3 | 10.8 | 11.0 | 6.07 | 4.94 | 11.0 | 10.8 | 4.91 |
+| bias_supply (%) | at most 1 | 0.69 | 0.62 | 0.61 | 0.71 | 0.54 | 0.67 | 0.53 |
+| bias_off (uA) | at most 1 | 0.008 | 0.28 | 0.0001 | 0.00004 | 0.29 | 0.0001 | 0.03 |
+| swing_error_tight (stretch, mV) | within 10 | 11.8 | 11.9 | 12.8 | 10.1 | 14.5 | 11.8 | 12.8 |
+
+loop_pm gives the smaller of the two control ends. The OTA's A0 is 36.6 to
+40.4 dB, and 32.1 dB at the 1.4 V end of ff_hot_low (loop bench).
+duty_mismatch misses at every crossing, as at the corners.
+
+### 2.3 Crossings, long transients
+
+The long transients run once at every crossing with `make crossings`, not in
+CI. The next table is from that run, made with the circuits of the tables
+above.
+
+| Row | Limit | ss_hot | ff_hot_low | ff_cold | ss_cold_rc_low | ff_hot_rc_high | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| band_low (GHz) | at most 0.5 | 0.303 | 0.432 | 0.375 | 0.376 | 0.337 | 0.357 | 0.314 |
+| f at 0.9 V (GHz) | | 0.687 | 0.955 | 0.944 | 0.831 | 0.792 | 0.858 | 0.733 |
+| band_high (GHz) | at least 1.0 | 1.222 | 1.667 | 1.845 | 1.604 | 1.386 | 1.516 | 1.412 |
+| tunes (steps) | at least 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| duty (%) | 45 to 55 | 49.55 to 49.77 | 49.85 to 49.90 | 49.81 to 49.91 | 50.42 to 50.66 | 49.19 to 49.51 | 50.26 to 50.38 | 49.14 to 49.53 |
+| power at 1.0 GHz (mW) | | 1.85 | 2.02 | 2.18 | 1.79 | 2.23 | 1.98 | 2.03 |
+| ring_follows (mV) | -50 to 200 | 16 to 64 | 28 to 50 | 46 to 120 | 27 to 114 | 31 to 53 | 34 to 111 | 19 to 54 |
+| ring_swing (%) | at least 65 | 84.6 to 87.8 | 79.3 to 81.4 | 69.2 to 74.4 | 73.1 to 82.4 | 78.6 to 80.5 | 74.1 to 80.5 | 83.1 to 85.4 |
+| supply_shift (%) | at most 4 | 2.47 to 2.79 | 2.48 to 2.77 | 2.57 to 3.21 | 2.64 to 3.13 | 2.46 to 2.91 | 2.39 to 2.78 | 2.69 to 3.26 |
+| settle (%) | at most 1 | 0.028 to 0.132 | 0.005 | 0.004 to 0.017 | 0.002 to 0.025 | 0.013 to 0.019 | 0.011 to 0.012 | 0.002 to 0.013 |
+
+Every row of the long transients holds at every crossing. The supply shift
+is above the design target of 3 % at ff_cold, ss_cold_rc_low and fs, and at
+ss_cold (table 2.1), all at the 0.4 V end (design notes 1.3).
 
 ## 3 Use
 
