@@ -8,9 +8,9 @@ the frequency through its tail current. A replica half-cell and a symmetrical
 OTA hold the ring's swing by setting the shared load bias so that the
 replica's low level equals the swing reference, VDD - 0.4 V. The biased half
 of each load works in triode at that level, so the ring's outputs follow the
-replica's level across the band. The OTA's tail
-tracks the ring's tail current with a fixed share from the floor reference
-beside it, so the loop keeps its phase margin over the whole control range.
+replica's level across the band. The OTA's tail tracks the ring's tail
+current with a fixed share from the floor reference beside it, so the loop
+keeps its phase margin over the whole control range.
 
 ## 1 Block diagram
 
@@ -23,10 +23,10 @@ The blocks and the signals between them are shown below.
               | PTAT floor|   |                ^ vbp                           ^ en
               +-----------+   | vbn, vfloor    |
                               v                |
-              +----------------------------------------+
- vref ------->| core: ota (+ vlow, - vref), replica,    |
-              | Cc and nulling resistor from vbp to vlow|
-              +----------------------------------------+
+              +-----------------------------------------+
+ vref ------->| core: ota (+ fb = vlow, - vref), replica, |
+              | Cc and nulling resistor from vbp to vlow |
+              +-----------------------------------------+
 ```
 
 The blocks are listed in the next table, one hand-written SPICE subcircuit
@@ -161,8 +161,8 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make crossings` runs the long transients (tune, startup, supply) once at
-every crossing, which takes about 20 minutes on 8 cores and is not part of
-CI.
+every crossing, which took 17 minutes with four runs at a time, and is not
+part of CI.
 
 `make test` is what `.ci/run` calls after installing what it needs. It needs
 `signoff`, the project's sign-off tool, installed on the machine, together
