@@ -387,16 +387,16 @@ ss, -40 C, low R and C crossing, so the margin there is a few per cent.
 4.6 Duty cycle under mismatch
 -----------------------------
 
-The duty bench (whole circuit at 0.9 V, ten mismatch samples) reads 43.3 to
+The duty bench (whole circuit at 0.9 V, ten mismatch samples) read 43.3 to
 56.3 % at tt (sigma 4.2 %) with the buffer before the bias change of 4.5,
-and 45.0 to 56.7 % at ss_cold (sigma 4.0 %) after it, against the
-specification's 45 to 55 %. A run with each gate shifted by 20 mV, one
-at a time and weighted by the kit's mismatch spread, puts about 5 % sigma at
-tt and finds the sources. Pre-amplifier a's NMOS mirror (W 1 um L 0.15 um)
-gives 2.6 and 2.4 %, pair a 1.3 % for each device, mirror b 1.3 and 1.1 %,
-the a-side PMOS devices 0.7 to 1.0 % each, the ring about 1 % in all and the
-first inverters about 0.5 %. Four changes were tried and none is in the
-circuit:
+and 43.9 to 56.7 % at the three corners and 42.4 to 59.2 % at the crossings
+(sigma 3.3 to 5.3 %) after it, against the specification's 45 to 55 %. A run
+with each gate shifted by 20 mV, one at a time and weighted by the kit's
+mismatch spread, put about 5 % sigma at tt and found the sources.
+Pre-amplifier a's NMOS mirror (W 1 um L 0.15 um) gave 2.6 and 2.4 %, pair a
+1.3 % for each device, mirror b 1.3 and 1.1 %, the a-side PMOS devices 0.7
+to 1.0 % each, the ring about 1 % in all and the first inverters about
+0.5 %. Five changes were tried:
 
 * Pairs, PMOS devices and NMOS mirrors of twice the width, the mirrors at
   L 0.3 um: 46.2 to 54.4 % at tt (sigma 2.6 %), too thin a margin for the
@@ -412,9 +412,11 @@ circuit:
   ss_cold and 48.2 to 52.8 % at ff_hot (sigma 1.5 to 1.7 %), but at the
   ss, -40 C, low R and C crossing each stage gains only about 1.5 at
   1.6 GHz, because the lvt PMOS at L 0.35 um has about 0.1 V of overdrive
-  at 1.71 V. The rail bench then misses 451 edges with the control at VDD
+  at 1.71 V. The rail bench then missed 451 edges with the control at VDD
   and 367 at 1.4 V.
-
-The duty_mismatch row stays on the pending list. The next step is a
-self-biased stage without the slow PMOS, for instance an NMOS common-source
-stage with a poly load, after the present pre-amplifiers.
+* Every pre-amplifier device four times wider at its old length, with the
+  bias resistor four times wider (W 1.4 um L 25 um, about 0.1 mA of bias).
+  The current density stays close, so the pre-amplifiers keep their speed,
+  and the mismatch falls by half. This is the circuit now, with the figures
+  in the README's results (duty and rail benches). The pairs add about
+  14 fF to each ring output, which lowers f at 0.9 V by about 5 % at tt.
