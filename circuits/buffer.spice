@@ -9,38 +9,37 @@ xmei   enb   en    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as
 xmep   enb   en    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * bias reference
-* About 0.1 mA at tt. The pre-amplifiers are four times wider than speed
-* alone asks, because their mismatch sets the duty cycle. The poly resistor
-* keeps the spread near that of VDD - VGS.
+* About 36 uA at tt, so that the pre-amplifiers follow the 2.2 GHz ring of
+* ff_hot with the control at VDD. The poly resistor keeps the spread near that
+* of VDD - VGS.
 xmsw   rtop  enb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb    rtop  nb    vss      sky130_fd_pr__res_high_po   w=1.4  l=25
-xmbd   nb    nb    vss  vss sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrb    rtop  nb    vss      sky130_fd_pr__res_high_po   w=0.35 l=25
+xmbd   nb    nb    vss  vss sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbo   nb    enb   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pre-amplifier a
-* Mirrors of ratio 2 drive oa, and the short NMOS mirror keeps the falling
-* edge close behind the rising one. The pair adds about 14 fF to each ring
-* output.
-xm1a   d1a   inp   ta   vss sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2a   d2a   inn   ta   vss sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm9a   ta    nb    vss  vss sky130_fd_pr__nfet_01v8     w=16   l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm3a   d1a   d1a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4a   d2a   d2a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm5a   n7a   d1a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm6a   oa    d2a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm7a   n7a   n7a   vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8a   oa    n7a   vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Small pair for 3.4 fF per input. Mirrors of ratio 2 give about 140 uA at oa,
+* and the short NMOS mirror keeps the falling edge close behind the rising one.
+xm1a   d1a   inp   ta   vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm2a   d2a   inn   ta   vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm9a   ta    nb    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3a   d1a   d1a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm4a   d2a   d2a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm5a   n7a   d1a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6a   oa    d2a   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm7a   n7a   n7a   vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8a   oa    n7a   vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pre-amplifier b
-xm1b   d1b   inn   tb   vss sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2b   d2b   inp   tb   vss sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm9b   tb    nb    vss  vss sky130_fd_pr__nfet_01v8     w=16   l=1    ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm3b   d1b   d1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4b   d2b   d2b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm5b   n7b   d1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm6b   ob    d2b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm7b   n7b   n7b   vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8b   ob    n7b   vss  vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b   d1b   inn   tb   vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm2b   d2b   inp   tb   vss sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm9b   tb    nb    vss  vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3b   d1b   d1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm4b   d2b   d2b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm5b   n7b   d1b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6b   ob    d2b   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm7b   n7b   n7b   vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8b   ob    n7b   vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first inverters
 * The strong PMOS offsets the slow rise into the driver's gate. Together with the

@@ -416,7 +416,15 @@ to 1.0 % each, the ring about 1 % in all and the first inverters about
   and 367 at 1.4 V.
 * Every pre-amplifier device four times wider at its old length, with the
   bias resistor four times wider (W 1.4 um L 25 um, about 0.1 mA of bias).
-  The current density stays close, so the pre-amplifiers keep their speed,
-  and the mismatch falls by half. This is the circuit now, with the figures
-  in the README's results (duty and rail benches). The pairs add about
-  14 fF to each ring output, which lowers f at 0.9 V by about 5 % at tt.
+  The mismatch falls by half, and duty_mismatch read 46.1 to 53.8 % at
+  every corner and crossing. But the pairs add about 14 fF to each output of
+  the ring stage that feeds the buffer, that stage no longer completes its
+  swing within the half period, and the ring's swing at ss_cold fell to
+  60.8 % of the drop, below the 65 % of the ring_swing row. f at 0.9 V fell
+  from 0.794 to 0.742 GHz and the power at 1.0 GHz rose from 1.98 to
+  3.68 mW at tt. The change was taken back.
+
+The duty_mismatch row stays on the pending list. The next step is to keep
+the ring's load as it is and take the area elsewhere, for instance a small
+pair that drives a wide, offset-insensitive second stage, or a ring stage
+with a stronger tail for the tapped outputs.

@@ -238,7 +238,8 @@ README's results tables.
      - moderate
      - The duty cycle was never run with mismatch.
      - duty bench at 0.9 V with 10 fixed-seed samples, row duty_mismatch.
-       Four buffer changes were tried (design notes 4.6).
+       Five buffer changes were tried (design notes 4.6). The one that met
+       the row took the ring's swing below ring_swing at ss_cold.
      - duty_mismatch at every corner and crossing (CI).
      - Open. duty_mismatch misses at every corner and crossing, 42.4 to
        59.2 % (sigma 3.3 to 5.3 %). It is on the pending list.
