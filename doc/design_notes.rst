@@ -416,7 +416,7 @@ to 1.0 % each, the ring about 1 % in all and the first inverters about
   and 367 at 1.4 V.
 * Every pre-amplifier device four times wider at its old length, with the
   bias resistor four times wider (W 1.4 um L 25 um, about 0.1 mA of bias).
-  The mismatch falls by half, and duty_mismatch read 46.1 to 53.8 % at
+  The mismatch falls by half, and duty_mismatch read 46.0 to 53.8 % at
   every corner and crossing. But the pairs add about 14 fF to each output of
   the ring stage that feeds the buffer, that stage no longer completes its
   swing within the half period, and the ring's swing at ss_cold fell to
