@@ -127,8 +127,7 @@ def ring_swings(rows, drop):
 
     Only steps inside SWING_BAND_GHZ count."""
     low, high = SWING_BAND_GHZ
-    return [(row["control"], 100 * row["ring_swing"] / drop) for row in rows
-            if low <= row["ghz"] <= high]
+    return [100 * row["ring_swing"] / drop for row in rows if low <= row["ghz"] <= high]
 
 
 def check_ring(rows, drop):
@@ -173,7 +172,7 @@ def tune(folder):
     if not swings:
         print(f"no figure: no step between {SWING_BAND_GHZ[0]} and {SWING_BAND_GHZ[1]} GHz "
               f"for the ring swing")
-    for _, share in swings:
+    for share in swings:
         say("ring_swing_pct", share)
 
     ghz = [row["ghz"] for row in rows]
@@ -266,11 +265,12 @@ def rail(folder):
     for end in RAIL_ENDS:
         counts = rail_counts(wave, end, start, stop)
         ghz[end] = counts["ring"] / (stop - start) / 1e9
+        lost = missed(counts)
         print(f"control {end}: ring {counts['ring']:.2f}, out {counts['out']:.2f}, "
-              f"divider {counts['divider']:.2f} cycles, {ghz[end]:.4f} GHz, missed {missed(counts)}, "
+              f"divider {counts['divider']:.2f} cycles, {ghz[end]:.4f} GHz, missed {lost}, "
               f"ring peak {1000 * counts['swing']:.0f} mV")
         if end in RAIL_JUDGED:
-            edges += missed(counts)
+            edges += lost
 
     say("missed_edges", edges)
     say("f_vdd_ghz", ghz["vdd"])

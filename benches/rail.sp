@@ -53,7 +53,7 @@ set wr_vecnames
 save v(vdd) v(out_vdd) v(q_vdd) v(xvdd.outp) v(xvdd.outn)
 + v(out_max) v(q_max) v(xmax.outp) v(xmax.outn)
 + v(out_zero) v(q_zero) v(xzero.outp) v(xzero.outn)
-* start-up is over by 300 ns, edges are counted over the last 250 ns
+* edges are counted from 245 to 395 ns, after the start-up
 tran 10p 400n
 wrdata rail.txt v(vdd) v(out_vdd) v(q_vdd) v(xvdd.outp) v(xvdd.outn)
 + v(out_max) v(q_max) v(xmax.outp) v(xmax.outn)

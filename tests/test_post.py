@@ -350,8 +350,8 @@ def test_rail_clean_run_misses_nothing(tmp_path, capsys):
 
 @pytest.mark.parametrize("end", ["vdd", "zero"])
 def test_rail_dropped_cycles_count(tmp_path, capsys, end):
-    # A fifth of the buffer cycles lost: 80 of 400 at the VDD end over
-    # 250 ns at 1.6 GHz, 10 of 50 at the ground end, and the divider then
+    # A fifth of the buffer cycles lost: 48 of 240 at the VDD end over
+    # 150 ns at 1.6 GHz, 6 of 30 at the ground end, and the divider then
     # lags the ring by half as many again.
     write_rail(tmp_path, dropped={end: 5})
     post.rail(str(tmp_path))
