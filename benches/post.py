@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# post.py - figures from the whole-circuit runs
+# post.py - figures from the bench runs
 # ==============================================================================
 
+import math
 import os
 import sys
 
@@ -300,7 +301,54 @@ def duty_cycle(folder):
     say("ghz", ghz)
 
 
-BENCHES = {"tune": tune, "startup": startup, "supply": supply, "rail": rail, "duty": duty_cycle}
+# ------------------------------------------------------------------------------
+# Core alone
+# ------------------------------------------------------------------------------
+
+LEVEL_COLUMNS = ["v(vlow)", "v(vref)", "v(vbp)", "i(vsense)"]
+LEVEL_ENDS    = ("low", "high")
+
+
+def read_point(path, needed):
+    """Values of one operating point, written by wrdata with wr_vecnames: a header and one row."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: {len(lines)} lines, expected a header and one row")
+    header, row = lines
+    missing = [name for name in needed if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if len(row) != len(header):
+        raise MeasureError(f"{path}: {len(row)} values under {len(header)} names")
+    try:
+        values = [float(value) for value in row]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number")
+    if not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: values[header.index(name)] for name in needed}
+
+
+def core_level(folder):
+    points = {end: read_point(os.path.join(folder, f"core_level_{end}.txt"), LEVEL_COLUMNS)
+              for end in LEVEL_ENDS}
+    for end, point in points.items():
+        tail = point["i(vsense)"] * 1e6
+        if tail < TAIL_MIN_UA:
+            raise MeasureError(f"tail {tail:.2f} uA at the {end} control end, bias dead")
+
+    for end, point in points.items():
+        print(f"{end} control end: tail {point['i(vsense)'] * 1e6:.1f} uA, vlow {point['v(vlow)']:.4f} V, "
+              f"vref {point['v(vref)']:.4f} V, vbp {point['v(vbp)']:.4f} V")
+        say("error_mv", 1000 * (point["v(vlow)"] - point["v(vref)"]))
+
+
+BENCHES = {"tune": tune, "startup": startup, "supply": supply, "rail": rail, "duty": duty_cycle,
+           "core_level": core_level}
 
 
 def main(argv):
