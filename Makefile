@@ -7,25 +7,37 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 JOBS      ?= 4
 
-.PHONY: all tune test unit signoff crossings clean
+.PHONY: all layout picture tune test unit signoff crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
 
-all: tune
+all: layout tune
 
 # The step table (frequency, duty, power and levels against control) is in
 # the post-processing log of the run.
-tune:
+tune: layout
 	signoff sim signoff/mamvco.toml tune --corner tt
 	@grep '^step' build/signoff/mamvco.sim.tune/spec/tune/tt/post.log
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The drawn core's GDS is built from its script, never committed. The picture
+# in doc/ is committed and remade by hand after a layout change.
+
+layout:
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+picture: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -55,7 +67,7 @@ signoff:
 # Run by hand, not in CI. Each bench prints its figures for every crossing, and
 # the logs stay in build/crossings.
 
-crossings:
+crossings: layout
 	@mkdir -p build
 	signoff sim signoff/long/crossings_long.toml tune startup supply --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \

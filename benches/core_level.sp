@@ -1,7 +1,6 @@
 * core_level - replica low level against the swing reference, core alone
 .include circuits/delay_cell.spice
 .include circuits/ring.spice
-.include circuits/core.spice
 
 * ------------------------------------------------------------------------------
 * Bias currents

@@ -1,6 +1,5 @@
 * duty - buffered output duty cycle at mid control, for mismatch samples
 .include circuits/ring.spice
-.include circuits/core.spice
 .include circuits/mamvco.spice
 
 * ------------------------------------------------------------------------------

@@ -1,6 +1,5 @@
 * loop - replica bias loop gain by Tian's injection at both control ends
 .include circuits/ring.spice
-.include circuits/core.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and drives

@@ -1,6 +1,5 @@
 * rail - edges at the buffer and divider with the control held at each rail
 .include circuits/ring.spice
-.include circuits/core.spice
 .include circuits/mamvco.spice
 
 .param tedge = 1n

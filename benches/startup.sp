@@ -1,6 +1,5 @@
 * startup - frequency settling from enable at both control ends
 .include circuits/ring.spice
-.include circuits/core.spice
 .include circuits/mamvco.spice
 
 * ------------------------------------------------------------------------------

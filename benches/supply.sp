@@ -1,6 +1,5 @@
 * supply - frequency at the lowest and highest supply, fixed control
 .include circuits/ring.spice
-.include circuits/core.spice
 .include circuits/mamvco.spice
 
 * ------------------------------------------------------------------------------

@@ -1,6 +1,5 @@
 * swing - replica low level against the swing reference at both control ends
 .include circuits/ring.spice
-.include circuits/core.spice
 .include circuits/mamvco.spice
 
 * high = 0 runs the low control end, high = 1 the high end

@@ -1,6 +1,5 @@
 * tune - frequency, duty and power against control, whole circuit
 .include circuits/ring.spice
-.include circuits/core.spice
 .include circuits/mamvco.spice
 
 * ------------------------------------------------------------------------------

@@ -35,7 +35,7 @@ xtail5   tail vbn    0 0  sky130_fd_pr__nfet_01v8 w=21 l=1 nf=7 ad=3.48 as=3.48 
 * The fixed share has a drain source of its own, which reports its current.
 xotat    tail vbn    0 0  sky130_fd_pr__nfet_01v8 w=3  l=1      ad=0.87 as=0.87 pd=6.58 ps=6.58
 vfixed   fixed    0  1.0
-xotaf    fixed vfloor 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xotaf    fixed vfloor 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * copy of one delay-cell tail, as in the whole-circuit benches
 vsense   sense    0  0.6

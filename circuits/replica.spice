@@ -19,7 +19,4 @@ xm4   vlow vbp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3  l=0.5  ad=0.87 as=0.87
 * crosses it within the half period.
 xm7   tail vbn  vss  vss sky130_fd_pr__nfet_01v8     w=21 l=1    nf=7 ad=3.48 as=3.48 pd=25.64 ps=25.64
 
-* estimated wire load
-cw    vlow vss 8f
-
 .ends replica
