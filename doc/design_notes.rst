@@ -4,7 +4,8 @@ mamvco design notes
 
 Each note below records a design failure met while the blocks were sized,
 with its cause and the fix now in the circuit. Figures are from schematic
-simulations at the corner named.
+simulations at the corner named, except in section 5, where the runs
+simulate the core extracted from its layout.
 
 1. Delay cell and ring
 ======================
@@ -428,3 +429,67 @@ The duty_mismatch row stays on the pending list. The next step is to keep
 the ring's load as it is and take the area elsewhere, for instance a small
 pair that drives a wide, offset-insensitive second stage, or a ring stage
 with a stronger tail for the tapped outputs.
+
+5. Drawn core
+=============
+
+5.1 Nulling resistor extracted as plain poly
+--------------------------------------------
+
+The first layout of Rz drew the poly, the resistor marker, the nitride cut
+and the contact slots, but no RPM implant and no p+ implant over the body.
+Magic then read the three segments as one ``res_generic_po`` and LVS refused
+the core. One RPM and one PSDM rectangle over the three segments made them
+``res_high_po`` devices.
+
+5.2 First DRC of the core
+-------------------------
+
+Magic's full rules found 122 errors in the first drawing, and the kit's
+KLayout deck 24. The local interconnect over the poly contacts ended flush
+with the outer contacts (li.5), so the contact bars now run 0.1 um past the
+outer gates. The first metal of the diode straps enclosed their contacts by
+0.05 um (met1.5), and the straps now end 0.425 um from the diffusion. Poly
+contacts in the PMOS rows sat 0.19 um from the p+ diffusion, which needs
+0.235 um (licon.9 with psdm.5a), so the PMOS heads are 0.045 um longer. The
+left end of the tail row was more than 15 um from a substrate tap (LU.2),
+which two substrate strips beside and above that row now tie to ``vss``.
+
+5.3 Rz on the generic resistor model
+------------------------------------
+
+The kit's fixed-width high-resistance poly models (0.35, 0.69, 1.41 um and
+wider) set their value by an expression of the terminal voltage, which
+ngspice treats as a noiseless behavioural resistor: a ``.noise`` run over
+two such segments gave zero output noise, and the generic model gave the
+thermal noise of 18 kOhm. Rz therefore stays on the generic model at a width
+of 1 um, which Magic extracts as ``res_high_po`` with the length of the body
+marker. Each segment adds its contact heads (about 0.30 kOhm), so the three
+drawn segments are 17.87 um long, which keeps Rz at 18.2 kOhm at tt, the
+value of the single 56 um resistor that the loop was designed with.
+
+5.4 OTA fault hidden by the extraction
+--------------------------------------
+
+Once the core was drawn, the planted fault that swaps the OTA's inputs in
+``ota.spice`` left loop_pm at 71.1 degrees at tt, because every bench now
+simulates the netlist extracted from the GDS and the patched schematic never
+reaches it. The fault now swaps ``vref`` and ``fb`` at the core's instance
+in ``mamvco.spice``, which stays a schematic, and swing_error catches it:
+-1233 to 189 mV at tt over the 20 samples. The same slip drawn in the
+layout is LVS's to catch, as the planted drain fault of the input pair is.
+
+5.5 Start-up slower with the extracted core
+-------------------------------------------
+
+The first whole run on the extracted core missed settle at ss_cold and
+0.4 V: 1.08 % at 200 ns, against 0.36 % for the same circuits as schematics.
+The ring's frequency settled along the same curve about 12 ns later. Runs
+with parts of the extraction removed located the delay. The extraction
+couples the top plate to the bottom plate outside the MIM device by 38 fF,
+which adds to Cc, and without those capacitors the error fell to 0.41 %.
+The wiring on the OTA's inner nets and the junctions of the tail's strips
+and tied dummies gave the rest. Cc is now drawn at 20.5 um a side, so that
+the MIM device and that coupling together equal the 0.88 pF of the design,
+and settle reads 0.60 % there. The worst phase margin, at ff_hot and 0.4 V,
+fell from 61.6 degrees on the schematic to 59.8 degrees.

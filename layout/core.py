@@ -327,7 +327,7 @@ def resistor(d, x0, yc):
     return (x0 + RES_HEAD / 2, yc), (x1 - RES_HEAD / 2, yc)
 
 
-CAP_SIDE = 21.0
+CAP_SIDE = 20.5
 
 
 def capacitor(d, x0, y0):
