@@ -6,7 +6,6 @@
 * Schedule
 * ------------------------------------------------------------------------------
 .param vmid  = {(vctrl_min + vctrl_max) / 2}
-.param tedge = 1n
 
 * ------------------------------------------------------------------------------
 * Supplies and drives
@@ -20,7 +19,7 @@ rctrl    drive    vctrl  10k
 vrefsrc  refsrc   0  {vdd - vswing}
 rref     refsrc   vref   5k
 
-venable  enable   0  pwl(0 0 2n 0 {2n+tedge} {vdd})
+venable  enable   0  {vdd}
 xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
@@ -36,11 +35,14 @@ cload    out 0  10f
 vsense   sense    0  0.6
 xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16
 
+.ic v(xdut.outp)=1.6 v(xdut.outn)=1.3
+
 .control
 set num_threads=1
-* The duty cycle is judged over the last 50 ns, after the bias and the
-* replica loop have settled.
-tran 10p 250n
+* The run starts from the operating point with the ring's outputs held
+* apart, so the bias and the replica loop start settled and the ring starts
+* at once. The duty cycle is judged over the last 50 ns.
+tran 10p 100n
 set wr_singlescale
 set wr_vecnames
 wrdata duty.txt v(vdd) v(out) i(vsense)
