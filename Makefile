@@ -2,10 +2,11 @@
 # Makefile - mamvco build, benches and tests
 # ==============================================================================
 
-PYTHON    ?= python3
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
-JOBS      ?= 4
+PYTHON     ?= python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BACKGROUND := signoff/crossings.toml
+CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+JOBS       ?= 4
 
 .PHONY: all layout picture tune test unit signoff crossings clean
 
@@ -44,12 +45,15 @@ unit:
 
 # Every configuration is run whole, side by side, each into its own log, and
 # the logs are printed in turn. OPEN (exit 0) means that all that failed is on
-# signoff/pending; FAIL stops the build.
+# signoff/pending; FAIL stops the build. The crossings run at a lower priority:
+# the corners' planted faults start only once the corners' benches are done,
+# and the crossings' short runs fill the cores meanwhile.
 signoff:
 	@mkdir -p build
 	@pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+		case $$config in $(BACKGROUND)) priority="nice -n 10";; *) priority="";; esac; \
+		$$priority signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
 		pids="$$pids $$!"; \
 	done; \
 	status=0; \

@@ -81,12 +81,25 @@ def cycles(edges, start, stop):
 
     The edge count is interpolated at both ends, so a periodic wave gives the
     window over its period whatever its phase. Where no edge lies beyond an
-    end, the whole edges in the window are counted instead."""
+    end, the fraction there is taken over the mean period inside the window,
+    and only while that end lies within one period of the last edge, so a
+    wave that stops counts no cycle after its last edge."""
     edges = np.asarray(edges, dtype=float)
-    if len(edges) >= 2 and edges[0] <= start and edges[-1] >= stop:
-        count = np.arange(len(edges), dtype=float)
-        return float(np.interp(stop, edges, count) - np.interp(start, edges, count))
-    return float(len(inside(edges, start, stop)))
+    within = inside(edges, start, stop)
+    if len(within) < 2:
+        return float(len(within))
+    period = (within[-1] - within[0]) / (len(within) - 1)
+    before, after = edges[edges < start], edges[edges > stop]
+
+    if len(before):
+        head = (within[0] - start) / (within[0] - before[-1])
+    else:
+        head = (within[0] - start) / period if within[0] - start < period else 0.0
+    if len(after):
+        tail = (stop - within[-1]) / (after[0] - within[-1])
+    else:
+        tail = (stop - within[-1]) / period if stop - within[-1] < period else 0.0
+    return float(len(within) - 1 + head + tail)
 
 
 def inside(times, start, stop):

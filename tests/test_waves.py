@@ -111,10 +111,34 @@ def test_cycles_whatever_the_phase(start):
     assert cycles(rises, start, start + 40.25e-9) == pytest.approx(80.5, abs=1e-3)
 
 
-def test_cycles_of_a_stopped_wave_are_whole():
+def test_cycles_of_a_stopped_wave_end_at_its_last_edge():
     rises = np.array([1e-9, 2e-9, 3e-9])
-    assert cycles(rises, 0.5e-9, 10e-9) == 3.0
+    assert cycles(rises, 0.5e-9, 10e-9) == pytest.approx(2.5)
+    assert cycles(rises[:1], 0.5e-9, 10e-9) == 1.0
     assert cycles(np.array([]), 0, 10e-9) == 0.0
+
+
+@pytest.mark.parametrize("stop", [40.1e-9, 40.5e-9, 40.9e-9])
+def test_cycles_with_no_edge_after_the_window(stop):
+    # a divider at 8.2 ns whose next edge falls after the run
+    rises = 1.3e-9 + 8.2e-9 * np.arange(5)
+    expected = (stop - 1.0e-9) / 8.2e-9
+    assert cycles(rises, 1.0e-9, stop) == pytest.approx(expected, abs=1e-6)
+
+
+def test_cycles_with_no_edge_before_the_window():
+    rises = 2.0e-9 + 8.2e-9 * np.arange(5)
+    assert cycles(rises, 0.0, 34.8e-9) == pytest.approx(34.8 / 8.2, abs=1e-6)
+
+
+def test_cycles_count_short_when_a_wave_stops():
+    # four edges, then nothing for three periods
+    rises = 1e-9 * np.array([1.0, 2.0, 3.0, 4.0])
+    running = cycles(1e-9 * np.arange(1.0, 9.0), 0.5e-9, 7.5e-9)
+    stopped = cycles(rises, 0.5e-9, 7.5e-9)
+    assert running == pytest.approx(7.0)
+    assert stopped == pytest.approx(3.5)
+    assert running - stopped >= 3
 
 
 # ------------------------------------------------------------------------------

@@ -39,7 +39,7 @@ each under `circuits/`.
 | `vtoi` | vdd vss vctrl en enb vbn vfloor | degenerated transconductor with a follower path for the low end, PTAT floor with static start-up, lvt mirror into the `vbn` diode of one tail's geometry, `vfloor`, enable inverter |
 | `replica` | vdd vss vbp vbn vlow | one half of a delay cell with its input at VDD |
 | `ota` | vdd vss inp inn out vbn vfloor en | symmetrical OTA, tail on `vbn` plus a share on `vfloor` |
-| `core` | vdd vss vref fb vbn vfloor en vbp vlow | `ota`, `replica`, Miller capacitor and nulling resistor; `fb` is the OTA's non-inverting input, tied to `vlow` in `mamvco` |
+| `core` | vdd vss vref fb vbn vfloor en vbp vlow | `ota`, `replica`, Miller capacitor and nulling resistor, drawn (section 3); `fb` is the OTA's non-inverting input, tied to `vlow` in `mamvco` |
 | `buffer` | vdd vss inp inn en out | differential to CMOS, output low when disabled |
 | `mamvco` | vdd vss vctrl vref en out | top level |
 
@@ -151,7 +151,48 @@ Every row of the long transients holds at every crossing. The supply shift
 is above the design target of 3 % at ff_cold, ss_cold_rc_low and fs, and at
 ss_cold (table 2.1), all at the 0.4 V end (design notes 1.3).
 
-## 3 Use
+## 3 Layout
+
+The core (`ota`, `replica`, Cc and Rz) is drawn by one gdstk script,
+`layout/core.py`, which writes `build/gds/core.gds` (`make layout`). The
+GDS is not committed. The picture below is made from it by `layout/plot.py`
+(`make picture`).
+
+![Drawn core](doc/core_layout.png)
+
+The transistors stand in rows with vertical gates. From the bottom, the rows
+hold the NMOS mirror M7 and M8 (two-finger units in ABBA, 8 um fingers at
+L 4 um), the input pair M1 and M2 (two-finger units in ABBA, 2 um fingers at
+L 1 um, on one diffusion with a dummy at each end tied to the tail), the
+OTA's tail devices with the replica's tail, and the replica's input device
+beside them. One n-well holds the two PMOS mirrors, each diode
+interdigitated with its output device (BABAB of two-finger units, dummies at
+the ends), and the replica's loads with the disable pull-up. Cc, a MIM
+capacitor of 20.5 um a side, and Rz, three res_high_po segments of w 1 um
+and l 17.87 um, sit on the left. Each source and drain strip carries a
+first-metal stripe onto a second-metal track of its net, and the tracks meet
+third-metal trunks on the right, the side that faces the ring, where every
+port is labelled at the top edge. The replica's devices sit at the right
+ends of their rows. A substrate ring surrounds the block, a well ring the
+n-well, and two substrate strips flank the tail row.
+
+`signoff run signoff/core.toml` judges the core alone. The next table gives
+its results at the revision of the results tables.
+
+| Check | Result |
+|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | no error |
+| LVS, netgen | match |
+| area | 2611 um2 (62.5 by 41.3 um) |
+| replica_level, core alone, 10 samples, within 25 mV | -7.5 to 7.9 mV (tt), -9.5 to 5.2 mV (ss_cold), -6.6 to 10.7 mV (ff_hot) |
+| planted fault pair_drain_swapped (one fb unit's drain on d2) | caught by LVS |
+
+replica_level runs the extracted core with the ring as its load and the
+tail and floor biases from bench currents: 14 and 141 uA, the lowest and
+highest tail currents of the whole circuit at the control ends over the
+three corners, and 3.8 uA of floor current.
+
+## 4 Use
 
 Two commands set everything up.
 
@@ -174,16 +215,17 @@ with ngspice and the SKY130 kit under `$PDK_ROOT`. The last line of a
 OPEN means that every failure is listed in `signoff/pending`, which is the
 one list of what is not met yet.
 
-## 4 Repository
+## 5 Repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | block subcircuits |
+| `layout/` | the core's layout script and the picture script |
 | `benches/` | ngspice benches and their measurement scripts |
-| `signoff/` | sign-off configurations (`mamvco.toml` at the corners of the specification, `crossings.toml` at the corner crossings), the specification's limits, the pending list |
+| `signoff/` | sign-off configurations (`mamvco.toml` at the corners of the specification, `crossings.toml` at the corner crossings, `core.toml` for the drawn core alone), the specification's limits, the pending list |
 | `signoff/long/` | the long transients at the crossings, run by `make crossings` and not in CI |
 | `tests/` | measurement tests, their cases, planted faults |
-| `doc/` | design review findings, design notes |
+| `doc/` | design review findings, design notes, the core's layout picture |
 
 The benches in `benches/` are listed in the next table. Each one runs at every
 corner of its configuration under `signoff run`, and any one of them runs
@@ -195,9 +237,10 @@ alone with `signoff sim signoff/mamvco.toml BENCH --corner CORNER`.
 | `startup` | whole VCO from enable, at both control ends | settle_pct |
 | `supply` | whole VCO at 1.71 and 1.89 V, control 0.4, 0.9 and 1.4 V | shift_pct |
 | `rail` | three whole VCOs with the control held at VDD, 1.4 V and 0 V from the start, each with the kit's divide-by-two | missed_edges, f_vdd_ghz, f_max_ghz, f_zero_ghz, order_pct |
-| `duty` | whole VCO at 0.9 V control, with mismatch | duty_pct, ghz |
+| `duty` | whole VCO at 0.9 V control from its operating point, with mismatch | duty_pct, ghz |
 | `loop` | bias, ring and `core`, loop broken by Tian's injection between `vlow` and `fb` at both control ends | pm_deg, crossover_mhz, a0_db, replica_gain_db, tail_ua |
 | `swing` | whole VCO operating point at both control ends, with mismatch | error_mv (tail current in its log) |
 | `vtoi_settle` | vtoi with its gate loads, from enable | reach_ns, settle_ns, floor_settle_ns |
 | `vtoi_staircase` | vtoi with its gate loads, control stepped | rising_steps, min_rise_pct, shift_pct |
 | `vtoi_off` | vtoi with enable low | idle_ua, vbn_mv, vfloor_mv |
+| `core_level` | extracted core alone with the ring as load, tail and floor from bench currents, at both control ends, with mismatch (`signoff/core.toml`) | error_mv |
