@@ -493,3 +493,33 @@ and tied dummies gave the rest. Cc is now drawn at 20.5 um a side, so that
 the MIM device and that coupling together equal the 0.88 pF of the design,
 and settle reads 0.60 % there. The worst phase margin, at ff_hot and 0.4 V,
 fell from 61.6 degrees on the schematic to 59.8 degrees.
+
+5.6 Missed divider edge at 0 V control
+--------------------------------------
+
+With Cc at 20.5 um the rail bench counted one missed edge with the control
+at 0 V at ss_cold and at the ss, -40 C, low R and C crossing. The ring and
+the buffer agreed there (36.53 cycles in the window at ss_cold), and the
+divide-by-two read 19 cycles against 18.27. At 0.24 GHz the divider's
+period is 8.2 ns, longer than the 5 ns between the window's end and the end
+of the run, so no divider edge followed the window and the count fell back
+to whole edges. The count now takes the fraction at an end over the mean
+period inside the window, as long as that end lies within one period of the
+nearest edge, and the divider then reads 18.27 cycles. A wave that stops
+still counts no cycle after its last edge.
+
+5.7 CI beyond 30 minutes with the extracted core
+------------------------------------------------
+
+The first CI-like run with the extracted core took 2011 s on 8 cores. The
+duty bench spent most of its 250 ns in the start-up from enable, which the
+startup bench judges already. It now starts from the operating point with
+the ring's outputs held 0.3 V apart and runs 100 ns. Its figures moved by at
+most 0.025 points of duty and 0.16 % of frequency at tt, ss_cold and
+ff_hot, on the nominal run and three mismatch samples, and each run takes
+half the time. A larger maximum step was tried first and rejected: 20 ps
+moved the frequency by 0.09 % and saved only a quarter of the time. The
+rail rows now come first in both configurations, because benches start in
+the order of their rows and the rail runs are the longest, and the
+crossings run at a lower priority than the corners, whose planted faults
+start only once their benches are done.

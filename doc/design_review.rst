@@ -9,8 +9,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second review of the plan added finding 11.
 The table below gives each failing case, its severity, the fix taken and the
 run that covers it. Status says what the latest runs show. Figures come from
-the schematic runs named in the README's results tables, which include the
-corner crossings.
+the runs named in the README's results tables, which simulate the core
+extracted from its layout and include the corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ corner crossings.
      - lvt mirrors M3 to M6, pair headroom budget at ss_cold and at the ff,
        100 C, 1.71 V crossing, mirror areas sized for the lvt mismatch.
      - loop bench prints A0 at every corner (CI).
-     - Open. A0 is 36.6 to 40.4 dB at both ends at every corner and
-       crossing, and 32.1 dB at the 1.4 V end of the ff, 100 C, 1.71 V
+     - Open. A0 is 37.5 to 41.2 dB at both ends at every corner and
+       crossing, and 32.0 dB at the 1.4 V end of the ff, 100 C, 1.71 V
        crossing (design notes 2.9). The headroom table of the datasheet is
        not written yet and is on the pending list.
    * - 2
@@ -40,7 +40,7 @@ corner crossings.
      - Long-channel lvt mirror, headroom inequality checked at ss_cold,
        res_high_po degeneration.
      - tune at ss_cold (band_high), supply at 1.4 V (CI).
-     - Closed. f_high is 1.31 GHz at ss_cold and the V-to-I output moves
+     - Closed. f_high is 1.30 GHz at ss_cold and the V-to-I output moves
        at most 0.76 % over the supply (bias_supply). The transconductor
        keeps 0.20 V above VDSsat at ss_cold and 1.4 V.
    * - 3
@@ -50,7 +50,7 @@ corner crossings.
      - Replica load is the second stage of a Miller loop, Cc from vbp to vlow
        with a poly nulling resistor.
      - loop bench at both control ends, every corner (CI).
-     - Closed. The phase margin is at least 61.3 degrees at both ends at
+     - Closed. The phase margin is at least 59.6 degrees at both ends at
        every corner and crossing.
    * - 4
      - serious
@@ -160,8 +160,8 @@ README's results tables.
        that the buffer follows the fastest ring (design notes 4.5).
      - rail bench with ``vctrl`` at VDD, 1.4 V and 0 V from the start,
        rows rail_edges and rail_order at every corner and crossing (CI).
-     - Closed on the schematic. No edge is missed at any corner or crossing,
-       and f at VDD is 18 to 46 % above f at 1.4 V. The buffer's margin over
+     - Closed. No edge is missed at any corner or crossing, and f at VDD
+       is 18 to 46 % above f at 1.4 V. The buffer's margin over
        the kit's divide-by-two is a few per cent at the ss, -40 C, low R and
        C crossing (design notes 4.5).
    * - 13
@@ -187,9 +187,8 @@ README's results tables.
        notes 2.5 and 2.9).
      - swing_error with 20 samples at every crossing (crossings
        configuration, CI).
-     - Closed on the schematic. swing_error reads -5.1 to 14.5 mV at that
-       crossing and at most 14.5 mV in magnitude at every corner and
-       crossing.
+     - Closed. swing_error reads -6.6 to 14.0 mV at that crossing and at
+       most 14.0 mV in magnitude at every corner and crossing.
    * - 15
      - serious
      - At a 0.6 V drop a triode load needs ``vbp`` at 0.12 V at 1.0 GHz at
@@ -200,9 +199,9 @@ README's results tables.
        the diodes' current density.
      - Every bench at the 0.4 V drop. The loop bench prints A0, and the
        swing bench the ``vbp`` of each end in its log (CI).
-     - Closed on the schematic. With the control at VDD, ``vbp`` reaches
-       0.26 V at ss_cold with the loop in regulation, and band_high reads
-       1.31 GHz there.
+     - Closed. band_high reads 1.30 GHz at ss_cold. With the control at VDD
+       ``vbp`` reached 0.26 V there with the loop in regulation, a figure of
+       the schematic core that was not run again on the extracted one.
    * - 16
      - serious
      - With a triode load the replica loses regulation once the current
@@ -213,9 +212,10 @@ README's results tables.
        3.20).
      - rail_order at every corner and crossing, swing_error at 1.4 V (CI).
      - Open in part. rail_order and swing_error hold at every corner and
-       crossing. With the control at VDD the replica sits up to 59 mV below
-       the reference at the hot corners, because the bound does not come
-       from the load (design notes 3.20). It is on the pending list.
+       crossing. With the control at VDD the replica sat up to 59 mV below
+       the reference at the hot corners on the schematic core, because the
+       bound does not come from the load (design notes 3.20). It is on the
+       pending list.
    * - 17
      - moderate
      - supply_shift 3.79 % at ss_cold and 3.85 % at the ff, -40 C, 1.89 V
@@ -233,7 +233,9 @@ README's results tables.
      - Port ``fb`` on ``core``, tied to ``vlow`` in ``mamvco``. The loop
        bench instantiates ``core`` and injects between ``vlow`` and ``fb``.
      - loop bench at every corner and crossing (CI).
-     - Closed on the schematic. The drawn core is not built yet.
+     - Closed. The loop bench simulates the core extracted from its layout,
+       with the injection outside it, at every corner and crossing, and the
+       least phase margin is 59.6 degrees (ff, 100 C, 1.71 V crossing).
    * - 19
      - moderate
      - The duty cycle was never run with mismatch.
@@ -241,8 +243,8 @@ README's results tables.
        Five buffer changes were tried (design notes 4.6). The one that met
        the row took the ring's swing below ring_swing at ss_cold.
      - duty_mismatch at every corner and crossing (CI).
-     - Open. duty_mismatch misses at every corner and crossing, 42.4 to
-       59.2 % (sigma 3.3 to 5.3 %). It is on the pending list.
+     - Open. duty_mismatch misses at every corner and at every crossing
+       but fs, 43.3 to 57.9 %. It is on the pending list.
    * - 20
      - moderate
      - With a triode load the OTA sits far from its balanced output, about
@@ -252,9 +254,10 @@ README's results tables.
        at 39 to 40 dB (design notes 2.9).
      - swing bench, swing_error_tight (stretch) at every corner and
        crossing (CI).
-     - Open, stretch row. swing_error_tight misses by up to 4.5 mV (worst
-       14.5 mV at the ff, 100 C, 1.89 V, high R and C crossing). The
-       systematic error is at most 6.8 mV. It is on the pending list.
+     - Open, stretch row. swing_error_tight misses by up to 4.0 mV (worst
+       14.0 mV at the ff, 100 C, 1.89 V, high R and C crossing). The
+       systematic error was at most 6.8 mV on the schematic core. It is on
+       the pending list.
    * - 21
      - moderate
      - With B = 0.5 the slew of ``vbp`` alone took 152 ns at ss_cold and

@@ -34,11 +34,14 @@ TRUNK     = 0.40
 IMPLANT   = 0.125
 LVT       = 0.18
 
-# cut: size, spacing, (lower enclosure, upper enclosure) as (across, along)
-CUTS = {
-    "licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.20, "via3": 0.20,
-}
+# cut sizes and spacings, and the half sizes of the pads around a lone via
+CUTS      = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.20, "via3": 0.20}
 CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via": 0.17, "via2": 0.20, "via3": 0.20}
+VIA_PADS  = {
+    "via":  [("met1", 0.13, 0.16), ("met2", 0.13, 0.16)],
+    "via2": [("met2", 0.15, 0.185), ("met3", 0.25, 0.25)],
+    "via3": [("met3", 0.2, 0.25), ("met4", 0.25, 0.25)],
+}
 
 
 def snap(value):
@@ -94,33 +97,18 @@ class Drawing:
         self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                   layer=text_layer, texttype=text_type))
 
-    # single vias with their pads
-    def via1(self, x, y):
-        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        self.cut("via", x, y)
-        self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-    def via2(self, x, y):
-        self.box("met2", x - 0.15, y - 0.185, x + 0.15, y + 0.185)
-        self.cut("via2", x, y)
-        self.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-    def via3(self, x, y):
-        self.box("met3", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
-        self.cut("via3", x, y)
-        self.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-    def mcon(self, x, y):
-        self.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.cut("mcon", x, y)
-        self.box("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+    def via(self, cut, x, y):
+        """One cut with its pads on the layers below and above."""
+        self.cut(cut, x, y)
+        for layer, half_x, half_y in VIA_PADS[cut]:
+            self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 # ------------------------------------------------------------------------------
-# Net routing: second metal tracks to third metal trunks
+# Second-metal tracks of each net, joined to its third-metal trunk
 # ------------------------------------------------------------------------------
 
-class Router:
+class Wiring:
     def __init__(self, drawing):
         self.drawing = drawing
         self.tracks = {}     # (net, y) -> x positions of the vias onto it
@@ -137,11 +125,10 @@ class Router:
             right = max(xs) + 0.2 if end is None else end + 0.2
             self.drawing.box("met2", left, y - TRACK / 2, right, y + TRACK / 2)
             if net in trunks:
-                self.drawing.via2(trunks[net], y)
+                self.drawing.via("via2", trunks[net], y)
                 spans.setdefault(net, []).append(y)
         for net, x in trunks.items():
             self.drawing.box("met3", x - TRUNK / 2, min(spans[net]) - 0.25, x + TRUNK / 2, TOP)
-        return spans
 
 
 # ------------------------------------------------------------------------------
@@ -153,9 +140,9 @@ class Router:
 # interconnect bar, with pads onto a gate track at the same height.
 
 class Row:
-    def __init__(self, drawing, router, kind, x0, y0, width, fingers, nets, tracks,
+    def __init__(self, drawing, wiring, kind, x0, y0, width, fingers, nets, tracks,
                  bars=(), ties=(), diode=None, pads=()):
-        self.d, self.router = drawing, router
+        self.d, self.wiring = drawing, wiring
         self.kind, self.x0, self.y0, self.width = kind, x0, y0, width
         self.y1 = y0 + width
         self.fingers, self.nets = fingers, nets
@@ -226,7 +213,7 @@ class Row:
             if net in self.tracks:
                 y = self.tracks[net]
                 d.cut("via", x, y)
-                self.router.tap(net, x, y)
+                self.wiring.tap(net, x, y)
 
         # gate bars
         for side, net, first, last, poly_bar in self.bars:
@@ -255,7 +242,7 @@ class Row:
             d.box("met1", x - 0.2, self.side_y(side, 0.14), x + 0.2, self.side_y(side, 0.425))
             d.cut("mcon", x, y)
             d.cut("via", x, y)
-            self.router.tap(net, x, y)
+            self.wiring.tap(net, x, y)
 
         # dummies tied to the strip beside them
         for i, side, k in self.ties:
@@ -364,14 +351,14 @@ def row_width(lengths):
 
 def draw_core():
     d = Drawing("core")
-    router = Router(d)
+    wiring = Wiring(d)
     rows = []
 
     # nmos mirror: M7 (d6 diode) and M8 (out), AABBBBAA of 8 um fingers, dummies
     mirror = [(4, "vss")] + [(4, "d6")] * 8 + [(4, "vss")]
     nets = ["vss", "vss", "d6", "vss", "vbp", "vss", "vbp", "vss", "d6", "vss", "vss"]
     x0 = RIGHT - row_width([f[0] for f in mirror])
-    rows.append(Row(d, router, "n", x0, 2.0, 8, mirror, nets,
+    rows.append(Row(d, wiring, "n", x0, 2.0, 8, mirror, nets,
                     tracks={"vss": 3.0, "d6": 6.0, "vbp": 9.0},
                     bars=[("top", "d6", 1, 8, True)],
                     ties=[(0, "bottom", 0), (9, "bottom", 10)],
@@ -383,7 +370,7 @@ def draw_core():
             (1, "vref"), (1, "vref"), (1, "fb"), (1, "fb"), (1, "tail")]
     nets = ["tail", "tail", "d1", "tail", "d2", "tail", "d2", "tail", "d1", "tail", "tail"]
     x0 = RIGHT - row_width([f[0] for f in pair])
-    rows.append(Row(d, router, "n", x0, 11.4, 2, pair, nets,
+    rows.append(Row(d, wiring, "n", x0, 11.4, 2, pair, nets,
                     tracks={"tail": 11.8, "d1": 12.4, "d2": 13.0},
                     bars=[("bottom", "fb", 1, 8, False), ("top", "vref", 3, 6, False)],
                     ties=[(0, "top", 0), (9, "top", 10)],
@@ -394,13 +381,13 @@ def draw_core():
     nets = ["tail", "vss"] + ["tail", "vss"] * 4 + ["rtail", "vss"] * 3 + ["rtail"]
     replica_width = row_width([0.15, 0.15])
     x0 = RIGHT - replica_width - 1.0 - row_width([f[0] for f in tails])
-    rows.append(Row(d, router, "n", x0, 14.9, 3, tails, nets,
+    rows.append(Row(d, wiring, "n", x0, 14.9, 3, tails, nets,
                     tracks={"tail": 15.4, "vss": 16.4, "rtail": 17.4},
                     bars=[("top", "vbn", 0, 15, False), ("bottom", "vfloor", 1, 8, False)],
                     pads=[("top", 0), ("top", 15), ("bottom", 1), ("bottom", 8)]))
 
     # replica input device, gate at vdd
-    rows.append(Row(d, router, "n", RIGHT - replica_width, 14.9, 6,
+    rows.append(Row(d, wiring, "n", RIGHT - replica_width, 14.9, 6,
                     [(0.15, "vdd"), (0.15, "vdd")], ["rtail", "vlow", "rtail"],
                     tracks={"rtail": 17.4, "vlow": 19.5},
                     bars=[("top", "vdd", 0, 1, True)],
@@ -414,7 +401,7 @@ def draw_core():
             + [(1, diode)] * 2 + [(1.5, diode)] * 2 + [(1.5, "vdd")]
         nets = ["vdd", "vdd", out, "vdd", diode, "vdd", out, "vdd", diode, "vdd", out, "vdd", "vdd"]
         x0 = RIGHT - row_width([f[0] for f in fingers])
-        rows.append(Row(d, router, "p", x0, y0, 4, fingers, nets, tracks=tracks,
+        rows.append(Row(d, wiring, "p", x0, y0, 4, fingers, nets, tracks=tracks,
                         bars=[("bottom", diode, 1, 10, True)],
                         ties=[(0, "top", 0), (11, "top", 12)],
                         diode=(diode, "bottom")))
@@ -422,13 +409,13 @@ def draw_core():
     # disable pull-up M10 and replica loads M4 (vbp) and M3 (diode)
     y0 = 35.3
     loads_x = RIGHT - row_width([0.5]) * 3 - 1.8
-    pullup = Row(d, router, "p", loads_x, y0, 1, [(0.5, "en")], ["vdd", "vbp"],
+    pullup = Row(d, wiring, "p", loads_x, y0, 1, [(0.5, "en")], ["vdd", "vbp"],
                  tracks={"vdd": y0 + 0.2, "vbp": y0 + 0.8},
                  bars=[("bottom", "en", 0, 0, False)], pads=[("bottom", 0)])
-    biased = Row(d, router, "p", pullup.x1 + 1.0, y0, 3, [(0.5, "vbp")], ["vdd", "vlow"],
+    biased = Row(d, wiring, "p", pullup.x1 + 1.0, y0, 3, [(0.5, "vbp")], ["vdd", "vlow"],
                  tracks={"vdd": y0 + 0.2, "vlow": y0 + 2.0},
                  bars=[("top", "vbp", 0, 0, False)], pads=[("top", 0)])
-    diode_load = Row(d, router, "p", biased.x1 + 0.8, y0, 1, [(0.5, "vlow")], ["vlow", "vdd"],
+    diode_load = Row(d, wiring, "p", biased.x1 + 0.8, y0, 1, [(0.5, "vlow")], ["vlow", "vdd"],
                      tracks={"vdd": y0 + 0.2}, ties=[(0, "top", 0)])
     rows += [pullup, biased, diode_load]
     for row in rows:
@@ -450,10 +437,10 @@ def draw_core():
     tap_bar(d, "p", strip_x - 0.17, 12.0, strip_x + 0.17, 20.34)
     tap_bar(d, "p", strip_x - 0.17, 20.0, tails_row.x1, 20.34)
     d.cut("via", strip_x, tails_row.tracks["vss"])
-    router.tap("vss", strip_x, tails_row.tracks["vss"])
+    wiring.tap("vss", strip_x, tails_row.tracks["vss"])
 
     # supply tracks onto the rings
-    for (net, y), xs in list(router.tracks.items()):
+    for (net, y), xs in list(wiring.tracks.items()):
         if net == "vdd" and wy0 < y < wy1:
             d.cut("via", wx1 - 0.17, y)
         if net == "vss":
@@ -473,27 +460,26 @@ def draw_core():
     d.box("li", 1.5, 13.0 - half, 1.5 + head_x, 15.0 + half)
 
     # mid: resistor head up to the bottom plate
-    d.via1(mid_x, mid_y)
-    d.via2(mid_x, mid_y)
+    d.via("via", mid_x, mid_y)
+    d.via("via2", mid_x, mid_y)
     d.box("met3", mid_x - 0.5, mid_y - 0.25, mid_x + 0.5, cap_y)
 
     # vlow: resistor head up to fourth metal, across to its trunk
     trunks = {net: TRUNK_X0 + k * PITCH for k, net in enumerate(TRUNKS)}
-    d.via1(low_x, low_y)
-    d.via2(low_x, low_y)
-    d.via3(low_x, low_y)
+    for cut in ("via", "via2", "via3"):
+        d.via(cut, low_x, low_y)
     d.box("met4", low_x - 0.3, low_y - 0.3, trunks["vlow"] + 0.3, low_y + 0.3)
-    d.via3(trunks["vlow"], low_y)
+    d.via("via3", trunks["vlow"], low_y)
 
     # vbp: top plate across to its trunk
     strap_y = 35.0
     d.box("met4", cap_x + CAP_SIDE - 1.0, strap_y - 0.3, trunks["vbp"] + 0.3, strap_y + 0.3)
-    d.via3(trunks["vbp"], strap_y)
+    d.via("via3", trunks["vbp"], strap_y)
 
     # tracks and trunks
     ends = dict(trunks)
     ends["vss"] = OUTER[2] - 0.2
-    router.draw(ends, trunks, {"vlow": [low_y], "vbp": [strap_y]})
+    wiring.draw(ends, trunks, {"vlow": [low_y], "vbp": [strap_y]})
 
     # ports
     for net in PORTS:

@@ -45,35 +45,37 @@ each under `circuits/`.
 
 ## 2 Results
 
-All figures below come from the schematic with estimated wire loads. No
-figure comes from an extracted layout yet, because the core is not drawn, and
-none from the model, which is not built yet. The corners of the
-specification are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high
-resistors and capacitors) and ff_hot (ff, 1.89 V, 100 C, low resistors and
-capacitors). Where a bench prints several values at a corner (both control
-ends, both duty frequencies, each tune step or each mismatch sample), the
-range is given.
+The whole-circuit benches simulate the core (`ota`, `replica`, Cc and Rz)
+as extracted from its layout by signoff, with capacitance only. The other
+blocks, `vtoi`, the ring's `delay_cell` and `buffer`, are still schematics
+with estimated wire loads. No figure comes from the model, which is not built
+yet. The corners of the specification are tt (1.80 V, 27 C), ss_cold (ss,
+1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.89 V, 100 C,
+low resistors and capacitors). Where a bench prints several values at a
+corner (both control ends, both duty frequencies, each tune step or each
+mismatch sample), the range is given.
 
 ### 2.1 Corners of the specification
 
 The rows of the specification are given in the next table, from `signoff run
-signoff/mamvco.toml` at the revision that added this table.
+signoff/mamvco.toml` at the revision that added this table, with the core
+extracted.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_tt, f at 0.9 V | tune | 0.5 to 1.0 GHz (tt) | 0.794 GHz | | |
-| band_low, f at 0.4 V | tune | at most 0.5 GHz | 0.332 GHz | 0.290 GHz | 0.444 GHz |
-| band_high, f at 1.4 V | tune | at least 1.0 GHz | 1.469 GHz | 1.312 GHz | 1.713 GHz |
+| band_low, f at 0.4 V | tune | at most 0.5 GHz | 0.332 GHz | 0.279 GHz | 0.451 GHz |
+| band_high, f at 1.4 V | tune | at least 1.0 GHz | 1.469 GHz | 1.298 GHz | 1.726 GHz |
 | tunes, rising 0.1 V steps | tune | at least 10 | 10 | 10 | 10 |
-| duty at 0.5 and 1.0 GHz | tune | 45 to 55 % | 49.72 to 49.88 % | 50.27 to 50.39 % | 49.39 to 49.61 % |
+| duty at 0.5 and 1.0 GHz | tune | 45 to 55 % | 49.72 to 49.88 % | 50.26 to 50.35 % | 49.38 to 49.61 % |
 | power at 1.0 GHz | tune | at most 7 mW (tt) | 1.98 mW | | |
-| swing_error, 20 mismatch samples | swing | within 25 mV | -7.0 to 12.4 mV | -8.7 to 10.5 mV | -7.2 to 13.3 mV |
-| loop_pm, both ends | loop | at least 55 deg | 73.2 to 94.4 deg | 85.5 to 86.8 deg | 61.6 to 90.9 deg |
-| supply_shift, 1.71 to 1.89 V | supply | at most 4 % | 2.50 to 2.95 % | 2.61 to 3.36 % | 2.48 to 2.77 % |
-| settle, 200 ns after enable | startup | at most 1 % | 0.003 to 0.006 % | 0.050 to 0.259 % | 0.003 to 0.025 % |
+| swing_error, 20 mismatch samples | swing | within 25 mV | -8.3 to 11.9 mV | -9.8 to 9.9 mV | -8.6 to 13.0 mV |
+| loop_pm, both ends | loop | at least 55 deg | 69.6 to 93.0 deg | 82.1 to 85.1 deg | 59.8 to 88.3 deg |
+| supply_shift, 1.71 to 1.89 V | supply | at most 4 % | 2.49 to 2.94 % | 2.62 to 3.40 % | 2.46 to 2.74 % |
+| settle, 200 ns after enable | startup | at most 1 % | 0.002 to 0.006 % | 0.074 to 0.604 % | 0.004 to 0.009 % |
 | model_agreement | model | at most 5 % | not built | | |
 | jitter (stretch) | model | at most 2 ps | not built | | |
-| swing_error_tight (stretch) | swing | within 10 mV | 12.4 mV, missed | 10.5 mV, missed | 13.3 mV, missed |
+| swing_error_tight (stretch) | swing | within 10 mV | 11.9 mV, missed | 9.9 mV | 13.0 mV, missed |
 
 The configuration adds rows of its own, given in the next table from the
 same run. ring_follows judges the ring's low level minus the replica's at
@@ -82,24 +84,30 @@ outside that band. ring_swing judges the smaller single-ended swing of the
 two ring outputs at the tune steps between 0.5 and 1.0 GHz. The rail bench
 holds the control at VDD, at 1.4 V and at 0 V from the start, and counts the
 edges of `out` and of the kit's divide-by-two against the ring's. The bias
-rows judge the V-to-I block alone with its gate loads.
+rows judge the V-to-I block alone, a schematic, with its gate loads.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ring_follows, ring minus replica low level | tune | -50 to 200 mV | 28 to 92 mV | 37 to 128 mV | 28 to 50 mV |
-| ring_swing, share of the drop in band | tune | at least 65 % | 76.7 to 82.4 % | 73.5 to 81.6 % | 78.7 to 80.7 % |
+| ring_follows, ring minus replica low level | tune | -50 to 200 mV | 28 to 92 mV | 29 to 112 mV | 33 to 59 mV |
+| ring_swing, share of the drop in band | tune | at least 65 % | 76.7 to 82.4 % | 76.7 to 84.0 % | 76.7 to 79.1 % |
 | rail_edges, missed edges at VDD and 0 V | rail | at most 0 | 0 | 0 | 0 |
-| rail_order, f at VDD over f at 1.4 V | rail | at least 0 % | 34.1 % | 25.8 % | 31.1 % |
-| duty_mismatch, 10 samples at 0.9 V | duty | 45 to 55 % | 44.8 to 55.5 %, missed | 45.0 to 56.7 %, missed | 43.9 to 55.4 %, missed |
+| rail_order, f at VDD over f at 1.4 V | rail | at least 0 % | 34.1 % | 26.1 % | 30.5 % |
+| duty_mismatch, 10 samples at 0.9 V | duty | 45 to 55 % | 45.7 to 55.8 %, missed | 45.5 to 56.3 %, missed | 44.4 to 56.0 %, missed |
 | bias_start, tail within 0.5 % after enable | vtoi_settle | at most 100 ns | 71.5 ns | 55.7 ns | 74.6 ns |
 | bias_steps, smallest rise over a 0.1 V step | vtoi_staircase | at least 3 % | 7.89 % | 5.65 % | 11.06 % |
 | bias_supply, tail shift for 1.71 to 1.89 V | vtoi_staircase | at most 1 % | 0.56 % | 0.76 % | 0.62 % |
 | bias_off, supply current with enable low | vtoi_off | at most 1 uA | 0.0006 uA | 0.00004 uA | 0.29 uA |
 
-With the control at VDD the ring runs at 1.97 GHz at tt, 1.65 GHz at
-ss_cold and 2.25 GHz at ff_hot, and at 0 V at 0.31, 0.25 and 0.43 GHz (rail
-bench). The duty_mismatch row is missed at every corner (sigma 3.6 to
-4.0 %) and stands on the pending list (design notes 4.6).
+With the control at VDD the ring runs at 1.97 GHz at tt, 1.64 GHz at
+ss_cold and 2.25 GHz at ff_hot, and at 0 V at 0.31, 0.24 and 0.43 GHz (rail
+bench). The duty_mismatch row is missed at every corner and stands on the
+pending list (design notes 4.6).
+
+The extraction moved few figures against the schematic core of the previous
+revision. The settling error at ss_cold and 0.4 V rose from 0.26 to 0.60 %
+and the least phase margin from 61.6 to 59.8 degrees (ff_hot, 0.4 V), both
+after Cc was redrawn for the extracted coupling (design notes 5.5). The tune
+figures at tt agree to three digits.
 
 ### 2.2 Crossings, short benches
 
@@ -108,25 +116,26 @@ the corners of the specification: ss_hot (ss, 1.71 V, 100 C, high R and C),
 ff_hot_low (ff, 1.71 V, 100 C, low), ff_cold (ff, 1.89 V, -40 C, low),
 ss_cold_rc_low (ss, 1.71 V, -40 C, low), ff_hot_rc_high (ff, 1.89 V, 100 C,
 high), sf and fs (1.80 V, 27 C). The next table is from `signoff run
-signoff/crossings.toml`, which CI runs, at the same revision.
+signoff/crossings.toml`, which CI runs, at the same revision, with the core
+extracted.
 
 | Row | Limit | ss_hot | ff_hot_low | ff_cold | ss_cold_rc_low | ff_hot_rc_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| swing_error (mV, 20 samples) | within 25 | -8.9 to 11.8 | -9.4 to 11.9 | -5.3 to 12.8 | -10.1 to 9.7 | -5.1 to 14.5 | -9.0 to 11.8 | -5.6 to 12.8 |
-| loop_pm (deg) | at least 55 | 79.5 | 61.3 | 67.3 | 72.8 | 77.7 | 77.6 | 66.6 |
+| swing_error (mV, 20 samples) | within 25 | -10.1 to 11.6 | -10.7 to 11.6 | -7.1 to 11.2 | -11.1 to 9.2 | -6.6 to 14.0 | -10.5 to 11.2 | -6.8 to 12.6 |
+| loop_pm (deg) | at least 55 | 76.5 | 59.6 | 63.2 | 67.5 | 75.1 | 74.9 | 61.8 |
 | rail_edges | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| rail_order (%) | at least 0 | 22.6 | 18.3 | 45.9 | 23.6 | 39.0 | 24.8 | 36.1 |
-| f at VDD (GHz), rail | | 1.498 | 1.972 | 2.692 | 1.983 | 1.925 | 1.892 | 1.921 |
-| duty_mismatch (%, 10 samples) | 45 to 55 | 44.6 to 55.6 | 43.8 to 56.4 | 44.8 to 55.5 | 44.7 to 57.5 | 44.3 to 55.0 | 42.4 to 59.2 | 44.8 to 54.6 |
-| bias_start (ns) | at most 100 | 88.4 | 74.2 | 53.4 | 48.3 | 90.8 | 60.1 | 83.0 |
+| rail_order (%) | at least 0 | 23.4 | 17.9 | 45.6 | 24.2 | 38.8 | 23.5 | 36.5 |
+| f at VDD (GHz), rail | | 1.494 | 1.980 | 2.711 | 1.974 | 1.940 | 1.902 | 1.895 |
+| duty_mismatch (%, 10 samples) | 45 to 55 | 45.7 to 55.5 | 44.3 to 56.8 | 45.7 to 56.2 | 45.4 to 56.5 | 44.7 to 55.7 | 43.3 to 57.9 | 45.8 to 54.9 |
+| bias_start (ns) | at most 100 | 88.5 | 74.2 | 53.4 | 48.3 | 90.8 | 60.1 | 83.0 |
 | bias_steps (%) | at least 3 | 10.8 | 11.0 | 6.07 | 4.94 | 11.0 | 10.8 | 4.91 |
 | bias_supply (%) | at most 1 | 0.69 | 0.62 | 0.61 | 0.71 | 0.54 | 0.67 | 0.53 |
 | bias_off (uA) | at most 1 | 0.008 | 0.28 | 0.0001 | 0.00004 | 0.29 | 0.0001 | 0.03 |
-| swing_error_tight (stretch, mV) | within 10 | 11.8 | 11.9 | 12.8 | 10.1 | 14.5 | 11.8 | 12.8 |
+| swing_error_tight (stretch, mV) | within 10 | 11.6 | 11.6 | 11.2 | 11.1 | 14.0 | 11.2 | 12.6 |
 
-loop_pm gives the smaller of the two control ends. The OTA's A0 is 36.6 to
-40.4 dB, and 32.1 dB at the 1.4 V end of ff_hot_low (loop bench).
-duty_mismatch misses at every crossing, as at the corners.
+loop_pm gives the smaller of the two control ends. The OTA's A0 is 37.5 to
+41.2 dB, and 32.0 dB at the 1.4 V end of ff_hot_low (loop bench).
+duty_mismatch misses at every crossing but fs.
 
 ### 2.3 Crossings, long transients
 
@@ -197,23 +206,22 @@ three corners, and 3.8 uA of floor current.
 Two commands set everything up.
 
 ```
-make          # typical tune bench: frequency against control
-make test     # unit tests, then signoff run on every configuration in signoff/
+make          # the core's layout, then the typical tune bench: frequency against control
+make test     # the core's layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make crossings` runs the long transients (tune, startup, supply) once at
-every crossing, which took 17 minutes with four runs at a time, and is not
-part of CI.
+`make layout` writes the core's GDS alone, and `make picture` remakes the
+layout picture in `doc/`. `make crossings` runs the long transients (tune,
+startup, supply) once at every crossing, and is not part of CI.
 
 `make test` is what `.ci/run` calls after installing what it needs. It runs
-the two configurations side by side, and the whole CI run took 1662 s on
-8 cores in a fresh clone at the revision of the results tables, with duty
-(10 samples at ten corners) and rail the largest benches. It needs
-`signoff`, the project's sign-off tool, installed on the machine, together
-with ngspice and the SKY130 kit under `$PDK_ROOT`. The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure is listed in `signoff/pending`, which is the
-one list of what is not met yet.
+the three configurations side by side, the crossings at a lower priority,
+and took 1291 s on 8 cores at the revision of the results tables. It
+needs `signoff`, the project's sign-off tool, installed on the machine,
+together with ngspice, Magic, netgen, KLayout and the SKY130 kit under
+`$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
+in `signoff/pending`, which is the one list of what is not met yet.
 
 ## 5 Repository
 
