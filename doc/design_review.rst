@@ -59,15 +59,15 @@ extracted from its layout and include the corner crossings.
      - Fixed OTA tail share from the floor reference beside the tracking
        share.
      - startup bench at both ends, every corner (CI).
-     - Closed, with a settling error of at most 0.26 % (ss_cold, 0.4 V) at
-       the corners and 0.13 % at the crossings.
+     - Closed, with a settling error of at most 0.60 % (ss_cold, 0.4 V) at
+       the corners and 0.29 % at the crossings.
    * - 5
      - serious
      - A strong-inversion floor spreads 2.2 times at ff_hot and breaks
        band_low.
      - Weak-inversion PTAT floor over res_high_po.
      - tune at ff_hot (band_low, CI).
-     - Closed. f_low is 0.444 GHz at ff_hot, and 0.432 GHz at the ff,
+     - Closed. f_low is 0.451 GHz at ff_hot, and 0.439 GHz at the ff,
        100 C, 1.71 V crossing.
    * - 6
      - serious
@@ -78,7 +78,7 @@ extracted from its layout and include the corner crossings.
      - tune prints both levels at each step and refuses its figures outside
        the band of finding 11 (CI).
      - Closed by the triode load of the second review (finding 13). The
-       ring's low level sits 16 to 128 mV above the replica's at every
+       ring's low level sits 8 to 132 mV above the replica's at every
        corner and crossing.
    * - 7
      - moderate
@@ -96,7 +96,7 @@ extracted from its layout and include the corner crossings.
      - Buffer pre-amplifier in triode with pfet_01v8 loads at ss_cold.
      - lvt or resistor loads in the pre-amplifiers.
      - duty rows at every corner (CI), sf and fs crossings (block runs).
-     - Closed without mismatch, with a duty cycle of 49.1 to 50.7 % at
+     - Closed without mismatch, with a duty cycle of 49.1 to 50.6 % at
        every corner and crossing. Under mismatch the duty cycle misses
        (finding 19).
    * - 9
@@ -124,9 +124,9 @@ extracted from its layout and include the corner crossings.
        fault is planted against ring_follows.
      - ring_follows at every corner, tune post-processing tests, the
        half_tail fault (CI).
-     - Closed. The ring's low level sits 16 to 128 mV above the replica's
-       on the schematic. With the tail halved it sits 255 to 334 mV above
-       at tt, so tune gives no band figure at all, and a fault planted
+     - Closed. The ring's low level sits 8 to 132 mV above the replica's
+       with the extracted core. With the tail halved it sits 255 to 334 mV
+       above at tt, so tune gives no band figure at all, and a fault planted
        against band_high would not be caught for that reason.
 
 2. Second review
@@ -138,8 +138,8 @@ read by a reviewer who looked for faults in them. The swing drop of the
 specification was lowered from 0.6 to 0.4 V at that review (finding 15).
 The table below gives findings 12 to 21 in the same form as the first
 table. The crossings are the corners of ``signoff/crossings.toml``, run in CI
-for the short benches. Figures are from the schematic runs named in the
-README's results tables.
+for the short benches. Figures are from the runs named in the README's
+results tables, which simulate the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +174,9 @@ README's results tables.
        notes 1.4 and 1.5). ring_follows tightened to half the 0.4 V drop.
      - tune prints each step's swing, ring_swing row at least 65 % of the
        drop at the in-band steps, every corner (CI).
-     - Closed on the schematic. The ring swings 69 to 88 % of the drop at the
-       in-band steps, and its low level sits 16 to 128 mV above the
-       replica's at every corner and crossing.
+     - Closed. The ring swings 66.7 to 89.7 % of the drop at the in-band
+       steps, and its low level sits 8 to 132 mV above the replica's at
+       every corner and crossing.
    * - 14
      - serious
      - swing_error 31.3 mV at the ff, 100 C, 1.89 V, high R and C crossing
@@ -224,8 +224,8 @@ README's results tables.
        almost nothing in the kit, and self-cascoded tails broke bias_start
        or bias_supply (design notes 1.3). No change is in the circuit.
      - supply bench at every corner (CI) and at every crossing outside CI.
-     - Target missed, row met. The shift is at most 3.36 % at ss_cold and
-       3.26 % at fs, at the 0.4 V end. It is on the pending list.
+     - Target missed, row met. The shift is at most 3.40 % at ss_cold and
+       3.30 % at fs, at the 0.4 V end. It is on the pending list.
    * - 18
      - moderate
      - The loop bench copied the core's netlist by hand and would miss the
@@ -266,8 +266,8 @@ README's results tables.
        Rz about 19 kOhm (design notes 2.6 to 2.8).
      - startup bench at both ends, every corner (CI), and at every
        crossing outside CI.
-     - Closed. settle reads at most 0.26 % at ss_cold, 0.4 V, and at most
-       0.13 % at the crossings.
+     - Closed. settle reads at most 0.60 % at ss_cold, 0.4 V, and at most
+       0.29 % at the crossings.
 
 3. Checked and found sound
 ==========================

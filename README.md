@@ -140,25 +140,26 @@ duty_mismatch misses at every crossing but fs.
 ### 2.3 Crossings, long transients
 
 The long transients run once at every crossing with `make crossings`, not in
-CI. The next table is from that run, made with the circuits of the tables
-above.
+CI. The next table is from that run, made with the circuits and the
+extracted core of the tables above.
 
 | Row | Limit | ss_hot | ff_hot_low | ff_cold | ss_cold_rc_low | ff_hot_rc_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| band_low (GHz) | at most 0.5 | 0.303 | 0.432 | 0.375 | 0.376 | 0.337 | 0.357 | 0.314 |
-| f at 0.9 V (GHz) | | 0.687 | 0.955 | 0.944 | 0.831 | 0.792 | 0.858 | 0.733 |
-| band_high (GHz) | at least 1.0 | 1.222 | 1.667 | 1.845 | 1.604 | 1.386 | 1.516 | 1.412 |
+| band_low (GHz) | at most 0.5 | 0.297 | 0.439 | 0.386 | 0.364 | 0.343 | 0.373 | 0.301 |
+| f at 0.9 V (GHz) | | 0.678 | 0.965 | 0.958 | 0.816 | 0.801 | 0.878 | 0.715 |
+| band_high (GHz) | at least 1.0 | 1.211 | 1.680 | 1.862 | 1.590 | 1.398 | 1.540 | 1.388 |
 | tunes (steps) | at least 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
-| duty (%) | 45 to 55 | 49.55 to 49.77 | 49.85 to 49.90 | 49.81 to 49.91 | 50.42 to 50.66 | 49.19 to 49.51 | 50.26 to 50.38 | 49.14 to 49.53 |
-| power at 1.0 GHz (mW) | | 1.85 | 2.02 | 2.18 | 1.79 | 2.23 | 1.98 | 2.03 |
-| ring_follows (mV) | -50 to 200 | 16 to 64 | 28 to 50 | 46 to 120 | 27 to 114 | 31 to 53 | 34 to 111 | 19 to 54 |
-| ring_swing (%) | at least 65 | 84.6 to 87.8 | 79.3 to 81.4 | 69.2 to 74.4 | 73.1 to 82.4 | 78.6 to 80.5 | 74.1 to 80.5 | 83.1 to 85.4 |
-| supply_shift (%) | at most 4 | 2.47 to 2.79 | 2.48 to 2.77 | 2.57 to 3.21 | 2.64 to 3.13 | 2.46 to 2.91 | 2.39 to 2.78 | 2.69 to 3.26 |
-| settle (%) | at most 1 | 0.028 to 0.132 | 0.005 | 0.004 to 0.017 | 0.002 to 0.025 | 0.013 to 0.019 | 0.011 to 0.012 | 0.002 to 0.013 |
+| duty (%) | 45 to 55 | 49.56 to 49.77 | 49.84 to 49.90 | 49.81 to 49.91 | 50.39 to 50.60 | 49.18 to 49.50 | 50.32 to 50.44 | 49.15 to 49.54 |
+| power at 1.0 GHz (mW) | | 1.85 | 2.01 | 2.16 | 1.79 | 2.22 | 1.96 | 2.04 |
+| ring_follows (mV) | -50 to 200 | 10 to 51 | 33 to 59 | 51 to 132 | 20 to 100 | 37 to 64 | 44 to 130 | 8 to 31 |
+| ring_swing (%) | at least 65 | 87.1 to 89.7 | 77.3 to 79.8 | 66.7 to 72.4 | 76.3 to 84.7 | 76.6 to 78.9 | 70.0 to 75.4 | 87.4 to 89.5 |
+| supply_shift (%) | at most 4 | 2.48 to 2.81 | 2.46 to 2.74 | 2.54 to 3.15 | 2.65 to 3.17 | 2.44 to 2.88 | 2.35 to 2.71 | 2.69 to 3.30 |
+| settle (%) | at most 1 | 0.038 to 0.287 | 0.004 to 0.021 | 0.003 to 0.020 | 0.001 to 0.021 | 0.017 to 0.028 | 0.015 to 0.019 | 0.001 to 0.005 |
 
 Every row of the long transients holds at every crossing. The supply shift
 is above the design target of 3 % at ff_cold, ss_cold_rc_low and fs, and at
-ss_cold (table 2.1), all at the 0.4 V end (design notes 1.3).
+ss_cold (table 2.1), all at the 0.4 V end (design notes 1.3). The ring's
+swing at ff_cold is the thinnest margin, 66.7 % against 65 %.
 
 ## 3 Layout
 
