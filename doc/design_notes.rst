@@ -522,4 +522,4 @@ moved the frequency by 0.09 % and saved only a quarter of the time. The
 rail rows now come first in both configurations, because benches start in
 the order of their rows and the rail runs are the longest, and the
 crossings run at a lower priority than the corners, whose planted faults
-start only once their benches are done.
+start only once their benches are done. ``make test`` then took 1291 s.

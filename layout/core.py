@@ -456,6 +456,8 @@ def draw_core():
     (mid_x, mid_y), _ = heads[0]
     _, (low_x, low_y) = heads[2]
     half, head_x = RES_WIDTH / 2, RES_HEAD + 0.08
+
+    # series links between the segments
     d.box("li", res_right - head_x, 15.0 - half, res_right, 17.0 + half)
     d.box("li", 1.5, 13.0 - half, 1.5 + head_x, 15.0 + half)
 
