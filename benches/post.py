@@ -3,7 +3,6 @@
 # post.py - figures from the bench runs
 # ==============================================================================
 
-import math
 import os
 import sys
 
@@ -311,26 +310,11 @@ LEVEL_ENDS    = ("low", "high")
 
 def read_point(path, needed):
     """Values of one operating point, written by wrdata with wr_vecnames: a header and one row."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: {len(lines)} lines, expected a header and one row")
-    header, row = lines
-    missing = [name for name in needed if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if len(row) != len(header):
-        raise MeasureError(f"{path}: {len(row)} values under {len(header)} names")
-    try:
-        values = [float(value) for value in row]
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number")
-    if not all(map(math.isfinite, values)):
-        raise MeasureError(f"{path}: a value is not finite")
-    return {name: values[header.index(name)] for name in needed}
+    table = read_table(path, needed, least=1)
+    rows = len(table[needed[0]])
+    if rows != 1:
+        raise MeasureError(f"{path}: {rows} rows, expected one")
+    return {name: float(values[0]) for name, values in table.items()}
 
 
 def core_level(folder):

@@ -15,7 +15,7 @@ class MeasureError(Exception):
 # Reading
 # ------------------------------------------------------------------------------
 
-def read_table(path, needed):
+def read_table(path, needed, least=10):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     try:
         with open(path) as handle:
@@ -26,7 +26,7 @@ def read_table(path, needed):
     missing = [name for name in needed if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if len(rows) < 10:
+    if len(rows) < least:
         raise MeasureError(f"{path}: only {len(rows)} rows")
     if any(len(row) != len(header) for row in rows):
         raise MeasureError(f"{path}: ragged rows")
