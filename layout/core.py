@@ -158,9 +158,9 @@ class Row:
         self.x1 = x + SD
         assert len(nets) == len(fingers) + 1
 
-    def side_y(self, side, offset, head=True):
+    def side_y(self, side, offset):
         # poly contacts keep 0.235 um from p+ diffusion, 0.19 um from n+
-        if head and offset > 0 and self.kind == "p":
+        if offset > 0 and self.kind == "p":
             offset += 0.045
         return self.y1 + offset if side == "top" else self.y0 - offset
 
@@ -252,10 +252,9 @@ class Row:
             d.cut_row("licon", g0 + 0.05, g1 - 0.05, self.side_y(side, 0.275))
             far = g1 + 0.1 if strip < centre else g0 - 0.1
             d.box("li", strip, self.side_y(side, HEAD_CUT[0]), far, self.side_y(side, HEAD_CUT[1]))
-            d.box("li", strip - 0.085, self.side_y(side, 0, head=False), strip + 0.085,
+            d.box("li", strip - 0.085, self.side_y(side, 0), strip + 0.085,
                   self.side_y(side, HEAD_CUT[1]))
             d.box("npc", g0 - 0.05, self.side_y(side, 0.09), g1 + 0.05, self.side_y(side, 0.46))
-        return self
 
 
 # ------------------------------------------------------------------------------
@@ -440,7 +439,7 @@ def draw_core():
     wiring.tap("vss", strip_x, tails_row.tracks["vss"])
 
     # supply tracks onto the rings
-    for (net, y), xs in list(wiring.tracks.items()):
+    for net, y in wiring.tracks:
         if net == "vdd" and wy0 < y < wy1:
             d.cut("via", wx1 - 0.17, y)
         if net == "vss":
