@@ -425,10 +425,30 @@ to 1.0 % each, the ring about 1 % in all and the first inverters about
   from 0.794 to 0.742 GHz and the power at 1.0 GHz rose from 1.98 to
   3.68 mW at tt. The change was taken back.
 
-The duty_mismatch row stays on the pending list. The next step is to keep
-the ring's load as it is and take the area elsewhere, for instance a small
-pair that drives a wide, offset-insensitive second stage, or a ring stage
-with a stronger tail for the tapped outputs.
+With the core extracted, the buffer was then run alone, driven by a
+differential sine at 0.8 GHz of 0.3 V on each side, 0.2 V below VDD, from
+3 kOhm, into the kit's divide-by-two, with 40 mismatch samples at tt. The
+present buffer reads a sigma of 4.07 %. With every device of the
+pre-amplifiers but the pairs four times wider and four times the tail
+current, it reads 2.87 %, with the pairs twice as wide as well 1.85 %, and
+with the pairs four times as wide 1.47 %. Once the mirrors are wide, the
+input pairs set the duty spread, and their offset falls only as the square
+root of the gate area that the ring's last stage must drive. A sixth change
+took the middle case (pairs at W 3 um, the other pre-amplifier devices and
+both tails four times wider), which adds about 3.4 fF to each ring output.
+duty_mismatch then read 48.1 to 53.6 % at tt, 47.8 to 54.1 % at ss_cold and
+47.7 to 53.4 % at ff_hot (ten samples each, whole circuit with the extracted
+core), but the ring's swing fell from 76.7 to 72.0 % of the drop at
+ss_cold and to 62.8 % at the ff, -40 C, 1.89 V crossing, below the 65 % of
+ring_swing, and the power at 1.0 GHz rose from 1.98 to 3.98 mW at tt. The
+change was taken back.
+
+The duty_mismatch row stays on the pending list with its best figures from
+the present buffer. Meeting it and ring_swing together needs more drive at
+the ring's tapped outputs than a stage of the ring gives. A wider last stage
+loads the stage before it by as much, so the whole ring would have to be
+scaled up, which doubles the ring's current and the gate load on ``vbp``
+and reopens the loop's phase margin, 59.6 degrees at its thinnest.
 
 5. Drawn core
 =============
