@@ -1,0 +1,77 @@
+# ==============================================================================
+# __main__.py - flow bench: tables, operating point, prediction
+# ==============================================================================
+
+import os
+import sys
+
+from flow import loop, tables
+from flow.loop import LoopError
+from flow.tables import TableError
+
+RING = os.path.join("circuits", "ring.spice")
+
+# printed for each control end, low end first
+FIGURES = ["pm_deg", "crossover_mhz", "a0_db", "replica_gain_db", "gbw_mhz", "b", "beta1", "beta2",
+           "replica_pole_mhz", "miller_zero_mhz", "pair_ua", "pair_gm_id", "tail_ua",
+           "pair_headroom_mv", "out_p_headroom_mv", "out_n_headroom_mv", "cell_tail_headroom_mv",
+           "vtoi_headroom_mv"]
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise LoopError(f"SIGNOFF_{name} is not set; the flow runs as a signoff command bench")
+    return value
+
+
+def run():
+    folder, header, netlist = setting("DIR"), setting("HEADER"), setting("NETLIST")
+    corner, vdd = setting("CORNER"), float(setting("VDD"))
+    folder, header, netlist = (os.path.abspath(path) for path in (folder, header, netlist))
+    ring = os.path.abspath(RING)
+
+    # gm/ID tables of this corner
+    tables.build(header, vdd, corner, folder)
+    found_tables = tables.load_all(folder)
+
+    # operating point at both control ends
+    devices, wires = loop.circuit(netlist, ring)
+    found = loop.roles(devices)
+    cells = loop.ring_groups(devices)
+    miller, resistors, middle = loop.passives(devices, wires)
+    deck = loop.op_deck(header, netlist, ring, devices, miller, resistors, folder)
+    tables.run_ngspice(deck, folder, "op")
+    capacitor = loop.read_op(os.path.join(folder, "op_cc.txt"))["passive"]
+
+    results = []
+    for end in loop.ENDS:
+        op = loop.read_op(os.path.join(folder, f"op_{end}.txt"))
+        op["passive"].update(capacitor)
+        figures = loop.predict(op, found_tables, found, cells, wires, middle)
+        if figures["tail_ua"] < loop.TAIL_MIN_UA:
+            raise LoopError(f"delay-cell tail {figures['tail_ua']:.3g} uA at the {end} control end: dead bias")
+        results.append((end, figures))
+
+    lines = []
+    for end, figures in results:
+        print(f"control end {end}: B {figures['b']:.3f} from the mirror's gain, {figures['b_sizes']:.3f} from its sizes; "
+              f"Cc {figures['cc_ff']:.1f} fF, Rz {figures['rz_kohm']:.2f} kOhm, gm_p {figures['gm_p_us']:.1f} uS, "
+              f"C(vbp) {figures['c_vbp_ff']:.1f} fF, C(vlow) {figures['c_vlow_ff']:.1f} fF")
+        lines += [f"{name} = {figures[name]:.6g}" for name in FIGURES]
+        print("\n".join(lines[-len(FIGURES):]))
+    with open(os.path.join(folder, "figures.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main():
+    try:
+        run()
+    except (LoopError, TableError, ValueError) as error:
+        print(f"no figure: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
