@@ -8,7 +8,7 @@ BACKGROUND := signoff/crossings.toml
 CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 JOBS       ?= 4
 
-.PHONY: all layout picture tune test unit signoff crossings clean
+.PHONY: all layout picture tune flow test unit signoff crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -21,6 +21,12 @@ all: layout tune
 tune: layout
 	signoff sim signoff/mamvco.toml tune --corner tt
 	@grep '^step' build/signoff/mamvco.sim.tune/spec/tune/tt/post.log
+
+# The flow's predicted margins beside the loop bench's measured ones. The
+# loop bench runs beside the flow, because the report reads both.
+flow: layout
+	signoff sim signoff/mamvco.toml flow loop --corner tt,ss_cold,ff_hot -j 2 --out build/flow
+	$(PYTHON) -m flow.report build/flow
 
 # ------------------------------------------------------------------------------
 # Layout

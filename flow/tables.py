@@ -29,7 +29,7 @@ GEOMETRIES = {
 GATE_STEP  = 0.01
 DRAIN_STEP = 0.05
 AC_HZ      = 1e6
-OVERLAP_ROUNDING = 1e-17
+OVERLAP_ROUNDING = 0.01   # share of the largest cgg
 COLUMNS    = ["vgs", "vds", "id", "gm", "gds", "cgg", "cgd", "cdg", "cdb", "vdsat", "vth"]
 READ       = ["id", "gm", "gds", "cgg", "cgd", "cdg", "capbd", "vdsat", "vth"]
 
@@ -150,11 +150,6 @@ def read_overlaps(path):
 
 
 def write_table(raw, path, model, w, l, corner, overlap):
-    # The lvt pfet carries its overlap inside cgg, so its difference is zero
-    # give or take rounding; a clearly negative one means a broken AC point.
-    if overlap is None or not math.isfinite(overlap) or overlap < -OVERLAP_ROUNDING:
-        raise TableError(f"{raw}: no overlap capacitance for {name_of(model, w, l)}")
-    overlap = max(overlap, 0.0)
     try:
         with open(raw) as handle:
             header = handle.readline().split()
@@ -167,6 +162,12 @@ def write_table(raw, path, model, w, l, corner, overlap):
     # v(g) and v(dn) give both coordinates of the nested sweep; for a pfet
     # they are VSG and VSD
     column = {part: data[:, 3 + index] for index, part in enumerate(READ)}
+
+    # The lvt pfet carries its overlap inside cgg, so its difference is zero
+    # give or take rounding; a clearly negative one means a broken AC point.
+    if overlap is None or not math.isfinite(overlap) or overlap < -OVERLAP_ROUNDING * column["cgg"].max():
+        raise TableError(f"{raw}: no overlap capacitance for {name_of(model, w, l)}")
+    overlap = max(overlap, 0.0)
     rows = np.column_stack([data[:, 1], data[:, 2], column["id"], column["gm"], column["gds"],
                             column["cgg"] + overlap, np.abs(column["cgd"]) + overlap / 2,
                             np.abs(column["cdg"]) + overlap / 2, column["capbd"],
