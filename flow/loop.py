@@ -351,6 +351,11 @@ class Biased:
         return self.vds - self.point.vdsat
 
 
+def headroom_mv(*parts):
+    """The least VDS above VDSsat among the parts, in mV."""
+    return 1000 * min(part.headroom for part in parts)
+
+
 def wiring(wires, net):
     """Extracted capacitance from a net to every other, taken to ground."""
     return sum(value for one, two, value in wires if (one == net) != (two == net))
@@ -449,9 +454,9 @@ def predict(op, tables, found, ring_cells, wires, middle):
         "replica_pole_mhz": abs(poles[1]) / 2 / math.pi / 1e6, "rz_pole_mhz": abs(poles[2]) / 2 / math.pi / 1e6,
         "miller_zero_mhz": zero / 2 / math.pi / 1e6, "pm_deg": pm, "pm_network_deg": whole,
         "pair_ua": pair.current * 1e6, "pair_gm_id": pair.point.gm_id,
-        "pair_headroom_mv": 1000 * min(pair.headroom, part["pair_ref"].headroom),
+        "pair_headroom_mv": headroom_mv(pair, part["pair_ref"]),
         "out_p_headroom_mv": 1000 * out_p.headroom, "out_n_headroom_mv": 1000 * out_n.headroom,
-        "cell_tail_headroom_mv": 1000 * min(device.headroom for device in tail),
+        "cell_tail_headroom_mv": headroom_mv(*tail),
         "tail_ua": 1e6 * min(device.current for device in tail),
         "vtoi_headroom_mv": 1000 * part["vtoi_gm"].headroom,
         "c_vbp_ff": c_vbp * 1e15, "c_vlow_ff": c_vlow * 1e15, "cc_ff": cc * 1e15, "rz_kohm": passive["rz"] / 1e3,
