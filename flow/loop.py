@@ -3,14 +3,13 @@
 # ==============================================================================
 
 import math
-import os
 import re
 
 import numpy as np
 from scipy.optimize import brentq
 
 from flow import ota
-from flow.tables import KIT, TableError, run_ngspice
+from flow.tables import KIT, TableError
 
 
 class LoopError(Exception):
@@ -50,9 +49,6 @@ class Device:
     @property
     def finger_w(self):
         return self.params["w"] / self.fingers
-
-    def channel(self):
-        return frozenset((self.nets[0], self.nets[2]))
 
 
 def read_subckts(texts):
@@ -370,7 +366,6 @@ def loop_gain(s, figures):
 
 def replica_stage(s, f):
     """-vlow / (current into vbp) of the two-node Miller stage with its nulling resistor."""
-    g1, c1, g2, c2 = f["g_vbp"], f["c_vbp"], f["g_vlow"], f["c_vlow"]
     gm, cc, rz = f["gm_p"], f["cc"], f["rz"]
     numerator = gm * (1 + s * cc * (rz - 1 / gm))
     return numerator / miller_denominator(f)(s)

@@ -11,7 +11,10 @@ import math
 # the ota subcircuit; its mirror diode M4 and its node 1 are xm3 and d1, its
 # nmos diode M7 and node 2 are xm7 and d6.
 
-RATIO_RANGE = (0.5, 2.0)
+# The paper quotes the usual range of B to one decimal and sizes its own
+# example at 2.04, so the range is checked at that precision.
+RATIO_RANGE    = (0.5, 2.0)
+RATIO_ROUNDING = 0.05
 
 
 def mirror_ratio(w_out, l_out, w_diode, l_diode):
@@ -21,7 +24,7 @@ def mirror_ratio(w_out, l_out, w_diode, l_diode):
 
 def check_ratio(b):
     low, high = RATIO_RANGE
-    if not low <= b <= high:
+    if not low - RATIO_ROUNDING < b < high + RATIO_ROUNDING:
         raise ValueError(f"mirror ratio B = {b:.3g} is outside {low:g} to {high:g}")
     return b
 

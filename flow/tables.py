@@ -26,12 +26,12 @@ GEOMETRIES = {
     "pfet_01v8":     [(1, 0.35), (2, 0.35)],
 }
 
-GATE_STEP  = 0.01
-DRAIN_STEP = 0.05
-AC_HZ      = 1e6
-OVERLAP_ROUNDING = 0.01   # share of the largest cgg
-COLUMNS    = ["vgs", "vds", "id", "gm", "gds", "cgg", "cgd", "cdg", "cdb", "vdsat", "vth"]
-READ       = ["id", "gm", "gds", "cgg", "cgd", "cdg", "capbd", "vdsat", "vth"]
+GATE_STEP        = 0.01
+DRAIN_STEP       = 0.05
+AC_HZ            = 1e6
+OVERLAP_ROUNDING = 0.01    # share of the largest cgg
+COLUMNS          = ["vgs", "vds", "id", "gm", "gds", "cgg", "cgd", "cdg", "cdb", "vdsat", "vth"]
+READ             = ["id", "gm", "gds", "cgg", "cgd", "cdg", "capbd", "vdsat", "vth"]
 
 
 def name_of(model, w, l):
@@ -70,7 +70,7 @@ def sweep_deck(header, vdd, folder):
             lines.append(f"vg_{name} {gate} g_{name} 0")
             lines.append(f"x_{name} {drain} g_{name} {rail} {rail} {KIT}{model} w={w} l={l} "
                          f"ad={area} as={area} pd={perimeter} ps={perimeter}")
-            device = f"@m.x_{name}.m{KIT}{model}"
+            device = KIT_DEVICE.format(name=name, model=model)
             vectors = [f"{device}[{part}]" for part in READ]
             saves += vectors
             writes.append(f"wrdata {folder}/sweep_{name}.txt v(g) v(dn) " + " ".join(vectors))
@@ -86,7 +86,7 @@ def sweep_deck(header, vdd, folder):
     for model, sizes in GEOMETRIES.items():
         for w, l in sizes:
             name = name_of(model, w, l)
-            lines.append(f"let cgi_{name} = @m.x_{name}.m{KIT}{model}[cgg]")
+            lines.append(f"let cgi_{name} = {KIT_DEVICE.format(name=name, model=model)}[cgg]")
     lines.append(f"ac lin 1 {AC_HZ:g} {AC_HZ:g}")
     for model, sizes in GEOMETRIES.items():
         for w, l in sizes:
@@ -225,11 +225,14 @@ class Table:
         def value(name):
             return float(np.interp(vgs, self.vgs, self.columns[name][row]))
 
-        gm, gds, cgg = value("gm"), value("gds"), value("cgg")
-        return {"vgs": vgs, "gm_id": gm / (density * self.w), "gds_id": gds / (density * self.w),
-                "cgg_w": cgg / self.w, "cgd_w": value("cgd") / self.w, "cdg_w": value("cdg") / self.w,
-                "cdb_w": value("cdb") / self.w,
-                "vdsat": value("vdsat"), "vth": value("vth"), "ft": gm / (2 * math.pi * cgg)}
+        # gm/ID and gds/ID are smooth in the gate voltage where gm and gds are not
+        current = np.maximum(self.columns["id"][row], 1e-30)
+        gm_id = float(np.interp(vgs, self.vgs, self.columns["gm"][row] / current))
+        gds_id = float(np.interp(vgs, self.vgs, self.columns["gds"][row] / current))
+        cgg = value("cgg")
+        return {"vgs": vgs, "gm_id": gm_id, "gds_id": gds_id, "cgg_w": cgg / self.w,
+                "cgd_w": value("cgd") / self.w, "cdg_w": value("cdg") / self.w, "cdb_w": value("cdb") / self.w,
+                "vdsat": value("vdsat"), "vth": value("vth"), "ft": gm_id * density * self.w / (2 * math.pi * cgg)}
 
 
 class Point:
