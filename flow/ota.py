@@ -11,20 +11,19 @@ import math
 # the ota subcircuit; its mirror diode M4 and its node 1 are xm3 and d1, its
 # nmos diode M7 and node 2 are xm7 and d6.
 
-# The paper quotes the usual range of B to one decimal and sizes its own
-# example at 2.04, so the range is checked at that precision.
-RATIO_RANGE    = (0.5, 2.0)
-RATIO_ROUNDING = 0.05
+# B is held to the usual range when the flow checks this OTA. The equations
+# take any ratio, because the paper's own example sizes B at 2.04.
+RATIO_RANGE = (0.5, 2.0)
 
 
 def mirror_ratio(w_out, l_out, w_diode, l_diode):
     """B = (W/L)6 / (W/L)4, equation (4)."""
-    return check_ratio((w_out / l_out) / (w_diode / l_diode))
+    return (w_out / l_out) / (w_diode / l_diode)
 
 
 def check_ratio(b):
     low, high = RATIO_RANGE
-    if not low - RATIO_ROUNDING < b < high + RATIO_ROUNDING:
+    if not low <= b <= high:
         raise ValueError(f"mirror ratio B = {b:.3g} is outside {low:g} to {high:g}")
     return b
 
@@ -35,7 +34,6 @@ def check_ratio(b):
 
 def dc_gain(b, gm1, gds6, gds8):
     """A0 = B gm1 / (gds6 + gds8), equation (2)."""
-    check_ratio(b)
     return b * gm1 / (gds6 + gds8)
 
 
@@ -51,13 +49,11 @@ def dc_gain_from_early(vea, gm_id1):
 
 def gain_bandwidth(b, gm1, cl):
     """GBW = B gm1 / (2 pi CL) in Hz, equation (3)."""
-    check_ratio(b)
     return b * gm1 / (2 * math.pi * cl)
 
 
 def pair_current(gbw, cl, b, gm_id1):
     """Id1 = 2 pi CL GBW / (B (gm/ID)1), equation (3) solved for the current."""
-    check_ratio(b)
     return 2 * math.pi * cl * gbw / (b * gm_id1)
 
 

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plots.py - datasheet curves from sign-off and model runs
+# ==============================================================================
+
+import argparse
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+ENDS    = ("0.4 V", "1.4 V")
+SIZE    = (5.0, 3.4)
+DPI     = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_values(path):
+    """Rows of signoff's values.csv as {(row, corner): [(sample, value), ...]}."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file; run signoff first")
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise PlotError(f"{path}: not a values table (columns {reader.fieldnames})")
+        for line in reader:
+            match = re.fullmatch(r"(\w+)(?: sample (\d+))?", line["where"])
+            if not match:
+                raise PlotError(f"{path}: unreadable place {line['where']!r}")
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise PlotError(f"{path}: {line['row']} has no number ({line['value']!r})")
+            sample = int(match.group(2)) if match.group(2) else 0
+            table.setdefault((line["row"], match.group(1)), []).append((sample, value))
+    return table
+
+
+def values_of(table, row, corner, count=None):
+    found = [value for _, value in table.get((row, corner), [])]
+    if not found or (count is not None and len(found) != count):
+        raise PlotError(f"{row} at {corner}: {len(found)} values, {count or 'some'} expected")
+    return found
+
+
+def read_csv(path, columns):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file; run the bench first")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = set(columns) - set(reader.fieldnames or [])
+        if missing:
+            raise PlotError(f"{path}: missing columns {sorted(missing)}")
+        rows = list(reader)
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    try:
+        return {name: [float(row[name]) for row in rows] for name in columns}
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}")
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# ------------------------------------------------------------------------------
+# Swing error over the mismatch samples
+# ------------------------------------------------------------------------------
+
+def swing_error(table, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        by_sample = {}
+        for sample, value in table.get(("swing_error", corner), []):
+            by_sample.setdefault(sample, []).append(value)
+        if not by_sample or any(len(pair) != 2 for pair in by_sample.values()):
+            raise PlotError(f"swing_error at {corner}: two values a sample expected")
+        for end, marker in zip(range(2), ("o", "s")):
+            errors = [by_sample[sample][end] for sample in sorted(by_sample)]
+            offsets = [index + 0.15 * (2 * end - 1) + 0.01 * (k - len(errors) / 2)
+                       for k in range(len(errors))]
+            axes.scatter(offsets, errors, s=14, marker=marker, color=COLOURS[corner],
+                         label=f"{corner}, {ENDS[end]}")
+    for bound in (-25, 25):
+        axes.axhline(bound, color="black", linewidth=1)
+    for bound in (-10, 10):
+        axes.axhline(bound, color="grey", linewidth=1, linestyle="--")
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylabel("vlow - vref (mV)")
+    axes.set_ylim(-30, 30)
+    axes.legend(fontsize=7, ncol=3, loc="lower center")
+    axes.set_title("Swing error, 20 mismatch samples, swing bench", fontsize=9)
+    save(figure, path)
