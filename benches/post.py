@@ -6,8 +6,11 @@
 import os
 import sys
 
+import numpy as np
+
 from waves import (MeasureError, at_crossing, average, crossings, cycles, duty, extremes,
-                   frequency, periods, read_table, rising_steps, schmitt_rises, step_ends, worst)
+                   frequency, periods, read_spectrum, read_table, rising_steps, schmitt_rises,
+                   step_ends, tian_gain, unity_crossing, worst)
 
 WINDOW          = 30e-9    # measured at the end of each control step
 SETTLE_AT       = 200e-9   # after enable
@@ -331,8 +334,201 @@ def core_level(folder):
         say("error_mv", 1000 * (point["v(vlow)"] - point["v(vref)"]))
 
 
+# ------------------------------------------------------------------------------
+# Replica loop and swing
+# ------------------------------------------------------------------------------
+
+LOOP_POINT     = ["v(vbp)", "v(vlow)", "v(vref)", "i(vsense)"]
+LOOP_VOLTAGE   = ["v(vlow)", "v(probe)", "v(vbp)"]
+LOOP_CURRENT   = ["i(vinj)"]
+SWING_COLUMNS  = ["v(xdut.vlow)", "v(vref)", "v(xdut.vbp)", "i(vsense)"]
+
+
+def sensed_ua(point):
+    """Tail current of the sense copy, whose source delivers it, in uA."""
+    return -point["i(vsense)"] * 1e6
+
+
+def read_loop(folder, end):
+    point = read_point(os.path.join(folder, f"loop_{end}_op.txt"), LOOP_POINT)
+    voltage = read_spectrum(os.path.join(folder, f"loop_{end}_vinj.txt"), LOOP_VOLTAGE)
+    current = read_spectrum(os.path.join(folder, f"loop_{end}_iinj.txt"), LOOP_CURRENT)
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"the two injections at the {end} control end differ in frequency")
+    return point, voltage, current
+
+
+def loop_figures(voltage, current):
+    """Loop gain, the OTA's and the replica's gains at the lowest frequency in dB, and
+    the first unity crossing."""
+    voltage_ratio = -voltage["v(vlow)"] / voltage["v(probe)"]
+    current_ratio = (1 + current["i(vinj)"]) / -current["i(vinj)"]
+    gain = tian_gain(voltage_ratio, current_ratio)
+    return {
+        "gain_db": 20 * np.log10(abs(gain[0])),
+        "a0_db": 20 * np.log10(abs(voltage["v(vbp)"][0] / voltage["v(probe)"][0])),
+        "replica_gain_db": 20 * np.log10(abs(voltage["v(vlow)"][0] / voltage["v(vbp)"][0])),
+        "crossing": unity_crossing(voltage["frequency"], gain),
+    }
+
+
+def loop(folder):
+    runs = {end: read_loop(folder, end) for end in LEVEL_ENDS}
+    for end, (point, voltage, current) in runs.items():
+        tail = sensed_ua(point)
+        figures = loop_figures(voltage, current)
+        print(f"{end} control end: tail {tail:.4g} uA, vbp {point['v(vbp)']:.4f} V, "
+              f"vlow {point['v(vlow)']:.4f} V, vref {point['v(vref)']:.4f} V, "
+              f"loop gain {figures['gain_db']:.2f} dB at {voltage['frequency'][0]:.4g} Hz")
+
+        # a dead bias leaves a margin that means nothing
+        if tail < TAIL_MIN_UA:
+            print(f"no figure: tail current {tail:.3g} uA at the {end} control end")
+            continue
+        say("tail_ua", tail)
+        say("a0_db", figures["a0_db"])
+        say("replica_gain_db", figures["replica_gain_db"])
+        if figures["crossing"] is None:
+            print(f"no figure: no unity crossing at the {end} control end")
+            continue
+        crossover, margin = figures["crossing"]
+        say("crossover_mhz", crossover / 1e6)
+        say("pm_deg", margin)
+
+
+def swing(folder):
+    points = {end: read_point(os.path.join(folder, f"swing_{end}.txt"), SWING_COLUMNS)
+              for end in LEVEL_ENDS}
+    for end, point in points.items():
+        tail = sensed_ua(point)
+        print(f"{end} control end: tail {tail:.4g} uA, vlow {point['v(xdut.vlow)']:.4f} V, "
+              f"vref {point['v(vref)']:.4f} V, vbp {point['v(xdut.vbp)']:.4f} V")
+        if tail < TAIL_MIN_UA:
+            print(f"no figure: tail current {tail:.3g} uA at the {end} control end")
+            continue
+        say("error_mv", 1000 * (point["v(xdut.vlow)"] - point["v(vref)"]))
+
+
+# ------------------------------------------------------------------------------
+# V-to-I block
+# ------------------------------------------------------------------------------
+
+# vtoi_settle: the final level is the mean over the last FINAL_SPAN of the run.
+# A current has settled after its last sample outside SETTLE_BAND of the final
+# level, and has reached it at its first sample within REACH_BAND below it.
+FINAL_SPAN      = 50e-9
+SETTLE_BAND     = 0.005
+REACH_BAND      = 0.01
+SETTLE_COLUMNS  = ["time", "v(drive)", "i(vsense)", "i(vfixed)"]
+
+# vtoi_staircase: each level is the mean over the last STAIR_WINDOW of its step.
+STAIR_WINDOW    = 15e-9
+STAIR_RISE_PCT  = 1        # a step that rises by more counts as rising
+STAIR_SUPPLIES  = ("vdd", "vdd_min", "vdd_max")
+STAIR_SHIFTS    = (0, 5, 10)
+STAIR_COLUMNS   = ["time", "v(drive)", "i(vsense)"]
+
+# vtoi_off: levels over the last OFF_WINDOW of a run of OFF_RUN
+OFF_RUN         = 200e-9
+OFF_WINDOW      = 50e-9
+OFF_COLUMNS     = ["time", "i(vvco)", "v(vbn)", "v(vfloor)"]
+
+
+def enable_edge(time, drive):
+    """The one time at which the enable drive rises through half its final level."""
+    edges = crossings(time, drive, drive[-1] / 2, "rise")
+    if len(edges) != 1:
+        raise MeasureError(f"{len(edges)} enable edges")
+    return float(edges[0])
+
+
+def settle_times(time, current, final, edge):
+    """Times from edge to the first sample within REACH_BAND below final and past the
+    last sample outside SETTLE_BAND of it."""
+    if final <= 0:
+        raise MeasureError(f"final current {final:.3g} uA is not positive")
+    reached = np.nonzero(current >= (1 - REACH_BAND) * final)[0]
+    outside = np.nonzero(np.abs(current - final) > SETTLE_BAND * final)[0]
+    if len(reached) == 0:
+        raise MeasureError("current never comes within the reach band")
+    if len(outside) == 0 or time[outside[-1]] < edge:
+        raise MeasureError("current is settled before enable")
+    return time[reached[0]] - edge, time[outside[-1]] - edge
+
+
+def vtoi_settle(folder):
+    waves = {end: read_table(os.path.join(folder, f"vtoi_settle_{end}.txt"), SETTLE_COLUMNS)
+             for end in LEVEL_ENDS}
+    for end, wave in waves.items():
+        time = wave["time"]
+        edge = enable_edge(time, wave["v(drive)"])
+        stop = time[-1]
+        tail, share = -wave["i(vsense)"] * 1e6, -wave["i(vfixed)"] * 1e6
+        final = average(time, tail, stop - FINAL_SPAN, stop)
+        floor = average(time, share, stop - FINAL_SPAN, stop)
+        print(f"{end} control end: tail {final:.4g} uA, fixed share {floor:.4g} uA")
+        if final < TAIL_MIN_UA:
+            print(f"no figure: tail current {final:.3g} uA at the {end} control end")
+            continue
+        reach, settle = settle_times(time, tail, final, edge)
+        floor_settle = settle_times(time, share, floor, edge)[1]
+        say("tail_ua", final)
+        say("fixed_ua", floor)
+        say("reach_ns", reach * 1e9)
+        say("settle_ns", settle * 1e9)
+        say("floor_settle_ns", floor_settle * 1e9)
+
+
+def stair_levels(wave):
+    """Control and tail current at the end of each control step."""
+    time = wave["time"]
+    ends = step_ends(time, wave["v(drive)"])
+    if len(ends) != 11:
+        raise MeasureError(f"{len(ends)} control steps, expected 11")
+    return [(average(time, wave["v(drive)"], stop - STAIR_WINDOW, stop),
+             tail_ua(wave, stop - STAIR_WINDOW, stop)) for stop in ends]
+
+
+def vtoi_staircase(folder):
+    levels = {supply: stair_levels(read_table(os.path.join(folder, f"vtoi_staircase_{supply}.txt"),
+                                              STAIR_COLUMNS))
+              for supply in STAIR_SUPPLIES}
+    for supply, steps in levels.items():
+        control, lowest = min(steps, key=lambda step: step[1])
+        if lowest < TAIL_MIN_UA:
+            raise MeasureError(f"tail {lowest:.2f} uA at {control:.2f} V on {supply}, bias dead")
+
+    steps = levels["vdd"]
+    tails = [tail for _, tail in steps]
+    rises = [100 * (after - before) / before for before, after in zip(tails[:-1], tails[1:])]
+    for (control, tail), rise in zip(steps, rises + [None]):
+        print(f"step {control:.2f} V: {tail:.4g} uA" + ("" if rise is None else f", rise {rise:.3g} %"))
+    say("tail_low_ua", tails[0])
+    say("tail_high_ua", tails[-1])
+    say("rising_steps", sum(1 for rise in rises if rise > STAIR_RISE_PCT))
+    say("min_rise_pct", min(rises))
+
+    for step in STAIR_SHIFTS:
+        below, above = levels["vdd_min"][step][1], levels["vdd_max"][step][1]
+        print(f"step {steps[step][0]:.2f} V: {below:.4g} uA at vdd_min, {above:.4g} uA at vdd_max")
+        say("shift_pct", 100 * abs(above - below) / below)
+
+
+def vtoi_off(folder):
+    wave = read_table(os.path.join(folder, "vtoi_off.txt"), OFF_COLUMNS)
+    time = wave["time"]
+    stop = time[-1]
+    if stop < OFF_RUN * (1 - 1e-6):
+        raise MeasureError(f"run ends at {stop * 1e9:.1f} ns, short of {OFF_RUN * 1e9:.0f} ns")
+    start = stop - OFF_WINDOW
+    say("idle_ua", -average(time, wave["i(vvco)"], start, stop) * 1e6)
+    say("vbn_mv", average(time, wave["v(vbn)"], start, stop) * 1e3)
+    say("vfloor_mv", average(time, wave["v(vfloor)"], start, stop) * 1e3)
+
+
 BENCHES = {"tune": tune, "startup": startup, "supply": supply, "rail": rail, "duty": duty_cycle,
-           "core_level": core_level}
+           "core_level": core_level, "loop": loop, "swing": swing, "vtoi_settle": vtoi_settle,
+           "vtoi_staircase": vtoi_staircase, "vtoi_off": vtoi_off}
 
 
 def main(argv):

@@ -28,21 +28,17 @@ xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.
 
 .control
 set num_threads=1
-foreach end 0 1
-  alterparam high = $end
-  reset
-  op
-  let tail  = -i(vsense) * 1e6
-  let low   = v(xdut.vlow)
-  let bias  = v(xdut.vbp)
-  let error = (v(xdut.vlow) - v(vref)) * 1000
-  echo "control end $end: tail $&tail uA, vlow $&low V, vbp $&bias V"
-  * below 10 uA the bias is dead and the error would mean nothing
-  if tail > 10
-    echo "error_mv = $&error"
-  else
-    echo "no figure: tail current $&tail uA"
-  end
-end
+set wr_singlescale
+set wr_vecnames
+
+* low control end
+op
+wrdata swing_low.txt v(xdut.vlow) v(vref) v(xdut.vbp) i(vsense)
+
+* high control end
+alterparam high = 1
+reset
+op
+wrdata swing_high.txt v(xdut.vlow) v(vref) v(xdut.vbp) i(vsense)
 .endc
 .end

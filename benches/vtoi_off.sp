@@ -17,17 +17,11 @@ xotaf    tail vfloor 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * Levels come from a transient, because a failed operating point would
 * silently turn into one.
 tran 100p 200n
-meas tran idle  avg i(vvco) from=150n to=200n
-meas tran bias  avg v(vbn)    from=150n to=200n
-meas tran share avg v(vfloor) from=150n to=200n
-let idle_ua   = -idle * 1e6
-let vbn_mv    = bias * 1e3
-let vfloor_mv = share * 1e3
-echo "idle_ua = $&idle_ua"
-echo "vbn_mv = $&vbn_mv"
-echo "vfloor_mv = $&vfloor_mv"
+wrdata vtoi_off.txt i(vvco) v(vbn) v(vfloor)
 .endc
 .end

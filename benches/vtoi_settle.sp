@@ -43,30 +43,18 @@ xsense   sense vbn   0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 
 
 .control
 set num_threads=1
-foreach end 0 1
-  alterparam high = $end
-  reset
-  tran 20p 400n
-  let tail  = -i(vsense) * 1e6
-  let share = -i(vfixed) * 1e6
-  meas tran final  avg tail  from=350n to=400n
-  meas tran floor  avg share from=350n to=400n
+set wr_singlescale
+set wr_vecnames
 
-  * Settled from the last sample outside 0.5 % of the final value, reached
-  * from the first sample within 1 %. Times count from the enable edge.
-  let outside   = abs(tail - final) gt 0.005 * final
-  let below     = tail lt 0.99 * final
-  let away      = abs(share - floor) gt 0.005 * floor
-  let settle_ns = (vecmax(time * outside) - 5.5n) * 1e9
-  let reach_ns  = (vecmin(time + 1 * below) - 5.5n) * 1e9
-  let floor_ns  = (vecmax(time * away) - 5.5n) * 1e9
-  echo "control end $end: tail $&final uA, fixed share $&floor uA"
-  echo "tail_ua = $&final"
-  echo "fixed_ua = $&floor"
-  echo "reach_ns = $&reach_ns"
-  echo "settle_ns = $&settle_ns"
-  echo "floor_settle_ns = $&floor_ns"
-  destroy all
-end
+* low control end
+tran 20p 400n
+wrdata vtoi_settle_low.txt v(drive) i(vsense) i(vfixed)
+destroy all
+
+* high control end
+alterparam high = 1
+reset
+tran 20p 400n
+wrdata vtoi_settle_high.txt v(drive) i(vsense) i(vfixed)
 .endc
 .end

@@ -53,73 +53,25 @@ xsense   sense vbn   0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 
 
 .control
 set num_threads=1
-let corner = vector(11)
-let lowest = vector(11)
-let highest = vector(11)
+set wr_singlescale
+set wr_vecnames
 
-* ------------------------------------------------------------------------------
-* Levels
-* ------------------------------------------------------------------------------
-* Each level is the mean over the last 15 ns of its step.
-foreach pick 0 1 2
-  alterparam pick = $pick
-  reset
-  tran 20p 750n
-  let tail = -i(vsense) * 1e6
-  let step = 0
-  while step < 11
-    let stop  = 150n + step * 60n
-    let start = stop - 15n
-    meas tran level avg tail from=$&start to=$&stop
-    if $pick = 0
-      let const.corner[step] = level
-    end
-    if $pick = 1
-      let const.lowest[step] = level
-    end
-    if $pick = 2
-      let const.highest[step] = level
-    end
-    let step = step + 1
-  end
-  destroy all
-end
+* corner supply
+tran 20p 750n
+wrdata vtoi_staircase_vdd.txt v(drive) i(vsense)
+destroy all
 
-* ------------------------------------------------------------------------------
-* Figures
-* ------------------------------------------------------------------------------
-setplot const
-let rising = 0
-let smallest = 1e3
-let step = 0
-while step < 10
-  let here = corner[step]
-  let rise = 100 * (corner[step + 1] - here) / here
-  let control = 0.4 + 0.1 * step
-  echo "step $&control V: $&here uA, rise $&rise %"
-  if rise > 1
-    let rising = rising + 1
-  end
-  if rise < smallest
-    let smallest = rise
-  end
-  let step = step + 1
-end
-let bottom = corner[0]
-let top = corner[10]
-echo "step 1.4 V: $&top uA"
-echo "tail_low_ua = $&bottom"
-echo "tail_high_ua = $&top"
-echo "rising_steps = $&rising"
-echo "min_rise_pct = $&smallest"
+* lowest supply
+alterparam pick = 1
+reset
+tran 20p 750n
+wrdata vtoi_staircase_vdd_min.txt v(drive) i(vsense)
+destroy all
 
-* supply shift at the low, middle and high control levels
-foreach step 0 5 10
-  let below = lowest[$step]
-  let above = highest[$step]
-  let shift = 100 * abs(above - below) / below
-  echo "level $step: $&below uA at vdd_min, $&above uA at vdd_max"
-  echo "shift_pct = $&shift"
-end
+* highest supply
+alterparam pick = 2
+reset
+tran 20p 750n
+wrdata vtoi_staircase_vdd_max.txt v(drive) i(vsense)
 .endc
 .end

@@ -193,3 +193,68 @@ def worst(values):
     if not values:
         raise MeasureError("no values")
     return max(values, key=abs)
+
+
+# ------------------------------------------------------------------------------
+# Spectra and loops
+# ------------------------------------------------------------------------------
+
+def read_spectrum(path, needed, least=10):
+    """Complex columns of an ngspice ac wrdata file written with wr_vecnames and wr_singlescale.
+
+    The frequency comes first, then each vector as two columns under its one
+    name, the real part and the imaginary part."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if not header or header[0] != "frequency":
+        raise MeasureError(f"{path}: no frequency column first")
+    names = header[1:]
+    if len(names) % 2 or names[0::2] != names[1::2]:
+        raise MeasureError(f"{path}: columns do not come in real and imaginary pairs")
+    names = names[0::2]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if len(rows) < least:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: ragged rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: frequency is not positive and rising")
+    spectrum = {"frequency": data[:, 0]}
+    for name in needed:
+        column = 1 + 2 * names.index(name)
+        spectrum[name] = data[:, column] + 1j * data[:, column + 1]
+    return spectrum
+
+
+def tian_gain(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current injection ratios (Tian's formula)."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def unity_crossing(frequency, gain):
+    """Frequency and phase margin in degrees where the loop gain first falls through one.
+
+    Magnitude in dB and phase are interpolated linearly in log frequency
+    between the two points that bracket 0 dB. None when the gain never falls
+    through one."""
+    level = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    for k in range(len(level) - 1):
+        if level[k] >= 0 > level[k + 1]:
+            share = level[k] / (level[k] - level[k + 1])
+            logs = np.log(frequency[k:k + 2])
+            crossover = math.exp(logs[0] + share * (logs[1] - logs[0]))
+            return crossover, 180 + phase[k] + share * (phase[k + 1] - phase[k])
+    return None
