@@ -422,7 +422,11 @@ REACH_BAND      = 0.01
 SETTLE_COLUMNS  = ["time", "v(drive)", "i(vsense)", "i(vfixed)"]
 
 # vtoi_staircase: each level is the mean over the last STAIR_WINDOW of its step.
+# The control source is exact, so a step ends at the first sample that moves
+# it by STAIR_MOVE. ngspice takes steps of a few ps after each breakpoint, and
+# a coarser threshold would let the window run into the next edge.
 STAIR_WINDOW    = 15e-9
+STAIR_MOVE      = 1e-6     # V
 STAIR_RISE_PCT  = 1        # a step that rises by more counts as rising
 STAIR_SUPPLIES  = ("vdd", "vdd_min", "vdd_max")
 STAIR_SHIFTS    = (0, 5, 10)
@@ -482,7 +486,7 @@ def vtoi_settle(folder):
 def stair_levels(wave):
     """Control and tail current at the end of each control step."""
     time = wave["time"]
-    ends = step_ends(time, wave["v(drive)"])
+    ends = step_ends(time, wave["v(drive)"], STAIR_MOVE)
     if len(ends) != 11:
         raise MeasureError(f"{len(ends)} control steps, expected 11")
     return [(average(time, wave["v(drive)"], stop - STAIR_WINDOW, stop),

@@ -440,14 +440,20 @@ def test_settle_missing_run_fails(tmp_path, monkeypatch):
 # vtoi_staircase
 # ------------------------------------------------------------------------------
 # Steps of 60 ns from 150 ns with 1 ns edges, as in the deck. Each step opens
-# with a 20 % spike for 20 ns, which the last 15 ns must not see.
+# with a 20 % spike for 43 ns, which the last 15 ns must not see.
 
 STAIR_FIRST = 150e-9
 STAIR_STEP  = 60e-9
 
 
-def staircase(levels):
+def staircase(levels, fine=False):
+    """Drive and tail current of the deck's staircase. fine adds samples 2, 6 and 14 ps
+    into each edge, as ngspice takes after a breakpoint, with the tail ten times its
+    level through the edge."""
     time = np.arange(0, STAIR_FIRST + 10 * STAIR_STEP + SAMPLE / 2, SAMPLE)
+    edges = STAIR_FIRST + STAIR_STEP * np.arange(10)
+    if fine:
+        time = np.union1d(time, (edges[:, None] + np.array([2e-12, 6e-12, 14e-12])).ravel())
     index = np.clip(np.floor((time - STAIR_FIRST) / STAIR_STEP).astype(int) + 1, 0, 10)
     begin = STAIR_FIRST + (index - 1) * STAIR_STEP
     ramp = np.clip((time - begin) / 1e-9, 0, 1)
@@ -456,12 +462,14 @@ def staircase(levels):
     # the tail moves at the end of each edge
     moved = np.clip(np.floor((time - STAIR_FIRST - 1e-9) / STAIR_STEP).astype(int) + 1, 0, 10)
     since = time - STAIR_FIRST - (moved - 1) * STAIR_STEP
-    tail = np.asarray(levels)[moved] * np.where((moved > 0) & (since < 20e-9), 1.2, 1.0)
+    tail = np.asarray(levels)[moved] * np.where((moved > 0) & (since < 43e-9), 1.2, 1.0)
+    if fine:
+        tail = np.where((index > 0) & (time - begin > 1e-15) & (ramp < 1), 10 * tail, tail)
     return time, drive, tail
 
 
-def write_staircase(folder, levels, supply="vdd"):
-    time, drive, tail = staircase(levels)
+def write_staircase(folder, levels, supply="vdd", fine=False):
+    time, drive, tail = staircase(levels, fine)
     write_columns(folder / f"vtoi_staircase_{supply}.txt", post.STAIR_COLUMNS,
                   [time, drive, -tail * 1e-6])
 
@@ -492,6 +500,26 @@ def test_staircase_known_answer(tmp_path, capsys):
     assert found["min_rise_pct"] == pytest.approx([4.0], abs=1e-3)
     shifts = [100 * (1.003 - 0.998) / 0.998, 100 * (1.004 - 0.997) / 0.997, 100 * (1.006 - 0.996) / 0.996]
     assert found["shift_pct"] == pytest.approx(shifts, abs=1e-3)
+
+
+def test_staircase_window_stops_where_the_drive_first_moves(tmp_path, capsys):
+    # 14 ps of the edge in a 15 ns window would read the level 0.8 % high
+    levels = rising([10] * 10)
+    write_supplies(tmp_path, levels)
+    write_staircase(tmp_path, levels, fine=True)
+    post.vtoi_staircase(str(tmp_path))
+    found = figures(capsys)
+    assert found["tail_low_ua"] == pytest.approx([levels[0]], rel=1e-5)
+    assert found["min_rise_pct"] == pytest.approx([10.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("smallest", [0, 9])
+def test_staircase_smallest_rise_at_either_end(tmp_path, capsys, smallest):
+    rises = [12.0] * 10
+    rises[smallest] = 3.5
+    write_supplies(tmp_path, rising(rises))
+    post.vtoi_staircase(str(tmp_path))
+    assert figures(capsys)["min_rise_pct"] == pytest.approx([3.5], abs=1e-3)
 
 
 def test_staircase_flat_and_falling_steps(tmp_path, capsys):
