@@ -40,8 +40,9 @@ xsense   sense vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Full precision, because the post subtracts nearly equal levels.
+* full precision for the post
 set numdgt=15
+
 foreach end 0 1
   set name = low
   if $end = 1
@@ -49,6 +50,8 @@ foreach end 0 1
   end
   alterparam high = $end
   reset
+
+  * operating point
   op
   wrdata loop_{$name}_op.txt v(vbp) v(vlow) v(vref) i(vsense)
 

@@ -19,8 +19,9 @@ xotaf    tail vfloor 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Full precision, because the post subtracts nearly equal levels.
+* full precision for the post
 set numdgt=15
+
 * Levels come from a transient, because a failed operating point would
 * silently turn into one.
 tran 100p 200n

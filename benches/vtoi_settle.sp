@@ -45,7 +45,7 @@ xsense   sense vbn   0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Full precision, because the post subtracts nearly equal levels.
+* full precision for the post
 set numdgt=15
 
 * low control end
