@@ -55,6 +55,8 @@ xring    vdd 0 vbp vbn outp outn  ring
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* full precision for the post
+set numdgt=15
 
 * low control end
 op
