@@ -8,7 +8,7 @@ BACKGROUND := signoff/crossings.toml
 CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 JOBS       ?= 4
 
-.PHONY: all layout picture tune flow test unit signoff crossings clean
+.PHONY: all layout picture tune flow test unit signoff report crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -44,7 +44,7 @@ picture: layout
 # Tests
 # ------------------------------------------------------------------------------
 
-test: layout unit signoff
+test: layout unit signoff report
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -70,6 +70,12 @@ signoff:
 		echo; \
 	done; \
 	exit $$status
+
+# The flow's predicted loop margins beside the loop bench's measured ones, at
+# the corners and the crossings of the last signoff run.
+report:
+	$(PYTHON) -m flow.report build/signoff/mamvco
+	$(PYTHON) -m flow.report build/signoff/crossings
 
 # ------------------------------------------------------------------------------
 # Long transients at the crossings

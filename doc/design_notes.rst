@@ -3,9 +3,10 @@ mamvco design notes
 =====================
 
 Each note below records a design failure met while the blocks were sized,
-with its cause and the fix now in the circuit. Figures are from schematic
-simulations at the corner named, except in section 5, where the runs
-simulate the core extracted from its layout.
+with its cause and the fix now in the circuit, the flow or the model.
+Figures are from schematic simulations at the corner named, except in
+sections 5 to 7, where the runs simulate the core extracted from its
+layout.
 
 1. Delay cell and ring
 ======================
@@ -543,3 +544,68 @@ rail rows now come first in both configurations, because benches start in
 the order of their rows and the rail runs are the longest, and the
 crossings run at a lower priority than the corners, whose planted faults
 start only once their benches are done. ``make test`` then took 1291 s.
+
+6. gm/ID flow
+=============
+
+6.1 Crossover 12 to 19 % high
+-----------------------------
+
+The first prediction put the crossover 12 to 19 % above the loop bench's
+and A0 1.2 dB high. The PMOS mirrors' output devices are L 1.5 um against
+L 1 um diodes, so the mirror's gain is 0.87 to 0.92 where the sizes give
+B = 1. The flow now takes B from the mirror's gain, gm5 / (gm3 + gds3), and
+prints the ratio of the sizes, equation (4) of the OTA paper, beside it.
+
+6.2 Margin 4 to 9 degrees high
+------------------------------
+
+The three-arctangent formula with the replica pole and the Miller zero
+still read 4 to 9 degrees above the loop bench. The kit's charge model
+passes current from gate to drain through the transcapacitance, which puts
+a right half-plane zero at gm / Cdg in each mirror output device, near
+90 MHz for the L 4 um NMOS mirror. The same term makes a diode's node
+capacitance Cgg - Cdg. With both in the flow, A0 agrees within 0.1 dB.
+
+6.3 Complex replica poles at the 0.4 V end
+------------------------------------------
+
+At the 0.4 V end the replica's pole and the pole of Rz with the capacitance
+on the Miller branch form a complex pair, and an arctangent of each as a
+real pole read 9 degrees off. The flow now solves the Miller stage with Rz
+for all its roots and takes the phase of each beyond the dominant one. The
+predicted margin is then 0.7 to 2.6 degrees above the measured one at the
+three corners and the ff, 100 C, 1.71 V crossing (flow and loop benches).
+
+6.4 Doublet at the crossover
+----------------------------
+
+The loop's budget places the PMOS mirror pole and the NMOS doublet at five
+times the crossover or more. The flow finds beta1 of 2.5 to 6.6 and beta2 of
+0.64 to 2.3, because the L 4 um NMOS mirror, sized for A0 and for the
+output's low limit (design notes 2.4 and 2.9), puts about 1.3 pF on its
+diode node. A doublet costs at most 19.5 degrees, at a crossover of 1.4
+times its pole, and the loop's margin is at least 59.6 degrees at every
+corner and crossing, so the mirror was kept. The flow prints both factors at
+each control end.
+
+7. Measurements
+===============
+
+7.1 Staircase window inside the next edge
+-----------------------------------------
+
+When the V-to-I staircase moved from ngspice measures into Python, each
+step's end was taken at the first sample that moved the control by 1 mV.
+ngspice takes steps of 2, 6 and 14 ps after a breakpoint, so the window ran
+14 ps into the next control edge. A step now ends at the first sample that
+moves the control by 1 uV, and a test holds the old threshold to a failure.
+The bias rows moved in the fifth digit, because the ngspice measures had
+kept each level to seven digits.
+
+7.2 Last digit of the swing error
+---------------------------------
+
+With ngspice's default output precision, two of the swing bench's samples
+moved in the last printed digit after the move to Python. The decks now
+write with 15 digits.

@@ -5,6 +5,8 @@
 import os
 import sys
 
+import numpy as np
+
 from flow import loop, tables
 from flow.loop import LoopError
 from flow.tables import TableError
@@ -62,6 +64,15 @@ def run():
         print("\n".join(lines[-len(FIGURES):]))
     with open(os.path.join(folder, "figures.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+    # predicted loop gain for the datasheet
+    hertz = np.logspace(2, 10, 321)
+    for end, figures in results:
+        gain_db, phase_deg = loop.bode(figures["transfer"], hertz)
+        with open(os.path.join(folder, f"bode_{end}.csv"), "w") as handle:
+            handle.write("hz,gain_db,phase_deg\n")
+            for row in zip(hertz, gain_db, phase_deg):
+                handle.write("%.6g,%.6g,%.6g\n" % row)
 
 
 def main():

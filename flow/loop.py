@@ -455,5 +455,11 @@ def predict(op, tables, found, ring_cells, wires, middle):
         "tail_ua": 1e6 * min(device.current for device in tail),
         "vtoi_headroom_mv": 1000 * part["vtoi_gm"].headroom,
         "c_vbp_ff": c_vbp * 1e15, "c_vlow_ff": c_vlow * 1e15, "cc_ff": cc * 1e15, "rz_kohm": passive["rz"] / 1e3,
-        "gm_p_us": load.gm * 1e6,
+        "gm_p_us": load.gm * 1e6, "transfer": figures,
     }
+
+
+def bode(figures, hertz):
+    """Predicted loop gain in dB and phase in degrees at the given frequencies."""
+    gain = np.array([loop_gain(2j * math.pi * f, figures) for f in hertz])
+    return 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))

@@ -351,3 +351,22 @@ def test_report_exit_code(tmp_path, capsys):
     write_run(tmp_path, {"tt": [72.1, 94.3]}, {})
     assert report.main(["report", str(tmp_path)]) == 1
     assert "loop_pm" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Predicted loop gain for the datasheet
+# ------------------------------------------------------------------------------
+
+def test_bode_of_a_single_pole_loop():
+    # Every parasitic pole and zero far away and no Miller branch leave
+    # gm_ota gm_p / (g1 (g2 + s C2)): 60 dB, a pole at 1 MHz by hand.
+    far = 1e30
+    figures = {"gm_ota": 1e-4, "mirror_zero": far, "mirror_pole": far, "doublet_zero": far,
+               "doublet_pole": far, "g_vbp": 1e-5, "c_vbp": 0.0, "g_vlow": 1e-5,
+               "c_vlow": 1e-5 / (2 * math.pi * 1e6), "gm_p": 1e-3, "cc": 1e-30, "rz": 0.0}
+    gain_db, phase_deg = loop.bode(figures, [1e2, 1e6, 1e8])
+    assert gain_db[0] == pytest.approx(60, abs=0.01)
+    assert gain_db[1] == pytest.approx(60 - 3.01, abs=0.01)
+    assert gain_db[2] == pytest.approx(20, abs=0.01)
+    assert phase_deg[1] == pytest.approx(-45, abs=0.1)
+    assert phase_deg[2] == pytest.approx(-89.4, abs=0.1)
