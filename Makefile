@@ -8,7 +8,7 @@ BACKGROUND := signoff/crossings.toml
 CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 JOBS       ?= 4
 
-.PHONY: all layout picture tune flow test unit signoff report crossings clean
+.PHONY: all layout picture curves tune flow test unit signoff report crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -39,6 +39,11 @@ layout:
 
 picture: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
+
+# The datasheet's curves come from the last signoff run of the corners, so
+# run make test first. The pictures are committed.
+curves:
+	$(PYTHON) doc/plots.py build/signoff/mamvco doc
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -109,3 +109,98 @@ def swing_error(table, path):
     axes.legend(fontsize=7, ncol=3, loc="lower center")
     axes.set_title("Swing error, 20 mismatch samples, swing bench", fontsize=9)
     save(figure, path)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain and phase predicted by the flow
+# ------------------------------------------------------------------------------
+
+def loop_gain(folder, table, path):
+    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True)
+    for corner in CORNERS:
+        measured = values_of(table, "loop_pm", corner, count=2)
+        for end, style, margin in zip(("low", "high"), ("-", "--"), measured):
+            curve = read_csv(os.path.join(folder, "spec", "flow", corner, f"bode_{end}.csv"),
+                             ["hz", "gain_db", "phase_deg"])
+            label = f"{corner}, {ENDS[end == 'high']}, measured PM {margin:.1f} deg"
+            gain_axes.semilogx(curve["hz"], curve["gain_db"], style, color=COLOURS[corner], label=label)
+            phase_axes.semilogx(curve["hz"], [180 + phase for phase in curve["phase_deg"]], style,
+                                color=COLOURS[corner])
+    gain_axes.axhline(0, color="black", linewidth=1)
+    phase_axes.axhline(55, color="black", linewidth=1)
+    gain_axes.set_ylabel("loop gain (dB)")
+    phase_axes.set_ylabel("180 + phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    gain_axes.set_ylim(-40, 80)
+    phase_axes.set_ylim(0, 200)
+    gain_axes.legend(fontsize=6)
+    gain_axes.set_title("Replica-bias loop, gm/ID flow prediction", fontsize=9)
+    save(figure, path)
+
+
+# ------------------------------------------------------------------------------
+# Frequency against control
+# ------------------------------------------------------------------------------
+
+def frequency(folder, table, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curve = read_csv(os.path.join(folder, "spec", "model", corner, "model_frequency.csv"),
+                         ["vctrl_v", "frequency_ghz"])
+        axes.plot(curve["vctrl_v"], curve["frequency_ghz"], color=COLOURS[corner],
+                  label=f"{corner}, model")
+        points = [(0.4, values_of(table, "band_low", corner, count=1)[0]),
+                  (1.4, values_of(table, "band_high", corner, count=1)[0])]
+        if corner == "tt":
+            points.append((0.9, values_of(table, "function_tt", corner, count=1)[0]))
+        axes.plot(*zip(*points), "o", color=COLOURS[corner], markerfacecolor="none",
+                  label=f"{corner}, transistors")
+    axes.axhspan(0.5, 1.0, color="grey", alpha=0.15, linewidth=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.legend(fontsize=7)
+    axes.set_title("Frequency against control", fontsize=9)
+    save(figure, path)
+
+
+# ------------------------------------------------------------------------------
+# Start-up from enable
+# ------------------------------------------------------------------------------
+
+def startup(folder, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        curve = read_csv(os.path.join(folder, "spec", "model", corner, "model_startup.csv"),
+                         ["time_ns", "frequency_ghz"])
+        axes.plot(curve["time_ns"], curve["frequency_ghz"], color=COLOURS[corner], label=corner)
+    axes.axvline(200, color="black", linewidth=1)
+    axes.set_xlabel("time after enable (ns)")
+    axes.set_ylabel("frequency of each period (GHz)")
+    axes.legend(fontsize=7)
+    axes.set_title("Start-up from enable at 0.9 V control", fontsize=9)
+    save(figure, path)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="datasheet curves")
+    parser.add_argument("run", help="signoff run folder, e.g. build/signoff/mamvco")
+    parser.add_argument("out", help="folder for the pictures")
+    args = parser.parse_args(argv)
+    try:
+        table = read_values(os.path.join(args.run, "spec", "values.csv"))
+        frequency(args.run, table, os.path.join(args.out, "frequency.png"))
+        swing_error(table, os.path.join(args.out, "swing_error.png"))
+        loop_gain(args.run, table, os.path.join(args.out, "loop_gain.png"))
+        startup(args.run, os.path.join(args.out, "startup.png"))
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
