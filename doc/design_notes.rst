@@ -574,8 +574,11 @@ At the 0.4 V end the replica's pole and the pole of Rz with the capacitance
 on the Miller branch form a complex pair, and an arctangent of each as a
 real pole read 9 degrees off. The flow now solves the Miller stage with Rz
 for all its roots and takes the phase of each beyond the dominant one. The
-predicted margin is then 0.7 to 2.6 degrees above the measured one at the
-three corners and the ff, 100 C, 1.71 V crossing (flow and loop benches).
+predicted margin then lies 0.6 degrees below to 3.5 degrees above the
+measured one at every corner and crossing (flow and loop benches). The
+remaining optimism at the 0.4 V end comes from about 4 degrees more lag in
+the OTA at the crossover than the flow predicts, partly offset by about
+3 degrees more lead in the replica stage.
 
 6.4 Doublet at the crossover
 ----------------------------

@@ -9,8 +9,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second review of the plan added finding 11.
 The table below gives each failing case, its severity, the fix taken and the
 run that covers it. Status says what the latest runs show. Figures come from
-the runs named in the README's results tables, which simulate the core
-extracted from its layout and include the corner crossings.
+the runs named in the datasheet, which simulate the core extracted from its
+layout and include the corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -28,11 +28,13 @@ extracted from its layout and include the corner crossings.
        the offset budget are void.
      - lvt mirrors M3 to M6, pair headroom budget at ss_cold and at the ff,
        100 C, 1.71 V crossing, mirror areas sized for the lvt mismatch.
-     - loop bench prints A0 at every corner (CI).
-     - Open. A0 is 37.5 to 41.2 dB at both ends at every corner and
-       crossing, and 32.0 dB at the 1.4 V end of the ff, 100 C, 1.71 V
-       crossing (design notes 2.9). The headroom table of the datasheet is
-       not written yet and is on the pending list.
+     - loop bench prints A0 at every corner, the gm/ID flow's headroom
+       table at every corner and crossing, row pair_headroom (CI).
+     - Closed. The OTA pair keeps at least 292 mV above VDSsat at every
+       corner and crossing (345 mV at ss_cold, 525 mV at the ff, 100 C,
+       1.71 V crossing), and the datasheet gives the headroom table. A0 is
+       37.5 to 41.2 dB, and 32.0 dB at the 1.4 V end of that crossing,
+       where the OTA's output NMOS keeps about 90 mV (design notes 2.9).
    * - 2
      - serious
      - V-to-I transconductor in triode above about 1.15 V control at ss_cold,
@@ -49,9 +51,12 @@ extracted from its layout and include the corner crossings.
        crossover.
      - Replica load is the second stage of a Miller loop, Cc from vbp to vlow
        with a poly nulling resistor.
-     - loop bench at both control ends, every corner (CI).
+     - loop bench at both control ends, every corner (CI), and the gm/ID
+       flow's prediction with the replica pole and the Miller zero.
      - Closed. The phase margin is at least 59.6 degrees at both ends at
-       every corner and crossing.
+       every corner and crossing. The flow predicts it within 3.5 degrees,
+       above the measured margin at all but two control ends (design notes
+       6.3).
    * - 4
      - serious
      - Settling misses 200 ns at 0.4 V when the OTA tail only tracks the ring
@@ -89,7 +94,8 @@ extracted from its layout and include the corner crossings.
      - loop and swing benches (CI), start-up device removal run (design
        notes).
      - Closed. With the start-up devices removed the block bench
-       vtoi_settle reads no tail current at 0.4 V. The operating point of
+       vtoi_settle read no tail current at 0.4 V (design notes 3.17), which
+       its measurement now refuses as a dead bias. The operating point of
        the loop bench still found the running state in that copy.
    * - 8
      - moderate
@@ -138,8 +144,8 @@ read by a reviewer who looked for faults in them. The swing drop of the
 specification was lowered from 0.6 to 0.4 V at that review (finding 15).
 The table below gives findings 12 to 21 in the same form as the first
 table. The crossings are the corners of ``signoff/crossings.toml``, run in CI
-for the short benches. Figures are from the runs named in the README's
-results tables, which simulate the extracted core.
+for the short benches. Figures are from the runs named in the datasheet,
+which simulate the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +246,9 @@ results tables, which simulate the extracted core.
      - moderate
      - The duty cycle was never run with mismatch.
      - duty bench at 0.9 V with 10 fixed-seed samples, row duty_mismatch.
-       Five buffer changes were tried (design notes 4.6). The one that met
-       the row took the ring's swing below ring_swing at ss_cold.
+       Six buffer changes were tried (design notes 4.6). The two that met
+       the row took the ring's swing below ring_swing, at ss_cold and at the
+       ff, -40 C, 1.89 V crossing.
      - duty_mismatch at every corner and crossing (CI).
      - Open. duty_mismatch misses at every corner and at every crossing
        but fs, 43.3 to 57.9 %. It is on the pending list.
