@@ -8,7 +8,7 @@ BACKGROUND := signoff/crossings.toml
 CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 JOBS       ?= 4
 
-.PHONY: all layout picture tune test unit signoff crossings clean
+.PHONY: all layout picture tune model test unit signoff crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -21,6 +21,12 @@ all: layout tune
 tune: layout
 	signoff sim signoff/mamvco.toml tune --corner tt
 	@grep '^step' build/signoff/mamvco.sim.tune/spec/tune/tt/post.log
+
+# The model's figures at the three corners, two runs at a time. Each corner's
+# f against control and start-up tables are model_frequency.csv and
+# model_startup.csv in its run folder under build/model.
+model: layout
+	signoff sim signoff/mamvco.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -1,0 +1,447 @@
+# ==============================================================================
+# bench.py - model bench: block runs, model figures and the transistors' check
+# ==============================================================================
+
+import csv
+import os
+import subprocess
+import time
+
+from model import decks
+from model.equations import (ModelError, charge_delay, delay_sigma, error_pct, frequency, gain_db,
+                             mean_delay, period, period_jitter, swing_error, systematic_error)
+from model.measure import (between, cell_devices, check_log, delay_at, edge_slope, integrated_noise,
+                           level_crossing, mean_current, offset_sigma, read_all_values, read_values,
+                           settled_frequency, silent_devices, stage_delay, startup_curve)
+from waves import MeasureError, crossings, read_table, worst
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+SWEEP_STEP       = 0.05      # V of control between bias points
+CHAIN_EVERY      = 2         # bias points per chain point
+TAIL_MIN_UA      = 10        # below this the bias is taken as dead
+
+# chains
+NODE_GUESS       = 30e-15    # F, the plan's node capacitance, for the first period only
+CHAIN_PERIODS    = 8
+CHAIN_SETTLED    = 4         # periods run before the delay is measured
+STEPS_PER_PERIOD = 200
+EDGE_SHARE       = 0.2       # drive edge as a share of its period
+PASSES           = 5
+PASS_CHANGE      = 0.005     # a point is done once 2 N td moves its drive period less than this
+
+# swing error
+OFFSET_COPIES    = 50
+OFFSET_SEED      = 17
+SPREAD           = 3         # sigma
+
+# jitter
+JITTER_GHZ       = 1.0
+# Noise is integrated from a hundredth of the ring frequency. Slower noise,
+# mostly flicker, moves neighbouring edges alike and hardly changes a period.
+NOISE_FROM       = 0.01
+NOISE_TO         = 100
+BALANCE_MAX      = 1e-3      # V between the noise cell's outputs
+
+# whole circuit
+ENABLE_AT        = 3e-9
+ENABLE_EDGE      = 1e-9
+WHOLE_STOP       = 250e-9
+WHOLE_STEP       = 10e-12
+WINDOW           = 50e-9
+SETTLED_PCT      = 0.5       # largest change between the last two windows
+
+ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VSWING",
+               "SIGNOFF_VCTRL_MIN", "SIGNOFF_VCTRL_MAX"]
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Runner:
+    """Writes each deck into the run folder and runs ngspice on it, one at a time."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.count = 0
+        self.seconds = 0.0
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+    def run(self, name, text, solver=None):
+        deck = self.path(f"{name}.sp")
+        log = self.path(f"{name}.log")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        start = time.monotonic()
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        self.seconds += time.monotonic() - start
+        self.count += 1
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice exited with {result.returncode} on {name}.sp")
+        check_log(log, solver)
+
+
+class Setup:
+    def __init__(self, environment):
+        missing = [name for name in ENVIRONMENT if not environment.get(name)]
+        if missing:
+            raise MeasureError(f"not set: {', '.join(missing)}")
+        self.folder = environment["SIGNOFF_DIR"]
+        self.header = environment["SIGNOFF_HEADER"]
+        self.netlist = environment["SIGNOFF_NETLIST"]
+        try:
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vswing = float(environment["SIGNOFF_VSWING"])
+            self.low = float(environment["SIGNOFF_VCTRL_MIN"])
+            self.high = float(environment["SIGNOFF_VCTRL_MAX"])
+        except ValueError as error:
+            raise MeasureError(f"a corner value is not a number: {error}") from None
+        if not 0 < self.low < self.high < self.vdd:
+            raise MeasureError(f"control range {self.low} to {self.high} V does not fit in {self.vdd} V")
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise MeasureError(f"no file {path}")
+        self.mid = (self.low + self.high) / 2
+        self.points = int(round((self.high - self.low) / SWEEP_STEP)) + 1
+
+    def balanced_node(self):
+        """The OTA's mirror diode, named as the extraction or the schematic names it."""
+        with open(self.netlist) as handle:
+            text = handle.read()
+        return "xcore.xota_d6" if "xota_d6" in text else "xcore.xota.d6"
+
+    def mismatch_header(self, runner):
+        """The corner's header with mismatch on and a fixed seed."""
+        with open(self.header) as handle:
+            lines = handle.read().splitlines()
+        switched = seeded = False
+        for index, line in enumerate(lines):
+            words = line.lower().replace("=", " ").split()
+            if words[:2] == [".param", "mc_mm_switch"]:
+                lines[index] = ".param MC_MM_SWITCH=1"
+                switched = True
+            elif words[:2] == [".option", "seed"] or words[:2] == [".options", "seed"]:
+                lines[index] = f".option seed={OFFSET_SEED}"
+                seeded = True
+        if not (switched and seeded):
+            raise MeasureError(f"{self.header} sets no mismatch switch or no seed")
+        path = runner.path("mismatch_header.spice")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+
+# ------------------------------------------------------------------------------
+# Bias and loop
+# ------------------------------------------------------------------------------
+
+def run_bias(setup, runner):
+    runner.run("bias", decks.bias(setup.header, setup.netlist, setup.low, setup.high, SWEEP_STEP,
+                                  "bias.txt"))
+    names = ["v-sweep", "i(esense)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vlow)", "v(vref)",
+             "v(xdut.xring.s2p)"]
+    table = read_table(runner.path("bias.txt"), names, least=setup.points)
+    if len(table["v-sweep"]) != setup.points:
+        raise MeasureError(f"bias sweep has {len(table['v-sweep'])} points, expected {setup.points}")
+    sweep = {
+        "control": table["v-sweep"],
+        "tail": -table["i(esense)"],
+        "vbn": table["v(xdut.vbn)"],
+        "vbp": table["v(xdut.vbp)"],
+        "vlow": table["v(xdut.vlow)"],
+        "balanced": table["v(xdut.xring.s2p)"],
+    }
+    for control, tail in zip(sweep["control"], sweep["tail"]):
+        if tail * 1e6 < TAIL_MIN_UA:
+            raise MeasureError(f"tail {tail * 1e6:.2f} uA at {control:.2f} V, bias dead")
+    return sweep
+
+
+def run_loop(setup, runner):
+    """A0, replica gain and levels at both control ends and mid control."""
+    controls = [setup.low, setup.mid, setup.high]
+    node = setup.balanced_node()
+    runner.run("loop", decks.loop(setup.header, setup.netlist, controls, node, "loop"))
+    ends = []
+    for index, control in enumerate(controls):
+        level = read_values(runner.path(f"loop_op_{index}.txt"),
+                            ["v(vbp)", "v(vlow)", "v(vref)", f"v({node})", "i(esense)"])
+        gain = read_values(runner.path(f"loop_ac_{index}.txt"), ["a0", "replica"])
+        tail = -level["i(esense)"]
+        if tail * 1e6 < TAIL_MIN_UA:
+            raise MeasureError(f"tail {tail * 1e6:.2f} uA at {control:.2f} V in the loop run, bias dead")
+        ends.append({
+            "control": control,
+            "tail": tail,
+            "a0": gain["a0"],
+            "replica": gain["replica"],
+            "vbp": level["v(vbp)"],
+            "balanced": level[f"v({node})"],
+            "error": level["v(vlow)"] - level["v(vref)"],
+        })
+    return ends
+
+
+def run_offset(setup, runner):
+    """Offset sigma and mean error of the core copies at both control ends."""
+    controls = [setup.low, setup.high]
+    header = setup.mismatch_header(runner)
+    runner.run("offset", decks.offset(header, setup.netlist, controls, OFFSET_COPIES, "offset"))
+    result = []
+    for index, control in enumerate(controls):
+        names = ["v(vref)"] + [f"v(vlow{k})" for k in range(OFFSET_COPIES)]
+        values = read_values(runner.path(f"offset_{index}.txt"), names)
+        sigma, mean = offset_sigma([values[name] for name in names[1:]], values["v(vref)"])
+        result.append({"control": control, "sigma": sigma, "mean": mean})
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Delay cells
+# ------------------------------------------------------------------------------
+
+def measure_chain(path, length):
+    table = read_table(path, ["time"] + decks.CHAIN_NODES)
+    moment = table["time"]
+    if moment[-1] < CHAIN_PERIODS * length * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {moment[-1]:.3e} s")
+    start = CHAIN_SETTLED * length
+    before = table["v(a2p)"] - table["v(a2n)"]
+    after = table["v(a3p)"] - table["v(a3n)"]
+    plain = stage_delay(moment, before, after, start)
+    loaded = stage_delay(moment, table["v(b2p)"] - table["v(b2n)"],
+                         table["v(b3p)"] - table["v(b3n)"], start)
+    return {
+        "tail": mean_current(moment, table["i(vtail)"], start, moment[-1]),
+        "plain": plain,
+        "loaded": loaded,
+        "delay": mean_delay(plain, loaded),
+        "slope": edge_slope(moment, after, start),
+    }
+
+
+def run_chains(setup, runner, biases, name):
+    """Delay of each bias point, its drive period T solved for T = 2 N td(T).
+
+    A stage's delay depends on how far it swings, and so on the period it is
+    driven at. The first period comes from C V / I, the second is 2 N td of
+    the first, and later ones take the secant through the last two passes."""
+    results = [None] * len(biases)
+    tried = [[] for _ in biases]
+    lengths = [bias.get("period") or period(charge_delay(NODE_GUESS, setup.vswing, bias["tail"]))
+               for bias in biases]
+    waiting = list(range(len(biases)))
+    for number in range(1, PASSES + 1):
+        points = [{**biases[k], "period": lengths[k]} for k in waiting]
+        prefix = f"{name}_{number}"
+        runner.run(prefix, decks.chain(setup.header, setup.netlist, points, prefix, STEPS_PER_PERIOD,
+                                       CHAIN_PERIODS, EDGE_SHARE))
+        still = []
+        for index, k in enumerate(waiting):
+            result = measure_chain(runner.path(f"{prefix}_{index:02d}.txt"), lengths[k])
+            following = period(result["delay"])
+            result.update(change=following / lengths[k] - 1, passes=number, period=lengths[k])
+            results[k] = result
+            tried[k].append((lengths[k], following - lengths[k]))
+            if abs(result["change"]) >= PASS_CHANGE:
+                still.append(k)
+                lengths[k] = secant(tried[k])
+        waiting = still
+        if not waiting:
+            return results
+    raise MeasureError(f"drive period still moving after {PASSES} passes at {len(waiting)} points")
+
+
+def secant(tried):
+    """Next period from (period, 2 N td - period) pairs; the plain step until there are two."""
+    length, miss = tried[-1]
+    if len(tried) < 2 or miss == tried[-2][1]:
+        return length + miss
+    before, missed = tried[-2]
+    return length - miss * (length - before) / (miss - missed)
+
+
+def chain_points(sweep):
+    """Every CHAIN_EVERY-th bias point, both ends always among them."""
+    last = len(sweep["control"]) - 1
+    chosen = sorted(set(range(0, last + 1, CHAIN_EVERY)) | {last})
+    return [{"control": sweep["control"][k], "nbias": sweep["vbn"][k], "pbias": sweep["vbp"][k],
+             "low": sweep["vlow"][k], "tail": sweep["tail"][k]} for k in chosen]
+
+
+def model_curve(sweep, chains):
+    """f against control: the V-to-I's current, then the delay at that current."""
+    currents = [result["tail"] for result in chains]
+    delays = [result["delay"] for result in chains]
+    return [frequency(delay_at(tail, currents, delays)) for tail in sweep["tail"]]
+
+
+# ------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------
+
+def run_jitter(setup, runner, sweep, points, chains):
+    """Period jitter at JITTER_GHZ, an estimate from the delay cell's .noise."""
+    target = JITTER_GHZ * 1e9
+    own = [frequency(result["delay"]) for result in chains]
+    control = level_crossing(target, [point["control"] for point in points], own)
+    bias = {key: between(control, sweep["control"], sweep[key])
+            for key in ("vbn", "vbp", "vlow", "tail", "balanced")}
+    point = {"nbias": bias["vbn"], "pbias": bias["vbp"], "low": bias["vlow"], "tail": bias["tail"],
+             "period": 1 / target}
+    edge = run_chains(setup, runner, [point], "edge")[0]
+
+    runner.run("noise", decks.noise(setup.header, setup.netlist, bias["vbn"], bias["vbp"],
+                                    bias["balanced"], NOISE_FROM * target, NOISE_TO * target, "noise"),
+               solver="SPARSE")
+    level = read_values(runner.path("noise_op.txt"), ["v(s1p)", "v(s1n)"])
+    if abs(level["v(s1p)"] - level["v(s1n)"]) > BALANCE_MAX:
+        raise MeasureError(f"noise cell outputs {level['v(s1p)']:.4f} and {level['v(s1n)']:.4f} V, "
+                           f"not balanced")
+    density = read_table(runner.path("noise_density.txt"), ["frequency", "onoise_spectrum"])
+    noise = integrated_noise(density["frequency"], density["onoise_spectrum"])
+    devices = cell_devices(setup.netlist, "delay_cell")
+    silent = silent_devices(read_all_values(runner.path("noise_devices.txt")), "x1", devices)
+    if silent:
+        raise MeasureError(f"no noise from {', '.join(silent)} of the delay cell")
+
+    sigma = delay_sigma(noise, edge["slope"])
+    return {
+        "control": control,
+        "tail": edge["tail"],
+        "delay": edge["plain"],
+        "frequency": frequency(edge["delay"]),
+        "noise": noise,
+        "slope": edge["slope"],
+        "sigma": sigma,
+        "jitter": period_jitter(sigma),
+        "devices": len(devices),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Whole circuit
+# ------------------------------------------------------------------------------
+
+def run_whole(setup, runner):
+    runner.run("whole", decks.whole(setup.header, setup.netlist, setup.mid, ENABLE_AT, ENABLE_EDGE,
+                                    WHOLE_STOP, WHOLE_STEP, "whole.txt"))
+    wave = read_table(runner.path("whole.txt"), ["time", "v(out)", "v(en)"])
+    moment = wave["time"]
+    if moment[-1] < WHOLE_STOP * (1 - 1e-6):
+        raise MeasureError(f"whole circuit run ends at {moment[-1] * 1e9:.1f} ns")
+    level = setup.vdd / 2
+    enable = crossings(moment, wave["v(en)"], level, "rise")
+    if len(enable) != 1:
+        raise MeasureError(f"{len(enable)} enable edges")
+    last, change = settled_frequency(moment, wave["v(out)"], level, WINDOW)
+    if abs(change) > SETTLED_PCT:
+        raise MeasureError(f"frequency still moves {change:.3f} % between the last two "
+                           f"{WINDOW * 1e9:.0f} ns windows")
+    return {"frequency": last, "change": change,
+            "startup": startup_curve(moment, wave["v(out)"], level, enable[0])}
+
+
+# ------------------------------------------------------------------------------
+# Files for the datasheet
+# ------------------------------------------------------------------------------
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" for value in row])
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(environment):
+    try:
+        setup = Setup(environment)
+        runner = Runner(setup.folder)
+
+        sweep = run_bias(setup, runner)
+        loop = run_loop(setup, runner)
+        offsets = run_offset(setup, runner)
+        points = chain_points(sweep)
+        chains = run_chains(setup, runner, points, "chain")
+        curve = model_curve(sweep, chains)
+        jitter = run_jitter(setup, runner, sweep, points, chains)
+        transistors = run_whole(setup, runner)
+
+        # f against control
+        write_csv(runner.path("model_frequency.csv"), ["vctrl_v", "tail_ua", "frequency_ghz", "vbp_v"],
+                  [(sweep["control"][k], sweep["tail"][k] * 1e6, curve[k] / 1e9, sweep["vbp"][k])
+                   for k in range(len(curve))])
+        write_csv(runner.path("model_startup.csv"), ["time_ns", "frequency_ghz"],
+                  [(moment * 1e9, value / 1e9) for moment, value in transistors["startup"]])
+        for point, result in zip(points, chains):
+            print(f"chain at {point['control']:.2f} V: V-to-I {point['tail'] * 1e6:.2f} uA, chain tail "
+                  f"{result['tail'] * 1e6:.2f} uA, delay {result['plain'] * 1e12:.2f} ps, with buffer "
+                  f"{result['loaded'] * 1e12:.2f} ps, driven at {result['period'] * 1e9:.4f} ns after "
+                  f"{result['passes']} passes (last {100 * result['change']:+.3f} %)")
+        for k, control in enumerate(sweep["control"]):
+            print(f"control {control:.2f} V: tail {sweep['tail'][k] * 1e6:.2f} uA, vbp "
+                  f"{sweep['vbp'][k]:.4f} V, model {curve[k] / 1e9:.4f} GHz")
+
+        # frequency
+        f_mid = between(setup.mid, sweep["control"], curve)
+        f_transistors = transistors["frequency"]
+        error = error_pct(f_mid, f_transistors)
+
+        # swing error
+        rows = []
+        for end, spread in zip((loop[0], loop[-1]), offsets):
+            systematic = systematic_error(end["vbp"], end["balanced"], end["a0"])
+            total = swing_error(systematic, spread["sigma"], SPREAD)
+            rows.append((systematic, total))
+            print(f"control end {end['control']:.2f} V: A0 {gain_db(end['a0']):.2f} dB, replica gain "
+                  f"{gain_db(end['replica']):.2f} dB, vbp {end['vbp']:.4f} V, balanced "
+                  f"{end['balanced']:.4f} V, systematic {1000 * systematic:+.3f} mV (operating point "
+                  f"{1000 * end['error']:+.3f} mV), offset sigma {1000 * spread['sigma']:.3f} mV over "
+                  f"{OFFSET_COPIES} copies (mean {1000 * spread['mean']:+.3f} mV), swing error "
+                  f"{1000 * total:+.3f} mV")
+
+        print(f"jitter point: control {jitter['control']:.4f} V, tail {jitter['tail'] * 1e6:.2f} uA, "
+              f"{jitter['frequency'] / 1e9:.4f} GHz, noise {jitter['noise'] * 1e6:.1f} uV from "
+              f"{NOISE_FROM * JITTER_GHZ:g} to {NOISE_TO * JITTER_GHZ:g} GHz over {jitter['devices']} "
+              f"noisy devices, slope {jitter['slope'] * 1e-9:.3f} mV/ps; period jitter is an "
+              f"estimate from .noise")
+        print(f"transistors: {f_transistors / 1e9:.4f} GHz over the last {WINDOW * 1e9:.0f} ns, "
+              f"{transistors['change']:+.3f} % from the window before")
+        print(f"{runner.count} ngspice runs, {runner.seconds:.0f} s")
+    except (MeasureError, ModelError) as error:
+        print(f"no figure: {error}")
+        return 1
+
+    say("f_mid_error_pct", abs(error))
+    say("f_mid_error_signed_pct", error)
+    say("f_mid_ghz", f_mid / 1e9)
+    say("f_mid_transistors_ghz", f_transistors / 1e9)
+    say("f_low_ghz", curve[0] / 1e9)
+    say("f_high_ghz", curve[-1] / 1e9)
+    say("tail_mid_ua", between(setup.mid, sweep["control"], sweep["tail"]) * 1e6)
+    say("a0_db", min(gain_db(end["a0"]) for end in loop))
+    say("replica_gain_db", min(gain_db(end["replica"]) for end in loop))
+    say("offset_sigma_mv", 1000 * max(spread["sigma"] for spread in offsets))
+    say("systematic_error_mv", 1000 * worst([systematic for systematic, _ in rows]))
+    say("swing_error_mv", 1000 * worst([total for _, total in rows]))
+    say("jitter_ps", jitter["jitter"] * 1e12)
+    say("delay_sigma_fs", jitter["sigma"] * 1e15)
+    say("delay_ps", jitter["delay"] * 1e12)
+    say("settle_change_pct", abs(transistors["change"]))
+    return 0

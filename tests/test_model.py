@@ -1,0 +1,449 @@
+# ==============================================================================
+# test_model.py - model equations and measurements against known answers
+# ==============================================================================
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from model import bench
+from model.equations import (ModelError, charge_delay, delay_sigma, error_pct, frequency, gain_db,
+                             mean_delay, period, period_jitter, swing_error, systematic_error)
+from model.measure import (between, cell_devices, check_log, delay_at, edge_slope, integrated_noise,
+                           level_crossing, mean_current, offset_sigma, read_all_values, read_values,
+                           settled_frequency, silent_devices, stage_delay, startup_curve)
+from waves import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def sine(ghz, amplitude, delay=0.0, stop=10e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, amplitude * np.sin(2 * math.pi * ghz * 1e9 * (time - delay))
+
+
+def trapezoid(time, start, length, rise_at, fall_at, edge=20e-12, swing=0.3):
+    """Differential wave of period length that crosses zero upward at rise_at and
+    downward at fall_at within each period, with straight edges."""
+    phase = (time - start) % length
+    value = np.full(len(time), -swing)
+    up = (phase >= rise_at - edge / 2) & (phase < fall_at - edge / 2)
+    value[up] = swing
+    ramp = np.abs(phase - rise_at) < edge / 2
+    value[ramp] = swing * 2 * (phase[ramp] - rise_at) / edge
+    ramp = np.abs(phase - fall_at) < edge / 2
+    value[ramp] = -swing * 2 * (phase[ramp] - fall_at) / edge
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Frequency equations
+# ------------------------------------------------------------------------------
+
+def test_frequency_of_four_stages():
+    assert frequency(125e-12) == pytest.approx(1.0e9)
+
+
+def test_frequency_scales_with_stages():
+    assert frequency(125e-12, stages=2) == pytest.approx(2.0e9)
+
+
+def test_period_is_two_n_delays():
+    assert period(125e-12) == pytest.approx(1e-9)
+
+
+def test_frequency_refuses_zero_delay():
+    with pytest.raises(ModelError):
+        frequency(0.0)
+
+
+def test_mean_delay_weighs_the_loaded_stage_once():
+    assert mean_delay(100e-12, 140e-12) == pytest.approx(110e-12)
+    assert mean_delay(140e-12, 100e-12) == pytest.approx(130e-12)
+
+
+def test_charge_delay():
+    assert charge_delay(30e-15, 0.4, 20e-6) == pytest.approx(0.6e-9)
+
+
+def test_error_sign_follows_the_model():
+    assert error_pct(0.81e9, 0.80e9) == pytest.approx(1.25)
+    assert error_pct(0.80e9, 0.81e9) == pytest.approx(-1.2346, abs=1e-4)
+
+
+def test_error_refuses_missing_reference():
+    with pytest.raises(ModelError):
+        error_pct(0.8e9, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Swing error equations
+# ------------------------------------------------------------------------------
+
+def test_gain_db():
+    assert gain_db(100) == pytest.approx(40.0)
+    assert gain_db(0.5) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_gain_db_refuses_zero():
+    with pytest.raises(ModelError):
+        gain_db(0.0)
+
+
+def test_systematic_error_sign_follows_vbp():
+    assert systematic_error(1.07, 0.63, 100) == pytest.approx(4.4e-3)
+    assert systematic_error(0.47, 0.66, 100) == pytest.approx(-1.9e-3)
+
+
+def test_systematic_error_falls_with_gain():
+    assert systematic_error(1.07, 0.63, 200) == pytest.approx(2.2e-3)
+
+
+def test_swing_error_takes_the_worse_sign():
+    assert swing_error(4e-3, 2e-3) == pytest.approx(10e-3)
+    assert swing_error(-4e-3, 2e-3) == pytest.approx(-10e-3)
+    assert swing_error(1e-3, 2e-3) == pytest.approx(7e-3)
+    assert swing_error(-1e-3, 2e-3) == pytest.approx(-7e-3)
+
+
+def test_swing_error_refuses_negative_sigma():
+    with pytest.raises(ModelError):
+        swing_error(1e-3, -1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Jitter equations
+# ------------------------------------------------------------------------------
+
+def test_jitter_hand_worked():
+    # 1 mV of noise on a 2 mV/ps edge is 0.5 ps per crossing, and eight
+    # crossings a period give sqrt(8) times that.
+    sigma = delay_sigma(1e-3, 2e9)
+    assert sigma == pytest.approx(0.5e-12)
+    assert period_jitter(sigma) == pytest.approx(1.4142e-12, rel=1e-4)
+
+
+def test_delay_sigma_takes_slope_magnitude():
+    assert delay_sigma(1e-3, -2e9) == pytest.approx(0.5e-12)
+
+
+def test_delay_sigma_refuses_flat_edge():
+    with pytest.raises(ModelError):
+        delay_sigma(1e-3, 0.0)
+
+
+def test_jitter_refuses_negative_sigma():
+    with pytest.raises(ModelError):
+        period_jitter(-1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Stage delay and edges
+# ------------------------------------------------------------------------------
+
+def test_stage_delay_of_shifted_sine():
+    time, before = sine(1.0, 0.3)
+    _, after = sine(1.0, 0.3, delay=100e-12)
+    assert stage_delay(time, before, after, 2e-9) == pytest.approx(100e-12, abs=1e-13)
+
+
+def test_stage_delay_averages_unequal_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    before = trapezoid(time, 0, 1e-9, 0.2e-9, 0.7e-9)
+    after = trapezoid(time, 0, 1e-9, 0.28e-9, 0.82e-9)
+    assert stage_delay(time, before, after, 2e-9) == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_stage_delay_pairs_like_edges():
+    # Rise to rise is 300 ps and fall to fall 250 ps; pairing an input edge
+    # with the next output edge of the other kind would give 750 and 800 ps.
+    time = np.arange(0, 10e-9, 1e-12)
+    before = trapezoid(time, 0, 1e-9, 0.2e-9, 0.7e-9)
+    after = trapezoid(time, 0, 1e-9, 0.5e-9, 0.95e-9)
+    assert stage_delay(time, before, after, 2e-9) == pytest.approx(275e-12, abs=1e-12)
+
+
+def test_inverted_stage_fails():
+    time, before = sine(1.0, 0.3)
+    _, after = sine(1.0, 0.3, delay=100e-12)
+    with pytest.raises(MeasureError):
+        stage_delay(time, before, -after, 2e-9)
+
+
+def test_stage_delay_needs_edges_after_start():
+    time, before = sine(1.0, 0.3)
+    with pytest.raises(MeasureError):
+        stage_delay(time, before, before, 9.5e-9)
+
+
+def test_edge_slope_of_sine():
+    time, value = sine(1.0, 0.3)
+    assert edge_slope(time, value, 2e-9) == pytest.approx(2 * math.pi * 1e9 * 0.3, rel=1e-3)
+
+
+def test_edge_slope_doubles_with_swing():
+    time, value = sine(1.0, 0.6)
+    assert edge_slope(time, value, 2e-9) == pytest.approx(2 * math.pi * 1e9 * 0.6, rel=1e-3)
+
+
+def test_mean_current_is_a_magnitude():
+    time = np.linspace(0, 1e-9, 11)
+    assert mean_current(time, np.full(11, -55e-6), 0, 1e-9) == pytest.approx(55e-6)
+
+
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
+
+def test_delay_at_follows_a_power_law():
+    currents = [10e-6, 20e-6, 40e-6]
+    delays = [1e-15 / current for current in currents]
+    assert delay_at(30e-6, currents, delays) == pytest.approx(1e-15 / 30e-6, rel=1e-9)
+
+
+def test_delay_at_extends_a_little():
+    currents = [10e-6, 20e-6, 40e-6]
+    delays = [1e-15 / current for current in currents]
+    assert delay_at(41e-6, currents, delays) == pytest.approx(1e-15 / 41e-6, rel=1e-9)
+    assert delay_at(9.8e-6, currents, delays) == pytest.approx(1e-15 / 9.8e-6, rel=1e-9)
+
+
+def test_delay_at_refuses_far_currents():
+    currents = [10e-6, 20e-6, 40e-6]
+    delays = [1e-15 / current for current in currents]
+    with pytest.raises(MeasureError):
+        delay_at(80e-6, currents, delays)
+    with pytest.raises(MeasureError):
+        delay_at(5e-6, currents, delays)
+
+
+def test_delay_at_refuses_unordered_currents():
+    with pytest.raises(MeasureError):
+        delay_at(15e-6, [10e-6, 30e-6, 20e-6], [1e-10, 0.5e-10, 0.7e-10])
+
+
+def test_between():
+    assert between(0.9, [0.4, 0.9, 1.4], [1.0, 2.0, 4.0]) == pytest.approx(2.0)
+    assert between(1.15, [0.4, 0.9, 1.4], [1.0, 2.0, 4.0]) == pytest.approx(3.0)
+
+
+def test_between_refuses_outside():
+    with pytest.raises(MeasureError):
+        between(1.5, [0.4, 0.9, 1.4], [1.0, 2.0, 4.0])
+
+
+def test_level_crossing():
+    assert level_crossing(1.0e9, [0.9, 1.0, 1.1], [0.8e9, 0.95e9, 1.15e9]) == pytest.approx(1.025)
+
+
+def test_level_crossing_refuses_falling_curve():
+    with pytest.raises(MeasureError):
+        level_crossing(1.0e9, [0.9, 1.0, 1.1], [1.15e9, 0.95e9, 0.8e9])
+
+
+def test_secant_step_then_root():
+    # 2 N td(T) - T = 0.3 (1.2 ns - T): the root is 1.2 ns.
+    def miss(length):
+        return 0.3 * (1.2e-9 - length)
+    first = (2.0e-9, miss(2.0e-9))
+    assert bench.secant([first]) == pytest.approx(2.0e-9 + miss(2.0e-9))
+    second = (1.76e-9, miss(1.76e-9))
+    assert bench.secant([first, second]) == pytest.approx(1.2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Offset and noise
+# ------------------------------------------------------------------------------
+
+def test_offset_sigma_known_sample():
+    # Ten levels of mean 1 mV and sample sigma 3.0277 mV (hand-worked).
+    levels = 1.4 + 1e-3 * np.arange(-3.5, 6.5)
+    sigma, mean = offset_sigma(levels, 1.4)
+    assert mean == pytest.approx(1e-3)
+    assert sigma == pytest.approx(3.0277e-3, rel=1e-4)
+
+
+def test_offset_sigma_refuses_shared_draws():
+    with pytest.raises(MeasureError):
+        offset_sigma([1.401] * 12, 1.4)
+
+
+def test_offset_sigma_refuses_few_copies():
+    with pytest.raises(MeasureError):
+        offset_sigma([1.401, 1.402, 1.403], 1.4)
+
+
+def test_integrated_noise_of_flat_density():
+    frequency_hz = np.linspace(0, 1e10, 101)
+    assert integrated_noise(frequency_hz, np.full(101, 1e-8)) == pytest.approx(1e-3)
+    assert integrated_noise(frequency_hz, np.full(101, 2e-8)) == pytest.approx(2e-3)
+
+
+def test_integrated_noise_refuses_negative_density():
+    frequency_hz = np.linspace(0, 1e10, 101)
+    density = np.full(101, 1e-8)
+    density[5] = -1e-8
+    with pytest.raises(MeasureError):
+        integrated_noise(frequency_hz, density)
+
+
+def test_silent_devices_found():
+    values = read_all_values(case("model_noise_devices.txt"))
+    devices = cell_devices(case("model_cells.spice"), "delay_cell")
+    assert silent_devices(values, "x1", devices) == ["xm7"]
+
+
+def test_device_without_entry_is_silent():
+    values = {"onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8": 1e-4}
+    assert silent_devices(values, "x1", ["xm1", "xm2"]) == ["xm2"]
+
+
+def test_cell_devices_lists_kit_devices_only():
+    assert cell_devices(case("model_cells.spice"), "delay_cell") == [
+        "xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7"]
+
+
+def test_cell_devices_refuses_missing_cell():
+    with pytest.raises(MeasureError):
+        cell_devices(case("model_cells.spice"), "ring")
+
+
+def test_cell_devices_refuses_missing_file():
+    with pytest.raises(MeasureError):
+        cell_devices(case("model_no_such_file.spice"), "delay_cell")
+
+
+# ------------------------------------------------------------------------------
+# Simulator output
+# ------------------------------------------------------------------------------
+
+def test_read_values():
+    values = read_values(case("model_loop_ac.txt"), ["a0", "replica"])
+    assert values["a0"] == pytest.approx(106.22644344)
+    assert values["replica"] == pytest.approx(5.2101414314)
+
+
+def test_read_values_garbled_fails():
+    with pytest.raises(MeasureError):
+        read_values(case("model_loop_ac_garbled.txt"), ["a0", "replica"])
+
+
+def test_read_values_missing_fails():
+    with pytest.raises(MeasureError):
+        read_values(case("model_loop_ac_missing.txt"), ["a0", "replica"])
+
+
+def test_read_values_missing_file_fails():
+    with pytest.raises(MeasureError):
+        read_values(case("model_no_such_file.txt"), ["a0"])
+
+
+def test_chain_missing_column_fails():
+    with pytest.raises(MeasureError):
+        bench.measure_chain(case("model_chain_missing_column.txt"), 0.025e-9)
+
+
+def test_chain_garbled_fails():
+    with pytest.raises(MeasureError):
+        bench.measure_chain(case("model_chain_garbled.txt"), 0.025e-9)
+
+
+def test_log_with_transient_fallback_fails():
+    with pytest.raises(MeasureError):
+        check_log(case("model_log_fallback.txt"))
+
+
+def test_log_with_error_fails():
+    with pytest.raises(MeasureError):
+        check_log(case("model_log_error.txt"))
+
+
+def test_log_with_klu_fails_for_noise():
+    check_log(case("model_log_klu.txt"))
+    with pytest.raises(MeasureError):
+        check_log(case("model_log_klu.txt"), solver="SPARSE")
+
+
+def test_clean_log_passes():
+    check_log(case("model_log_clean.txt"), solver="SPARSE")
+
+
+def test_mismatch_header(tmp_path):
+    environment = {name: "1" for name in bench.ENVIRONMENT}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=case("model_header.spice"),
+                       SIGNOFF_NETLIST=case("model_cells.spice"), SIGNOFF_VDD="1.8",
+                       SIGNOFF_VSWING="0.4", SIGNOFF_VCTRL_MIN="0.4", SIGNOFF_VCTRL_MAX="1.4")
+    setup = bench.Setup(environment)
+    assert setup.points == 21
+    assert setup.mid == pytest.approx(0.9)
+    with open(setup.mismatch_header(bench.Runner(str(tmp_path)))) as handle:
+        text = handle.read()
+    assert ".param MC_MM_SWITCH=1" in text
+    assert f".option seed={bench.OFFSET_SEED}" in text
+    assert "MC_MM_SWITCH=0" not in text
+
+
+def test_header_without_switch_fails(tmp_path):
+    environment = {name: "1" for name in bench.ENVIRONMENT}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=case("model_header_no_switch.spice"),
+                       SIGNOFF_NETLIST=case("model_cells.spice"), SIGNOFF_VDD="1.8",
+                       SIGNOFF_VSWING="0.4", SIGNOFF_VCTRL_MIN="0.4", SIGNOFF_VCTRL_MAX="1.4")
+    setup = bench.Setup(environment)
+    with pytest.raises(MeasureError):
+        setup.mismatch_header(bench.Runner(str(tmp_path)))
+
+
+def test_missing_environment_fails():
+    with pytest.raises(MeasureError):
+        bench.Setup({"SIGNOFF_DIR": "/tmp"})
+
+
+def test_main_without_environment_gives_no_figure(capsys):
+    assert bench.main({}) == 1
+    output = capsys.readouterr().out
+    assert "no figure" in output
+    assert " = " not in output
+
+
+# ------------------------------------------------------------------------------
+# Whole circuit
+# ------------------------------------------------------------------------------
+
+def clock(changes, stop, step=2e-12):
+    """Square wave 0 to 1.8 V whose frequency steps at each (time, Hz) of changes."""
+    time = np.arange(0, stop, step)
+    hz = np.zeros(len(time))
+    for begin, value in changes:
+        hz[time >= begin] = value
+    phase = np.cumsum(hz) * step
+    return time, np.where(phase % 1 < 0.5, 1.8, 0.0)
+
+
+def test_settled_frequency_steady():
+    time, value = clock([(0, 1.0e9)], 250e-9)
+    last, change = settled_frequency(time, value, 0.9, 50e-9)
+    assert last == pytest.approx(1.0e9, rel=1e-3)
+    assert change == pytest.approx(0.0, abs=0.1)
+
+
+def test_settled_frequency_change_has_sign():
+    time, value = clock([(0, 1.0e9), (200e-9, 1.1e9)], 250e-9)
+    last, change = settled_frequency(time, value, 0.9, 50e-9)
+    assert last == pytest.approx(1.1e9, rel=2e-3)
+    assert change == pytest.approx(10.0, abs=0.3)
+    time, value = clock([(0, 1.1e9), (200e-9, 1.0e9)], 250e-9)
+    last, change = settled_frequency(time, value, 0.9, 50e-9)
+    assert change == pytest.approx(-9.09, abs=0.3)
+
+
+def test_startup_curve_from_enable():
+    time, value = clock([(0, 0.5e9)], 40e-9)
+    curve = startup_curve(time, value, 0.9, 9e-9)
+    assert curve[0][0] == pytest.approx(1e-9, abs=5e-12)
+    assert all(hz == pytest.approx(0.5e9, rel=1e-3) for _, hz in curve)
