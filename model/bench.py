@@ -10,9 +10,9 @@ import time
 from model import decks
 from model.equations import (ModelError, charge_delay, delay_sigma, error_pct, frequency, gain_db,
                              mean_delay, period, period_jitter, swing_error, systematic_error)
-from model.measure import (between, cell_devices, check_log, delay_at, edge_slope, integrated_noise,
-                           level_crossing, mean_current, offset_sigma, read_all_values, read_values,
-                           settled_frequency, silent_devices, stage_delay, startup_curve)
+from model.measure import (OutsideRange, between, cell_devices, check_log, delay_at, edge_slope,
+                           integrated_noise, level_crossing, mean_current, offset_sigma, read_all_values,
+                           read_values, settled_frequency, silent_devices, stage_delay, startup_curve)
 from waves import MeasureError, crossings, read_table, worst
 
 # ------------------------------------------------------------------------------
@@ -33,8 +33,11 @@ PASSES           = 5
 PASS_CHANGE      = 0.005     # a point is done once 2 N td moves its drive period less than this
 
 # swing error
-OFFSET_COPIES    = 50
-OFFSET_SEED      = 17
+# The copies run in batches, each with its own seed, because every extracted
+# core costs about 40 MB in ngspice and the time grows faster than the count.
+OFFSET_BATCHES   = 3
+OFFSET_COPIES    = 16        # a batch
+OFFSET_SEED      = 17        # the first batch's
 SPREAD           = 3         # sigma
 
 # jitter
@@ -51,7 +54,7 @@ ENABLE_EDGE      = 1e-9
 WHOLE_STOP       = 250e-9
 WHOLE_STEP       = 10e-12
 WINDOW           = 50e-9
-SETTLED_PCT      = 0.5       # largest change between the last two windows
+SETTLED_PCT      = 0.5       # largest change between the halves of the window
 
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VSWING",
                "SIGNOFF_VCTRL_MIN", "SIGNOFF_VCTRL_MAX"]
@@ -121,7 +124,7 @@ class Setup:
             text = handle.read()
         return "xcore.xota_d6" if "xota_d6" in text else "xcore.xota.d6"
 
-    def mismatch_header(self, runner):
+    def mismatch_header(self, runner, seed):
         """The corner's header with mismatch on and a fixed seed."""
         with open(self.header) as handle:
             lines = handle.read().splitlines()
@@ -132,11 +135,11 @@ class Setup:
                 lines[index] = ".param MC_MM_SWITCH=1"
                 switched = True
             elif words[:2] == [".option", "seed"] or words[:2] == [".options", "seed"]:
-                lines[index] = f".option seed={OFFSET_SEED}"
+                lines[index] = f".option seed={seed}"
                 seeded = True
         if not (switched and seeded):
             raise MeasureError(f"{self.header} sets no mismatch switch or no seed")
-        path = runner.path("mismatch_header.spice")
+        path = runner.path(f"mismatch_header_{seed}.spice")
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
         return path
@@ -196,13 +199,18 @@ def run_loop(setup, runner):
 def run_offset(setup, runner):
     """Offset sigma and mean error of the core copies at both control ends."""
     controls = [setup.low, setup.high]
-    header = setup.mismatch_header(runner)
-    runner.run("offset", decks.offset(header, setup.netlist, controls, OFFSET_COPIES, "offset"))
+    levels = [[] for _ in controls]
+    for batch in range(OFFSET_BATCHES):
+        header = setup.mismatch_header(runner, OFFSET_SEED + batch)
+        prefix = f"offset_{batch}"
+        runner.run(prefix, decks.offset(header, setup.netlist, controls, OFFSET_COPIES, prefix))
+        for index in range(len(controls)):
+            names = ["v(vref)"] + [f"v(vlow{k})" for k in range(OFFSET_COPIES)]
+            values = read_values(runner.path(f"{prefix}_{index}.txt"), names)
+            levels[index] += [values[name] - values["v(vref)"] for name in names[1:]]
     result = []
-    for index, control in enumerate(controls):
-        names = ["v(vref)"] + [f"v(vlow{k})" for k in range(OFFSET_COPIES)]
-        values = read_values(runner.path(f"offset_{index}.txt"), names)
-        sigma, mean = offset_sigma([values[name] for name in names[1:]], values["v(vref)"])
+    for control, errors in zip(controls, levels):
+        sigma, mean = offset_sigma(errors, 0.0)
         result.append({"control": control, "sigma": sigma, "mean": mean})
     return result
 
@@ -280,11 +288,21 @@ def chain_points(sweep):
              "low": sweep["vlow"][k], "tail": sweep["tail"][k]} for k in chosen]
 
 
+def model_frequency(tail, chains):
+    """f at a V-to-I current: the delay at that current, then f = 1 / (2 N td)."""
+    return frequency(delay_at(tail, [result["tail"] for result in chains],
+                              [result["delay"] for result in chains]))
+
+
 def model_curve(sweep, chains):
-    """f against control: the V-to-I's current, then the delay at that current."""
-    currents = [result["tail"] for result in chains]
-    delays = [result["delay"] for result in chains]
-    return [frequency(delay_at(tail, currents, delays)) for tail in sweep["tail"]]
+    """f against control, None where the V-to-I's current is beyond the chains'."""
+    curve = []
+    for tail in sweep["tail"]:
+        try:
+            curve.append(model_frequency(tail, chains))
+        except OutsideRange:
+            curve.append(None)
+    return curve
 
 
 # ------------------------------------------------------------------------------
@@ -347,8 +365,8 @@ def run_whole(setup, runner):
         raise MeasureError(f"{len(enable)} enable edges")
     last, change = settled_frequency(moment, wave["v(out)"], level, WINDOW)
     if abs(change) > SETTLED_PCT:
-        raise MeasureError(f"frequency still moves {change:.3f} % between the last two "
-                           f"{WINDOW * 1e9:.0f} ns windows")
+        raise MeasureError(f"frequency still moves {change:.3f} % between the halves of the last "
+                           f"{WINDOW * 1e9:.0f} ns")
     return {"frequency": last, "change": change,
             "startup": startup_curve(moment, wave["v(out)"], level, enable[0])}
 
@@ -369,7 +387,19 @@ def write_csv(path, header, rows):
 # Main
 # ------------------------------------------------------------------------------
 
+def report(points, chains, sweep, curve):
+    for point, result in zip(points, chains):
+        print(f"chain at {point['control']:.2f} V: V-to-I {point['tail'] * 1e6:.2f} uA, chain tail "
+              f"{result['tail'] * 1e6:.2f} uA, delay {result['plain'] * 1e12:.2f} ps, with buffer "
+              f"{result['loaded'] * 1e12:.2f} ps, driven at {result['period'] * 1e9:.4f} ns after "
+              f"{result['passes']} passes (last {100 * result['change']:+.3f} %)")
+    for control, tail, bias, value in zip(sweep["control"], sweep["tail"], sweep["vbp"], curve):
+        model = f"{value / 1e9:.4f} GHz" if value else "beyond the chains' currents"
+        print(f"control {control:.2f} V: tail {tail * 1e6:.2f} uA, vbp {bias:.4f} V, model {model}")
+
+
 def main(environment):
+    figures, refused = [], []
     try:
         setup = Setup(environment)
         runner = Runner(setup.folder)
@@ -382,26 +412,36 @@ def main(environment):
         curve = model_curve(sweep, chains)
         jitter = run_jitter(setup, runner, sweep, points, chains)
         transistors = run_whole(setup, runner)
+        report(points, chains, sweep, curve)
 
-        # f against control
+        # datasheet tables
         write_csv(runner.path("model_frequency.csv"), ["vctrl_v", "tail_ua", "frequency_ghz", "vbp_v"],
-                  [(sweep["control"][k], sweep["tail"][k] * 1e6, curve[k] / 1e9, sweep["vbp"][k])
-                   for k in range(len(curve))])
+                  [(control, tail * 1e6, value / 1e9, bias) for control, tail, value, bias
+                   in zip(sweep["control"], sweep["tail"], curve, sweep["vbp"]) if value])
         write_csv(runner.path("model_startup.csv"), ["time_ns", "frequency_ghz"],
                   [(moment * 1e9, value / 1e9) for moment, value in transistors["startup"]])
-        for point, result in zip(points, chains):
-            print(f"chain at {point['control']:.2f} V: V-to-I {point['tail'] * 1e6:.2f} uA, chain tail "
-                  f"{result['tail'] * 1e6:.2f} uA, delay {result['plain'] * 1e12:.2f} ps, with buffer "
-                  f"{result['loaded'] * 1e12:.2f} ps, driven at {result['period'] * 1e9:.4f} ns after "
-                  f"{result['passes']} passes (last {100 * result['change']:+.3f} %)")
-        for k, control in enumerate(sweep["control"]):
-            print(f"control {control:.2f} V: tail {sweep['tail'][k] * 1e6:.2f} uA, vbp "
-                  f"{sweep['vbp'][k]:.4f} V, model {curve[k] / 1e9:.4f} GHz")
 
         # frequency
-        f_mid = between(setup.mid, sweep["control"], curve)
+        # A V-to-I current beyond the chains' range refuses that figure alone,
+        # so that a model which disagrees at mid control still says by how much.
         f_transistors = transistors["frequency"]
-        error = error_pct(f_mid, f_transistors)
+        tail_mid = between(setup.mid, sweep["control"], sweep["tail"])
+        try:
+            f_mid = model_frequency(tail_mid, chains)
+            error = error_pct(f_mid, f_transistors)
+            figures += [("f_mid_error_pct", abs(error)), ("f_mid_error_signed_pct", error),
+                        ("f_mid_ghz", f_mid / 1e9)]
+        except OutsideRange as error:
+            refused.append(f"f_mid_ghz: {error}")
+        figures += [("f_mid_transistors_ghz", f_transistors / 1e9)]
+        ends = (("f_low_ghz", curve[0], setup.low), ("f_high_ghz", curve[-1], setup.high))
+        for name, value, control in ends:
+            if value:
+                figures.append((name, value / 1e9))
+            else:
+                refused.append(f"{name}: the V-to-I current at {control:.2f} V is beyond the "
+                               f"chains' currents")
+        figures.append(("tail_mid_ua", tail_mid * 1e6))
 
         # swing error
         rows = []
@@ -413,35 +453,35 @@ def main(environment):
                   f"{gain_db(end['replica']):.2f} dB, vbp {end['vbp']:.4f} V, balanced "
                   f"{end['balanced']:.4f} V, systematic {1000 * systematic:+.3f} mV (operating point "
                   f"{1000 * end['error']:+.3f} mV), offset sigma {1000 * spread['sigma']:.3f} mV over "
-                  f"{OFFSET_COPIES} copies (mean {1000 * spread['mean']:+.3f} mV), swing error "
-                  f"{1000 * total:+.3f} mV")
+                  f"{OFFSET_BATCHES * OFFSET_COPIES} copies (mean {1000 * spread['mean']:+.3f} mV), "
+                  f"swing error {1000 * total:+.3f} mV")
+        figures += [
+            ("a0_db", min(gain_db(end["a0"]) for end in loop)),
+            ("replica_gain_db", min(gain_db(end["replica"]) for end in loop)),
+            ("offset_sigma_mv", 1000 * max(spread["sigma"] for spread in offsets)),
+            ("systematic_error_mv", 1000 * worst([systematic for systematic, _ in rows])),
+            ("swing_error_mv", 1000 * worst([total for _, total in rows])),
+        ]
 
+        # jitter
         print(f"jitter point: control {jitter['control']:.4f} V, tail {jitter['tail'] * 1e6:.2f} uA, "
               f"{jitter['frequency'] / 1e9:.4f} GHz, noise {jitter['noise'] * 1e6:.1f} uV from "
               f"{NOISE_FROM * JITTER_GHZ:g} to {NOISE_TO * JITTER_GHZ:g} GHz over {jitter['devices']} "
               f"noisy devices, slope {jitter['slope'] * 1e-9:.3f} mV/ps; period jitter is an "
               f"estimate from .noise")
+        figures += [("jitter_ps", jitter["jitter"] * 1e12), ("delay_sigma_fs", jitter["sigma"] * 1e15),
+                    ("delay_ps", jitter["delay"] * 1e12)]
+
         print(f"transistors: {f_transistors / 1e9:.4f} GHz over the last {WINDOW * 1e9:.0f} ns, "
-              f"{transistors['change']:+.3f} % from the window before")
+              f"{transistors['change']:+.3f} % from its first half to its second")
+        figures.append(("settle_change_pct", abs(transistors["change"])))
         print(f"{runner.count} ngspice runs, {runner.seconds:.0f} s")
     except (MeasureError, ModelError) as error:
         print(f"no figure: {error}")
         return 1
 
-    say("f_mid_error_pct", abs(error))
-    say("f_mid_error_signed_pct", error)
-    say("f_mid_ghz", f_mid / 1e9)
-    say("f_mid_transistors_ghz", f_transistors / 1e9)
-    say("f_low_ghz", curve[0] / 1e9)
-    say("f_high_ghz", curve[-1] / 1e9)
-    say("tail_mid_ua", between(setup.mid, sweep["control"], sweep["tail"]) * 1e6)
-    say("a0_db", min(gain_db(end["a0"]) for end in loop))
-    say("replica_gain_db", min(gain_db(end["replica"]) for end in loop))
-    say("offset_sigma_mv", 1000 * max(spread["sigma"] for spread in offsets))
-    say("systematic_error_mv", 1000 * worst([systematic for systematic, _ in rows]))
-    say("swing_error_mv", 1000 * worst([total for _, total in rows]))
-    say("jitter_ps", jitter["jitter"] * 1e12)
-    say("delay_sigma_fs", jitter["sigma"] * 1e15)
-    say("delay_ps", jitter["delay"] * 1e12)
-    say("settle_change_pct", abs(transistors["change"]))
+    for reason in refused:
+        print(f"no figure: {reason}")
+    for name, value in figures:
+        say(name, value)
     return 0

@@ -12,6 +12,10 @@ from waves import MeasureError, average, crossings, frequency, periods
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
+class OutsideRange(MeasureError):
+    """A current beyond what the chains characterised."""
+
+
 # ------------------------------------------------------------------------------
 # Simulator output
 # ------------------------------------------------------------------------------
@@ -187,7 +191,7 @@ def delay_at(current, currents, delays, reach=0.05):
     if not current > 0 or np.any(delays <= 0):
         raise MeasureError("a current or a delay is not positive")
     if not currents[0] * (1 - reach) <= current <= currents[-1] * (1 + reach):
-        raise MeasureError(f"tail current {current * 1e6:.2f} uA is outside the characterised "
+        raise OutsideRange(f"tail current {current * 1e6:.2f} uA is outside the characterised "
                            f"{currents[0] * 1e6:.2f} to {currents[-1] * 1e6:.2f} uA")
     x, y, at = np.log(currents), np.log(delays), math.log(current)
     if at < x[0]:
@@ -247,11 +251,13 @@ def silent_devices(values, cell, devices):
 # ------------------------------------------------------------------------------
 
 def settled_frequency(time, value, level, window):
-    """Frequency over the last window and its change from the window before, in %."""
+    """Frequency over the last window, and the change from its first half to
+    its second, in %, which bounds how far it still is from its final value."""
     stop = time[-1]
     last = frequency(time, value, level, stop - window, stop)
-    before = frequency(time, value, level, stop - 2 * window, stop - window)
-    return last, 100 * (last - before) / before
+    first = frequency(time, value, level, stop - window, stop - window / 2)
+    second = frequency(time, value, level, stop - window / 2, stop)
+    return last, 100 * (second - first) / first
 
 
 def startup_curve(time, value, level, enable):

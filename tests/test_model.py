@@ -11,9 +11,9 @@ import pytest
 from model import bench
 from model.equations import (ModelError, charge_delay, delay_sigma, error_pct, frequency, gain_db,
                              mean_delay, period, period_jitter, swing_error, systematic_error)
-from model.measure import (between, cell_devices, check_log, delay_at, edge_slope, integrated_noise,
-                           level_crossing, mean_current, offset_sigma, read_all_values, read_values,
-                           settled_frequency, silent_devices, stage_delay, startup_curve)
+from model.measure import (OutsideRange, between, cell_devices, check_log, delay_at, edge_slope,
+                           integrated_noise, level_crossing, mean_current, offset_sigma, read_all_values,
+                           read_values, settled_frequency, silent_devices, stage_delay, startup_curve)
 from waves import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -223,6 +223,23 @@ def test_delay_at_refuses_far_currents():
         delay_at(5e-6, currents, delays)
 
 
+def test_model_curve_refuses_only_far_points():
+    chains = [{"tail": current, "delay": 1e-15 / current} for current in (10e-6, 20e-6, 40e-6)]
+    sweep = {"tail": np.array([10e-6, 25e-6, 80e-6])}
+    curve = bench.model_curve(sweep, chains)
+    assert curve[0] == pytest.approx(1 / (8 * 1e-10))
+    assert curve[1] == pytest.approx(1 / (8 * 0.4e-10))
+    assert curve[2] is None
+    with pytest.raises(OutsideRange):
+        bench.model_frequency(80e-6, chains)
+
+
+def test_model_curve_fails_on_unordered_chains():
+    chains = [{"tail": current, "delay": 1e-10} for current in (10e-6, 40e-6, 20e-6)]
+    with pytest.raises(MeasureError):
+        bench.model_curve({"tail": np.array([15e-6])}, chains)
+
+
 def test_delay_at_refuses_unordered_currents():
     with pytest.raises(MeasureError):
         delay_at(15e-6, [10e-6, 30e-6, 20e-6], [1e-10, 0.5e-10, 0.7e-10])
@@ -382,10 +399,10 @@ def test_mismatch_header(tmp_path):
     setup = bench.Setup(environment)
     assert setup.points == 21
     assert setup.mid == pytest.approx(0.9)
-    with open(setup.mismatch_header(bench.Runner(str(tmp_path)))) as handle:
+    with open(setup.mismatch_header(bench.Runner(str(tmp_path)), 23)) as handle:
         text = handle.read()
     assert ".param MC_MM_SWITCH=1" in text
-    assert f".option seed={bench.OFFSET_SEED}" in text
+    assert ".option seed=23" in text
     assert "MC_MM_SWITCH=0" not in text
 
 
@@ -396,7 +413,7 @@ def test_header_without_switch_fails(tmp_path):
                        SIGNOFF_VSWING="0.4", SIGNOFF_VCTRL_MIN="0.4", SIGNOFF_VCTRL_MAX="1.4")
     setup = bench.Setup(environment)
     with pytest.raises(MeasureError):
-        setup.mismatch_header(bench.Runner(str(tmp_path)))
+        setup.mismatch_header(bench.Runner(str(tmp_path)), 23)
 
 
 def test_missing_environment_fails():
@@ -433,13 +450,20 @@ def test_settled_frequency_steady():
 
 
 def test_settled_frequency_change_has_sign():
-    time, value = clock([(0, 1.0e9), (200e-9, 1.1e9)], 250e-9)
+    time, value = clock([(0, 1.0e9), (225e-9, 1.1e9)], 250e-9)
+    last, change = settled_frequency(time, value, 0.9, 50e-9)
+    assert last == pytest.approx(1.05e9, rel=1e-2)
+    assert change == pytest.approx(10.0, abs=0.5)
+    time, value = clock([(0, 1.1e9), (225e-9, 1.0e9)], 250e-9)
+    last, change = settled_frequency(time, value, 0.9, 50e-9)
+    assert change == pytest.approx(-9.09, abs=0.5)
+
+
+def test_settled_frequency_ignores_the_window_before():
+    time, value = clock([(0, 1.0e9), (190e-9, 1.1e9)], 250e-9)
     last, change = settled_frequency(time, value, 0.9, 50e-9)
     assert last == pytest.approx(1.1e9, rel=2e-3)
-    assert change == pytest.approx(10.0, abs=0.3)
-    time, value = clock([(0, 1.1e9), (200e-9, 1.0e9)], 250e-9)
-    last, change = settled_frequency(time, value, 0.9, 50e-9)
-    assert change == pytest.approx(-9.09, abs=0.3)
+    assert change == pytest.approx(0.0, abs=0.2)
 
 
 def test_startup_curve_from_enable():
