@@ -31,9 +31,9 @@ def supplies():
 def sense(vbn, tail):
     """Copy of one delay-cell tail on vbn, its drain following a ring tail.
 
-    The benches hold the copy's drain at 0.6 V, but the ring's tails sit near
-    0.85 V and the 1 um tail still moves about 3 % over that gap, which is
-    the model's whole error budget."""
+    The benches hold the copy's drain at 0.6 V. The ring's tails sit near
+    0.85 V, where the 1 um tail carries about 3 % more, as much as the
+    model's whole error at mid control."""
     return [
         f"esense   sense    0  {tail} 0  1",
         f"xsense   sense {vbn} 0 0  {SENSE}",
