@@ -310,10 +310,14 @@ def model_curve(sweep, chains):
 # ------------------------------------------------------------------------------
 
 def run_jitter(setup, runner, sweep, points, chains):
-    """Period jitter at JITTER_GHZ, an estimate from the delay cell's .noise."""
+    """Period jitter at JITTER_GHZ, an estimate from the delay cell's .noise;
+    None where the chains do not reach JITTER_GHZ."""
     target = JITTER_GHZ * 1e9
     own = [frequency(result["delay"]) for result in chains]
-    control = level_crossing(target, [point["control"] for point in points], own)
+    try:
+        control = level_crossing(target, [point["control"] for point in points], own)
+    except OutsideRange:
+        return None
     bias = {key: between(control, sweep["control"], sweep[key])
             for key in ("vbn", "vbp", "vlow", "tail", "balanced")}
     point = {"nbias": bias["vbn"], "pbias": bias["vbp"], "low": bias["vlow"], "tail": bias["tail"],
@@ -464,13 +468,16 @@ def main(environment):
         ]
 
         # jitter
-        print(f"jitter point: control {jitter['control']:.4f} V, tail {jitter['tail'] * 1e6:.2f} uA, "
-              f"{jitter['frequency'] / 1e9:.4f} GHz, noise {jitter['noise'] * 1e6:.1f} uV from "
-              f"{NOISE_FROM * JITTER_GHZ:g} to {NOISE_TO * JITTER_GHZ:g} GHz over {jitter['devices']} "
-              f"noisy devices, slope {jitter['slope'] * 1e-9:.3f} mV/ps; period jitter is an "
-              f"estimate from .noise")
-        figures += [("jitter_ps", jitter["jitter"] * 1e12), ("delay_sigma_fs", jitter["sigma"] * 1e15),
-                    ("delay_ps", jitter["delay"] * 1e12)]
+        if jitter:
+            print(f"jitter point: control {jitter['control']:.4f} V, tail {jitter['tail'] * 1e6:.2f} uA, "
+                  f"{jitter['frequency'] / 1e9:.4f} GHz, noise {jitter['noise'] * 1e6:.1f} uV from "
+                  f"{NOISE_FROM * JITTER_GHZ:g} to {NOISE_TO * JITTER_GHZ:g} GHz over "
+                  f"{jitter['devices']} noisy devices, slope {jitter['slope'] * 1e-9:.3f} mV/ps; "
+                  f"period jitter is an estimate from .noise")
+            figures += [("jitter_ps", jitter["jitter"] * 1e12), ("delay_sigma_fs", jitter["sigma"] * 1e15),
+                        ("delay_ps", jitter["delay"] * 1e12)]
+        else:
+            refused.append(f"jitter_ps: the chains do not reach {JITTER_GHZ:g} GHz")
 
         print(f"transistors: {f_transistors / 1e9:.4f} GHz over the last {WINDOW * 1e9:.0f} ns, "
               f"{transistors['change']:+.3f} % from its first half to its second")

@@ -13,7 +13,7 @@ VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 class OutsideRange(MeasureError):
-    """A current beyond what the chains characterised."""
+    """A value beyond the range that was simulated."""
 
 
 # ------------------------------------------------------------------------------
@@ -177,7 +177,7 @@ def between(target, xs, ys):
     """ys at target, interpolated linearly; xs must rise and bracket target."""
     xs = increasing(xs, "the abscissa")
     if not xs[0] <= target <= xs[-1]:
-        raise MeasureError(f"{target:.6g} is outside {xs[0]:.6g} to {xs[-1]:.6g}")
+        raise OutsideRange(f"{target:.6g} is outside {xs[0]:.6g} to {xs[-1]:.6g}")
     return float(np.interp(target, xs, np.asarray(ys, dtype=float)))
 
 

@@ -259,6 +259,11 @@ def test_level_crossing():
     assert level_crossing(1.0e9, [0.9, 1.0, 1.1], [0.8e9, 0.95e9, 1.15e9]) == pytest.approx(1.025)
 
 
+def test_level_crossing_outside_is_its_own_failure():
+    with pytest.raises(OutsideRange):
+        level_crossing(1.2e9, [0.9, 1.0, 1.1], [0.8e9, 0.95e9, 1.15e9])
+
+
 def test_level_crossing_refuses_falling_curve():
     with pytest.raises(MeasureError):
         level_crossing(1.0e9, [0.9, 1.0, 1.1], [1.15e9, 0.95e9, 0.8e9])
