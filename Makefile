@@ -8,7 +8,7 @@ BACKGROUND := signoff/crossings.toml
 CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 JOBS       ?= 4
 
-.PHONY: all layout picture curves tune flow test unit signoff report crossings clean
+.PHONY: all layout picture curves tune flow model test unit signoff report crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -27,6 +27,12 @@ tune: layout
 flow: layout
 	signoff sim signoff/mamvco.toml flow loop --corner tt,ss_cold,ff_hot -j 2 --out build/flow
 	$(PYTHON) -m flow.report build/flow
+
+# The model's figures at the three corners, two runs at a time. Each corner's
+# f against control and start-up tables are model_frequency.csv and
+# model_startup.csv in its run folder under build/model.
+model: layout
+	signoff sim signoff/mamvco.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model
 
 # ------------------------------------------------------------------------------
 # Layout
