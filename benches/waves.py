@@ -17,15 +17,29 @@ class MeasureError(Exception):
 
 def read_table(path, needed, least=10):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    header, rows = read_lines(path)
+    missing = [name for name in needed if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    data = numbers(path, header, rows, least)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, header.index(name)] for name in needed}
+
+
+def read_lines(path):
+    """Header words and the split rows of a wrdata file."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
-    missing = [name for name in needed if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return header, rows
+
+
+def numbers(path, header, rows, least):
+    """The rows as an array of finite numbers, one column for each header word."""
     if len(rows) < least:
         raise MeasureError(f"{path}: only {len(rows)} rows")
     if any(len(row) != len(header) for row in rows):
@@ -36,9 +50,7 @@ def read_table(path, needed, least=10):
         raise MeasureError(f"{path}: a value is not a number")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return {name: data[:, header.index(name)] for name in needed}
+    return data
 
 
 # ------------------------------------------------------------------------------
@@ -204,12 +216,7 @@ def read_spectrum(path, needed, least=10):
 
     The frequency comes first, then each vector as two columns under its one
     name, the real part and the imaginary part."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
+    header, rows = read_lines(path)
     if not header or header[0] != "frequency":
         raise MeasureError(f"{path}: no frequency column first")
     names = header[1:]
@@ -219,16 +226,7 @@ def read_spectrum(path, needed, least=10):
     missing = [name for name in needed if name not in names]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if len(rows) < least:
-        raise MeasureError(f"{path}: only {len(rows)} rows")
-    if any(len(row) != len(header) for row in rows):
-        raise MeasureError(f"{path}: ragged rows")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
+    data = numbers(path, header, rows, least)
     if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: frequency is not positive and rising")
     spectrum = {"frequency": data[:, 0]}

@@ -612,3 +612,50 @@ kept each level to seven digits.
 With ngspice's default output precision, two of the swing bench's samples
 moved in the last printed digit after the move to Python. The decks now
 write with 15 digits.
+
+8. Model
+========
+
+8.1 Tail copy 2.6 % low
+-----------------------
+
+The benches read the tail current from a copy of one delay-cell tail with
+its drain held at 0.6 V. The ring's tails sit higher, and at 0.9 V control
+at tt the copy read 53.45 uA against 54.86 uA in the ring, 2.6 % low, as
+large as the whole error the model was aiming at. In the model the copy's
+drain follows the ring's third tail. The benches keep the 0.6 V copy,
+because they use its current only to refuse a dead bias below 10 uA.
+
+8.2 Chain delay without the buffer
+----------------------------------
+
+A chain of plain delay cells predicted 1.7 % above the transistors at
+0.9 V at tt. The buffer's input pairs add 6 to 7 % to the delay of the ring
+stage that drives them. The model now runs a second chain with the buffer,
+its divide-by-two and 10 fF on the measured stage, and takes the ring's
+delay as three plain stages and one loaded stage.
+
+8.3 Drive period that did not converge
+--------------------------------------
+
+The chains are driven at the ring's own period, because a ring's stages do
+not complete their swing and a slow drive gives a longer delay. Started from
+C V / I, which is 40 to 60 % long, plain iteration left 8 of 21 points more
+than 0.5 % from 2 N td after four passes. The secant method from the second
+pass converges in three or four.
+
+8.4 Offset copies killed for memory
+-----------------------------------
+
+The first offset run held 50 extracted cores in one operating point, about
+2 GB in ngspice, and was killed at ss_cold and ff_hot. The copies now run
+in three seeded batches of 16, about 0.7 GB each.
+
+8.5 Start-up overshoot at ss_cold
+---------------------------------
+
+The model's whole-circuit run at ss_cold overshoots to 0.85 GHz at 112 ns
+after enable and settles with a time constant of about 20 ns. Two
+consecutive 50 ns windows differed by 1.95 %, and the first check refused
+the run. The run now must change by less than 0.5 % between the two halves
+of its last 50 ns, which it does by 0.19 %.

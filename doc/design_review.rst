@@ -131,9 +131,12 @@ layout and include the corner crossings.
      - ring_follows at every corner, tune post-processing tests, the
        half_tail fault (CI).
      - Closed. The ring's low level sits 8 to 132 mV above the replica's
-       with the extracted core. With the tail halved it sits 255 to 334 mV
-       above at tt, so tune gives no band figure at all, and a fault planted
-       against band_high would not be caught for that reason.
+       with the extracted core. With the tail halved it sits 255 to 349 mV
+       above, so tune gives no band figure at all, and a fault planted
+       against band_high would not be caught for that reason. The same
+       fault also fails model_agreement (half_tail_model): the model
+       characterises the halved cell at the replica's swing and reads 64.5
+       to 74.0 % above the transistors.
 
 2. Second review
 ================

@@ -24,7 +24,7 @@ CHAIN_EVERY      = 2         # bias points per chain point
 TAIL_MIN_UA      = 10        # below this the bias is taken as dead
 
 # chains
-NODE_GUESS       = 30e-15    # F, the plan's node capacitance, for the first period only
+NODE_GUESS       = 30e-15    # F, a typical node with wiring, for the first period only
 CHAIN_PERIODS    = 8
 CHAIN_SETTLED    = 4         # periods run before the delay is measured
 STEPS_PER_PERIOD = 200

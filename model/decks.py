@@ -72,6 +72,14 @@ def bias(header, netlist, low, high, step, output):
     ]) + "\n"
 
 
+def at_controls(controls, lines):
+    """An operating point at each control, followed by the lines for its index."""
+    runs = []
+    for index, value in enumerate(controls):
+        runs += [f"alterparam control = {number(value)}", "reset", "op", *lines(index), "destroy all"]
+    return runs
+
+
 # ------------------------------------------------------------------------------
 # OTA gain
 # ------------------------------------------------------------------------------
@@ -81,19 +89,13 @@ def loop(header, netlist, controls, balanced, prefix):
 
     The inductor closes the loop at DC and the capacitor drives fb at 1 Hz,
     where the OTA's gain is its DC gain."""
-    runs = []
-    for index, value in enumerate(controls):
-        runs += [
-            f"alterparam control = {number(value)}",
-            "reset",
-            "op",
-            f"print v(vbp) v(vlow) v(vref) v({balanced}) i(esense) > {prefix}_op_{index}.txt",
-            "ac lin 1 1 1",
-            "let a0 = mag(v(vbp)) / mag(v(fb))",
-            "let replica = mag(v(vlow)) / mag(v(vbp))",
-            f"print a0 replica > {prefix}_ac_{index}.txt",
-            "destroy all",
-        ]
+    runs = at_controls(controls, lambda index: [
+        f"print v(vbp) v(vlow) v(vref) v({balanced}) i(esense) > {prefix}_op_{index}.txt",
+        "ac lin 1 1 1",
+        "let a0 = mag(v(vbp)) / mag(v(fb))",
+        "let replica = mag(v(vlow)) / mag(v(vbp))",
+        f"print a0 replica > {prefix}_ac_{index}.txt",
+    ])
     return "\n".join([
         "* model loop - OTA gain at the loop's operating point",
         *include(header, netlist),
@@ -127,15 +129,7 @@ def offset(header, netlist, controls, copies, prefix):
     OTA's offset; the vtoi's own mismatch is common to all of them."""
     cores = [f"xcore{k:<3d} vdd 0 vref vlow{k} vbn vfloor en vbp{k} vlow{k} core" for k in range(copies)]
     levels = " ".join(f"v(vlow{k})" for k in range(copies))
-    runs = []
-    for index, value in enumerate(controls):
-        runs += [
-            f"alterparam control = {number(value)}",
-            "reset",
-            "op",
-            f"print v(vref) {levels} > {prefix}_{index}.txt",
-            "destroy all",
-        ]
+    runs = at_controls(controls, lambda index: [f"print v(vref) {levels} > {prefix}_{index}.txt"])
     return "\n".join([
         "* model offset - core copies with their own mismatch",
         *include(header, netlist, levels=False),

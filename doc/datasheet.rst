@@ -1,0 +1,1025 @@
+=================
+mamvco datasheet
+=================
+
+1. Description
+==============
+
+mamvco is a replica-biased differential ring VCO for the serial-link PLLs of
+a network switch chip, in SKY130. It tunes from below 0.5 GHz to above
+1.0 GHz over a control voltage of 0.4 to 1.4 V at every process, supply and
+temperature corner, from a 1.71 to 1.89 V supply over -40 to 100 C, and
+draws about 2 mW at 1.0 GHz.
+
+Four delay cells, each an NMOS differential pair with symmetric lvt PMOS
+loads and an NMOS tail, form the ring. The control voltage sets the tail
+current through a V-to-I block with a PTAT floor, so that the ring keeps
+running at the bottom of the control range. A replica half-cell and a
+symmetrical OTA set the shared load bias ``vbp`` so that the replica's low
+level equals the swing reference ``vref``, 0.4 V below VDD. The biased half
+of each load works in triode at that level, and the ring's outputs follow
+the replica's level across the band. The OTA's tail is taken from the ring's
+own bias, with a fixed share from the floor beside it, so that the loop keeps
+its phase margin from one end of the control range to the other. A
+differential-to-CMOS buffer drives the PLL's first divider.
+
+The core of the loop, the OTA with the replica, the Miller capacitor and its
+nulling resistor, is drawn. Every transistor figure in this datasheet comes
+from runs that simulate that core as extracted from its layout, with the
+other blocks as schematics with estimated wire loads.
+
+2. Block diagram
+================
+
+The blocks and the signals between them are shown below.
+
+.. code-block:: text
+
+                 +-----------+  vbn   +------------------------+  outp/outn  +--------+
+    vctrl ------>|   vtoi    |------->| ring (4 x delay_cell)  |------------>| buffer |----> out
+    en --------->| V-to-I,   |---+    +------------------------+             +--------+
+                 | PTAT floor|   |                ^ vbp                           ^ en
+                 +-----------+   | vbn, vfloor    |
+                                 v                |
+                 +------------------------------------------+
+    vref ------->| core: ota (+ fb = vlow, - vref), replica, |
+                 | Cc and nulling resistor from vbp to vlow  |
+                 +------------------------------------------+
+
+Each block is one hand-written SPICE subcircuit under ``circuits/``, as
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Block
+     - Ports
+     - Function
+   * - ``delay_cell``
+     - vdd vss inp inn outp outn vbp vbn
+     - NMOS pair, diode and biased lvt loads, NMOS tail
+   * - ``ring``
+     - vdd vss vbp vbn outp outn
+     - four delay cells with one crossed link
+   * - ``vtoi``
+     - vdd vss vctrl en enb vbn vfloor
+     - degenerated transconductor with a follower path for the low end,
+       PTAT floor with static start-up, lvt mirror into the ``vbn`` diode of
+       one tail's geometry, ``vfloor``, enable inverter
+   * - ``replica``
+     - vdd vss vbp vbn vlow
+     - one half of a delay cell with its input at VDD
+   * - ``ota``
+     - vdd vss inp inn out vbn vfloor en
+     - symmetrical OTA, tail on ``vbn`` plus a share on ``vfloor``
+   * - ``core``
+     - vdd vss vref fb vbn vfloor en vbp vlow
+     - ``ota``, ``replica``, Miller capacitor and nulling resistor, drawn;
+       ``fb`` is the OTA's non-inverting input, tied to ``vlow`` in
+       ``mamvco``
+   * - ``buffer``
+     - vdd vss inp inn en out
+     - differential to CMOS, output low when disabled
+   * - ``mamvco``
+     - vdd vss vctrl vref en out
+     - top level
+
+3. Pins
+=======
+
+The pins of ``mamvco`` are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - vctrl
+     - input, gate only
+     - control voltage from the PLL's loop filter, 0.4 to 1.4 V for the
+       band; any level from 0 V to VDD is safe (section 5.3)
+   * - vref
+     - input, gate only
+     - swing reference, VDD - 0.4 V
+   * - en
+     - input, CMOS
+     - high runs the VCO; low turns every tail off, pulls ``vbp`` to VDD
+       and holds ``out`` low
+   * - out
+     - output, CMOS
+     - rail-to-rail clock for the divider's first flip-flop
+
+4. Operating conditions
+=======================
+
+Every figure in this datasheet holds under the conditions of the next table.
+The benches drive the pins as listed, so that a figure includes the effect
+of a real source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Condition
+     - Range
+     - Bench drive
+   * - Supply
+     - 1.71 to 1.89 V
+     - ideal source
+   * - Temperature
+     - -40 to 100 C
+     -
+   * - Control, ``vctrl``
+     - 0.4 to 1.4 V
+     - 10 kOhm source, 1 ns edges
+   * - Swing reference, ``vref``
+     - VDD - 0.4 V
+     - 5 kOhm source
+   * - Enable, ``en``
+     - 0 or VDD
+     - kit buffer cell (sky130_fd_sc_hd__buf_2)
+   * - Load on ``out``
+     - one flip-flop clock pin plus 10 fF
+     - kit flip-flop (sky130_fd_sc_hd__dfxbp_1) wired as a divide-by-two
+
+The corners of the specification are tt (tt, 1.80 V, 27 C), ss_cold (ss,
+1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.89 V,
+100 C, low resistors and capacitors). The crossings take process,
+temperature, supply and passives apart: ss_hot (ss, 1.71 V, 100 C, high),
+ff_hot_low (ff, 1.71 V, 100 C, low), ff_cold (ff, 1.89 V, -40 C, low),
+ss_cold_rc_low (ss, 1.71 V, -40 C, low), ff_hot_rc_high (ff, 1.89 V, 100 C,
+high), sf and fs (1.80 V, 27 C, typical passives).
+
+5. Electrical characteristics
+=============================
+
+The figures in this section are from ``signoff run signoff/mamvco.toml``
+(``make test``) at the revision that added them. The benches simulate the
+whole VCO on transistors, with the core extracted from its layout
+(capacitance only) and ``vtoi``, the delay cells and the buffer as
+schematics with estimated wire loads. Where a bench gives several values at
+a corner (both control ends, both duty frequencies, each control step or
+each mismatch sample), the range is given. The bench of each figure is
+described in section 10. Figures of the model bench are the model's
+(section 9), and every other figure is the transistors'.
+
+5.1 Specification
+-----------------
+
+The rows of the specification are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 17 14 14 14 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Frequency at 0.9 V control (function_tt)
+     - 0.5 to 1.0 GHz, tt
+     - 0.794 GHz
+     -
+     -
+     - tune
+   * - Frequency at 0.4 V (band_low)
+     - at most 0.5 GHz
+     - 0.332 GHz
+     - 0.279 GHz
+     - 0.451 GHz
+     - tune
+   * - Frequency at 1.4 V (band_high)
+     - at least 1.0 GHz
+     - 1.469 GHz
+     - 1.298 GHz
+     - 1.726 GHz
+     - tune
+   * - Rising 0.1 V control steps (tunes)
+     - at least 10
+     - 10
+     - 10
+     - 10
+     - tune
+   * - Duty cycle at 0.5 and 1.0 GHz (duty)
+     - 45 to 55 %
+     - 49.72 to 49.88 %
+     - 50.26 to 50.35 %
+     - 49.38 to 49.61 %
+     - tune
+   * - Power at 1.0 GHz (power)
+     - at most 7 mW, tt
+     - 1.98 mW
+     -
+     -
+     - tune
+   * - Swing error, 20 mismatch samples (swing_error)
+     - within 25 mV
+     - -8.3 to 11.9 mV
+     - -9.8 to 9.9 mV
+     - -8.6 to 13.0 mV
+     - swing
+   * - Loop phase margin, both ends (loop_pm)
+     - at least 55 deg
+     - 69.5 to 93.0 deg
+     - 82.1 to 85.1 deg
+     - 59.8 to 88.3 deg
+     - loop
+   * - Frequency shift, 1.71 to 1.89 V (supply_shift)
+     - at most 4 %
+     - 2.49 to 2.94 %
+     - 2.62 to 3.40 %
+     - 2.46 to 2.74 %
+     - supply
+   * - Frequency error 200 ns after enable (settle)
+     - at most 1 %
+     - 0.002 to 0.006 %
+     - 0.074 to 0.604 %
+     - 0.004 to 0.009 %
+     - startup
+   * - Model against transistors at 0.9 V (model_agreement)
+     - at most 5 %
+     - 0.63 %
+     - 0.77 %
+     - 0.85 %
+     - model
+   * - Period jitter at 1.0 GHz, estimate (jitter, stretch)
+     - at most 2 ps
+     - 1.33 ps
+     - 1.24 ps
+     - 1.43 ps
+     - model
+   * - Swing error, tight bound (swing_error_tight, stretch)
+     - within 10 mV
+     - 11.9 mV, missed
+     - 9.9 mV
+     - 13.0 mV, missed
+     - swing
+
+Every binding row is met at the three corners. The swing error's stretch
+bound of 10 mV is missed at tt and at ff_hot, by one sample of twenty at
+each.
+
+5.2 Ring, rails and bias
+------------------------
+
+The configuration holds the circuit to rows of its own as well, given in the
+next table. ring_follows judges the ring's low level minus the replica's at
+each control step, and ring_swing the smaller single-ended swing of the two
+ring outputs at the steps between 0.5 and 1.0 GHz. The rail rows hold the
+control at VDD and at 0 V from the start and count the edges of ``out`` and
+of the kit's divide-by-two against the ring's. duty_mismatch repeats the
+specification's duty limits under mismatch at 0.9 V control. The bias rows
+judge the V-to-I block alone with its gate loads, and pair_headroom the OTA's
+input pair at the loop's operating point (section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 17 14 14 14 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Ring minus replica low level (ring_follows)
+     - -50 to 200 mV
+     - 28 to 92 mV
+     - 29 to 112 mV
+     - 33 to 59 mV
+     - tune
+   * - Ring swing, share of the drop in band (ring_swing)
+     - at least 65 %
+     - 76.7 to 82.4 %
+     - 76.7 to 84.0 %
+     - 76.7 to 79.1 %
+     - tune
+   * - Missed edges, control at VDD and 0 V (rail_edges)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - rail
+   * - f at VDD over f at 1.4 V, less one (rail_order)
+     - at least 0 %
+     - 34.1 %
+     - 26.1 %
+     - 30.5 %
+     - rail
+   * - Duty cycle, 10 mismatch samples at 0.9 V (duty_mismatch)
+     - 45 to 55 %
+     - 45.7 to 55.8 %, missed
+     - 45.5 to 56.3 %, missed
+     - 44.4 to 56.0 %, missed
+     - duty
+   * - Tail current within 0.5 % after enable (bias_start)
+     - at most 100 ns
+     - 71.5 ns
+     - 55.7 ns
+     - 74.6 ns
+     - vtoi_settle
+   * - Smallest rise over a 0.1 V step (bias_steps)
+     - at least 3 %
+     - 7.89 %
+     - 5.65 %
+     - 11.06 %
+     - vtoi_staircase
+   * - Tail current shift, 1.71 to 1.89 V (bias_supply)
+     - at most 1 %
+     - 0.56 %
+     - 0.76 %
+     - 0.62 %
+     - vtoi_staircase
+   * - V-to-I supply current, enable low (bias_off)
+     - at most 1 uA
+     - 0.0006 uA
+     - 0.00004 uA
+     - 0.29 uA
+     - vtoi_off
+   * - OTA pair VDS above VDSsat (pair_headroom)
+     - at least 100 mV
+     - 455 to 489 mV
+     - 345 to 375 mV
+     - 551 to 590 mV
+     - flow
+
+duty_mismatch is missed at every corner. The buffer's pre-amplifiers set
+the spread, and wider pairs, which meet the row, load the ring's last stage
+until its swing falls below ring_swing at the ff, -40 C crossing (design
+notes 4.6). The row stays on the pending list with the figures above.
+
+With the control held at VDD the ring runs at 1.97 GHz at tt, 1.64 GHz at
+ss_cold and 2.25 GHz at ff_hot, and with the control at 0 V at 0.31, 0.24
+and 0.43 GHz (rail bench). The output and the divide-by-two keep toggling
+in both cases, so a PLL whose charge pump drives the control to a rail
+still sees feedback edges.
+
+6. Corner crossings
+===================
+
+6.1 Short benches
+-----------------
+
+The short benches run at every crossing in CI, in
+``signoff run signoff/crossings.toml``, whose rows repeat the limits of the
+specification and of section 5.2. The next table is from that run at the
+revision of section 5, with the core extracted. loop_pm gives the smaller
+of the two control ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 10 10 10 10 9 9
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - sf
+     - fs
+   * - swing_error, 20 samples (mV)
+     - within 25
+     - -10.1 to 11.6
+     - -10.7 to 11.6
+     - -7.1 to 11.2
+     - -11.1 to 9.2
+     - -6.6 to 14.0
+     - -10.5 to 11.2
+     - -6.8 to 12.6
+   * - loop_pm (deg)
+     - at least 55
+     - 76.5
+     - 59.6
+     - 63.2
+     - 67.5
+     - 75.1
+     - 74.9
+     - 61.8
+   * - pair_headroom (mV)
+     - at least 100
+     - 440
+     - 525
+     - 476
+     - 322
+     - 589
+     - 292
+     - 616
+   * - rail_edges
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rail_order (%)
+     - at least 0
+     - 23.4
+     - 17.9
+     - 45.6
+     - 24.2
+     - 38.8
+     - 23.5
+     - 36.5
+   * - f at VDD (GHz), rail
+     -
+     - 1.494
+     - 1.980
+     - 2.711
+     - 1.974
+     - 1.940
+     - 1.902
+     - 1.895
+   * - duty_mismatch, 10 samples (%)
+     - 45 to 55
+     - 45.7 to 55.5
+     - 44.3 to 56.8
+     - 45.7 to 56.2
+     - 45.4 to 56.5
+     - 44.7 to 55.7
+     - 43.3 to 57.9
+     - 45.8 to 54.9
+   * - bias_start (ns)
+     - at most 100
+     - 88.5
+     - 74.2
+     - 53.4
+     - 48.3
+     - 90.8
+     - 60.1
+     - 83.0
+   * - bias_steps (%)
+     - at least 3
+     - 10.8
+     - 11.0
+     - 6.07
+     - 4.94
+     - 11.0
+     - 10.8
+     - 4.91
+   * - bias_supply (%)
+     - at most 1
+     - 0.69
+     - 0.62
+     - 0.61
+     - 0.71
+     - 0.54
+     - 0.67
+     - 0.53
+   * - bias_off (uA)
+     - at most 1
+     - 0.008
+     - 0.28
+     - 0.0001
+     - 0.00004
+     - 0.29
+     - 0.0001
+     - 0.03
+   * - swing_error_tight, stretch (mV)
+     - within 10
+     - 11.6
+     - 11.6
+     - 11.2
+     - 11.1
+     - 14.0
+     - 11.2
+     - 12.6
+
+Every row but duty_mismatch holds at every crossing, and duty_mismatch is
+met at fs alone. The OTA's A0 is 37.5 to 41.2 dB, and 32.0 dB at the 1.4 V
+end of ff_hot_low (loop bench), where the OTA's output NMOS keeps only
+about 90 mV above saturation (section 7).
+
+6.2 Long transients
+-------------------
+
+The long transients (tune, startup and supply) run once at every crossing
+with ``make crossings``, outside CI. The next table is from that run, made
+with the circuits and the extracted core of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 10 10 10 10 9 9
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - sf
+     - fs
+   * - band_low (GHz)
+     - at most 0.5
+     - 0.297
+     - 0.439
+     - 0.386
+     - 0.364
+     - 0.343
+     - 0.373
+     - 0.301
+   * - f at 0.9 V (GHz)
+     -
+     - 0.678
+     - 0.965
+     - 0.958
+     - 0.816
+     - 0.801
+     - 0.878
+     - 0.715
+   * - band_high (GHz)
+     - at least 1.0
+     - 1.211
+     - 1.680
+     - 1.862
+     - 1.590
+     - 1.398
+     - 1.540
+     - 1.388
+   * - tunes (steps)
+     - at least 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - duty (%)
+     - 45 to 55
+     - 49.56 to 49.77
+     - 49.84 to 49.90
+     - 49.81 to 49.91
+     - 50.39 to 50.60
+     - 49.18 to 49.50
+     - 50.32 to 50.44
+     - 49.15 to 49.54
+   * - power at 1.0 GHz (mW)
+     -
+     - 1.85
+     - 2.01
+     - 2.16
+     - 1.79
+     - 2.22
+     - 1.96
+     - 2.04
+   * - ring_follows (mV)
+     - -50 to 200
+     - 10 to 51
+     - 33 to 59
+     - 51 to 132
+     - 20 to 100
+     - 37 to 64
+     - 44 to 130
+     - 8 to 31
+   * - ring_swing (%)
+     - at least 65
+     - 87.1 to 89.7
+     - 77.3 to 79.8
+     - 66.7 to 72.4
+     - 76.3 to 84.7
+     - 76.6 to 78.9
+     - 70.0 to 75.4
+     - 87.4 to 89.5
+   * - supply_shift (%)
+     - at most 4
+     - 2.48 to 2.81
+     - 2.46 to 2.74
+     - 2.54 to 3.15
+     - 2.65 to 3.17
+     - 2.44 to 2.88
+     - 2.35 to 2.71
+     - 2.69 to 3.30
+   * - settle (%)
+     - at most 1
+     - 0.038 to 0.287
+     - 0.004 to 0.021
+     - 0.003 to 0.020
+     - 0.001 to 0.021
+     - 0.017 to 0.028
+     - 0.015 to 0.019
+     - 0.001 to 0.005
+
+Every row of the long transients holds at every crossing. The ring's swing
+at ff_cold, 66.7 % against 65 %, is the thinnest margin of the design.
+
+7. Headroom
+===========
+
+The gm/ID flow (section 8) takes the loop's operating point at both control
+ends and gives the drain-source voltage of each critical device above its
+saturation voltage, the latter read from the flow's gm/ID tables at the
+device's current density. The next table gives that headroom in mV at
+ss_cold and at the ff, 100 C, 1.71 V crossing (ff_hot_low), from the flow
+bench of the runs of sections 5 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Device
+     - ss_cold, 0.4 V
+     - ss_cold, 1.4 V
+     - ff_hot_low, 0.4 V
+     - ff_hot_low, 1.4 V
+   * - OTA input pair (xm1, xm2)
+     - 375
+     - 345
+     - 567
+     - 525
+   * - OTA output PMOS (xm5)
+     - 759
+     - 1173
+     - 419
+     - 1198
+   * - OTA output NMOS (xm8)
+     - 778
+     - 327
+     - 926
+     - 91
+   * - delay-cell tail (xm7)
+     - 734
+     - 538
+     - 779
+     - 559
+   * - V-to-I transconductor
+     - 975
+     - 218
+     - 1322
+     - 395
+
+The OTA's input pair keeps well over the 100 mV of the pair_headroom row.
+The thinnest headroom is the OTA's output NMOS at the 1.4 V end of
+ff_hot_low. There the tail current is largest (140 uA) and the supply
+lowest, so the loop holds ``vbp`` at 0.26 V (loop bench) and the OTA's A0
+falls to 32 dB. The V-to-I transconductor is thinnest at the 1.4 V end of
+ss_cold, where its lvt mirror needs the largest VSG.
+
+8. Replica-bias loop
+====================
+
+The loop is a two-stage Miller amplifier. The OTA (gm1 B) drives ``vbp``,
+the replica's biased load (gm_p) drives ``vlow``, and Cc with its nulling
+resistor Rz joins the two. The gm/ID flow in ``flow/`` sizes and checks the
+OTA from the OTA paper's equations (Ayed, Ghariani and Samet, "Design and
+Optimization of CMOS OTA with g_m/I_d Methodology using EKV model for RF
+Frequency Synthesizer Application", section IV): A0 = B gm1 / (gds of the
+two output devices), GBW = B gm1 / (2 pi Cc), the PMOS mirror pole at beta1
+times the crossover and the NMOS doublet at beta2 times. It predicts the
+phase margin with the three-arctangent formula of that section, plus the
+replica stage's poles beyond its dominant one and the Miller zero. Its gm/ID
+tables are built at the corner of each run from sweeps of nfet_01v8,
+pfet_01v8 and pfet_01v8_lvt through the same models as the benches.
+
+The next table gives the flow's predicted margin beside the loop bench's
+measured one, at both control ends of every corner and crossing, from the
+runs of sections 5 and 6 (``make report``). The loop bench injects by Tian's
+method between ``vlow`` and ``fb``, outside the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - predicted, 0.4 V (deg)
+     - measured, 0.4 V (deg)
+     - predicted, 1.4 V (deg)
+     - measured, 1.4 V (deg)
+     - crossover, 0.4 V, flow (loop) (MHz)
+     - crossover, 1.4 V, flow (loop) (MHz)
+   * - tt
+     - 72.1
+     - 69.5
+     - 94.3
+     - 93.0
+     - 20.6 (20.2)
+     - 23.0 (21.8)
+   * - ss_cold
+     - 84.0
+     - 82.1
+     - 84.5
+     - 85.1
+     - 23.5 (22.9)
+     - 44.4 (42.0)
+   * - ff_hot
+     - 62.3
+     - 59.8
+     - 89.4
+     - 88.3
+     - 18.5 (18.2)
+     - 14.3 (13.6)
+   * - ss_hot
+     - 78.4
+     - 76.5
+     - 98.5
+     - 97.7
+     - 16.5 (16.2)
+     - 13.6 (12.7)
+   * - ff_hot_low
+     - 61.8
+     - 59.6
+     - 87.3
+     - 87.9
+     - 18.2 (17.9)
+     - 13.2 (12.0)
+   * - ff_cold
+     - 66.7
+     - 63.2
+     - 86.9
+     - 84.7
+     - 26.4 (26.1)
+     - 37.8 (36.2)
+   * - ss_cold_rc_low
+     - 69.2
+     - 67.5
+     - 87.6
+     - 87.0
+     - 28.5 (28.1)
+     - 31.2 (29.7)
+   * - ff_hot_rc_high
+     - 78.2
+     - 75.1
+     - 100.4
+     - 98.8
+     - 14.6 (14.5)
+     - 16.8 (15.7)
+   * - sf
+     - 77.0
+     - 74.9
+     - 95.5
+     - 94.3
+     - 25.3 (24.5)
+     - 19.2 (17.9)
+   * - fs
+     - 64.6
+     - 61.8
+     - 92.8
+     - 91.4
+     - 16.4 (16.2)
+     - 21.8 (20.8)
+
+The flow's margin lies within 3.5 degrees of the measured one. The OTA's
+mirror gain, 0.87 to 0.92, stands for B, because the output halves of the
+PMOS mirror are longer than their diodes. The PMOS mirror pole lies at
+beta1 = 2.5 to 6.6 times the crossover and the NMOS doublet at beta2 = 0.64
+to 2.3 times, below the five times of the loop's budget, because the
+long NMOS mirror that sets A0 and the output's low limit loads its diode
+node. A doublet costs at most 19.5 degrees, and the margin holds at every
+corner (design notes 6.4).
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase at both control ends at the three corners, as the
+   gm/ID flow predicts them, with the loop bench's measured margin in the
+   legend (flow and loop benches of the runs of section 5).
+
+9. Model
+========
+
+The Python model in ``model/`` gives frequency against control, the swing
+error and the period jitter from block simulations at the corner it runs at,
+through the same models and extracted core as the benches. It takes the tail
+current against control from the V-to-I block with the loop closed, the
+stage delay against tail current from chains of five delay cells at the
+replica's swing, one plain and one with the buffer on its measured stage,
+both driven at the ring's own period (found by iteration), the OTA's A0 from
+an operating point with the loop opened for AC, the OTA's offset sigma from
+48 copies of the extracted core under mismatch, and the delay cell's output
+noise from ``.noise`` at the balanced point. From these it computes
+
+* the frequency, f = 1 / (2 N td) with N = 4,
+* the swing error, (vbp - vbal) / A0 plus or minus three offset sigma,
+  where vbal is the OTA's balanced output,
+* the period jitter, sigma_T = sqrt(2 N) sigma_td with sigma_td the
+  delay cell's integrated output noise over its edge slope.
+
+The jitter is an estimate from ``.noise``, because ngspice has no periodic
+noise analysis and its devices are silent in a transient. The model also
+runs the whole circuit for 250 ns from enable at 0.9 V and compares its
+frequency with the model's (model_agreement). The next table gives the
+model's figures from the model bench of the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Frequency at 0.4 V (GHz)
+     - 0.330
+     - 0.278
+     - 0.448
+   * - Frequency at 0.9 V (GHz)
+     - 0.789
+     - 0.660
+     - 0.981
+   * - Frequency at 1.4 V (GHz)
+     - 1.458
+     - 1.287
+     - 1.711
+   * - Transistors at 0.9 V, 250 ns after enable (GHz)
+     - 0.794
+     - 0.665
+     - 0.989
+   * - Model against transistors at 0.9 V (%)
+     - -0.63
+     - -0.77
+     - -0.85
+   * - Tail current at 0.9 V (uA)
+     - 54.9
+     - 41.6
+     - 75.2
+   * - OTA A0, lowest of 0.4, 0.9 and 1.4 V (dB)
+     - 40.2
+     - 40.0
+     - 38.9
+   * - OTA offset sigma, 48 copies, larger end (mV)
+     - 3.08
+     - 3.32
+     - 2.87
+   * - Systematic swing error, (vbp - vbal) / A0, worse end (mV)
+     - +4.20
+     - -2.79
+     - +6.56
+   * - Swing error, systematic plus 3 sigma, worse end (mV)
+     - +13.5
+     - -12.4
+     - +15.2
+   * - Stage delay at 1.0 GHz (ps)
+     - 122.9
+     - 123.0
+     - 122.9
+   * - Delay sigma from .noise (fs)
+     - 471
+     - 437
+     - 506
+   * - Period jitter at 1.0 GHz, estimate (ps)
+     - 1.33
+     - 1.24
+     - 1.43
+
+The model's frequency is within 0.85 % of the transistors' at 0.9 V at the
+three corners, and within 0.7 % of the tune bench at 0.4 and 1.4 V at tt.
+Its swing error of 12 to 15 mV at three sigma agrees with the worst of the
+swing bench's 20 samples, 9.9 to 13.0 mV. The offset sigma of 2.9 to
+3.3 mV is above the 2 mV that the swing error budget allowed, and with A0
+near 40 dB it is why the 10 mV stretch bound is missed. The period jitter
+of 1.24 to 1.43 ps meets the stretch row's 2 ps.
+
+.. figure:: frequency.png
+
+   Frequency against control from the model at the three corners, with the
+   transistors' frequency at 0.4, 0.9 (tt) and 1.4 V from the tune bench
+   (model and tune benches of the run of section 5).
+
+.. figure:: swing_error.png
+
+   Swing error of the whole circuit at both control ends over 20 mismatch
+   samples (swing bench of the run of section 5, extracted core). The solid
+   lines are the specification's 25 mV, the dashed lines the 10 mV stretch
+   bound.
+
+.. figure:: startup.png
+
+   Frequency of each period after enable at 0.9 V control, whole circuit
+   with the extracted core (the model bench's transistor run of section 5).
+
+10. Benches
+===========
+
+Every bench is a plain ngspice deck in ``benches/`` that instantiates
+``mamvco`` or its blocks, except the model and the flow, which are Python
+command benches that write their own decks. Each one runs at every corner
+of its configuration under ``signoff run`` and alone with ``signoff sim
+signoff/mamvco.toml BENCH --corner CORNER``. The figures are measured in
+Python (``benches/post.py`` and ``benches/waves.py``, with known-answer
+tests in ``tests/``). The benches are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Bench
+     - Circuit
+     - Figures
+   * - ``tune``
+     - whole VCO, control stepped 0.4 to 1.4 V in 0.1 V steps
+     - f_low_ghz, f_mid_ghz, f_high_ghz, rising_steps, duty_pct, power_mw,
+       ring_offset_mv, ring_swing_pct
+   * - ``startup``
+     - whole VCO from enable, at both control ends
+     - settle_pct
+   * - ``supply``
+     - whole VCO at 1.71 and 1.89 V, control 0.4, 0.9 and 1.4 V
+     - shift_pct
+   * - ``rail``
+     - three whole VCOs with the control held at VDD, 1.4 V and 0 V, each
+       with the kit's divide-by-two
+     - missed_edges, f_vdd_ghz, f_max_ghz, f_zero_ghz, order_pct
+   * - ``duty``
+     - whole VCO at 0.9 V from its operating point, with mismatch
+     - duty_pct, ghz
+   * - ``loop``
+     - bias, ring and ``core``, Tian's injection between ``vlow`` and
+       ``fb`` at both control ends
+     - pm_deg, crossover_mhz, a0_db, replica_gain_db, tail_ua
+   * - ``swing``
+     - whole VCO operating point at both control ends, with mismatch
+     - error_mv
+   * - ``vtoi_settle``
+     - ``vtoi`` with its gate loads, from enable
+     - reach_ns, settle_ns, floor_settle_ns
+   * - ``vtoi_staircase``
+     - ``vtoi`` with its gate loads, control stepped, three supplies
+     - rising_steps, min_rise_pct, shift_pct
+   * - ``vtoi_off``
+     - ``vtoi`` with enable low
+     - idle_ua, vbn_mv, vfloor_mv
+   * - ``flow``
+     - gm/ID tables of the kit, loop operating point at both control ends
+     - pm_deg (predicted), crossover_mhz, a0_db, beta1, beta2,
+       pair_headroom_mv and the other headrooms
+   * - ``model``
+     - V-to-I sweep, delay-cell chains, OTA gain and offset copies,
+       delay-cell ``.noise``, whole VCO from enable at 0.9 V
+     - f_mid_error_pct, f_mid_ghz, f_low_ghz, f_high_ghz, a0_db,
+       offset_sigma_mv, swing_error_mv, jitter_ps
+   * - ``core_level``
+     - extracted core alone with the ring as load, both control ends, with
+       mismatch (``signoff/core.toml``)
+     - error_mv
+
+Two planted faults in the circuits, each a patch applied to a copy, show
+that the rows catch a designer's slip. A delay-cell tail of half its width
+(half_tail) fails ring_follows on the transistors and model_agreement in the
+model, and the OTA's inputs swapped at the core's instance
+(core_inputs_swapped) fail swing_error. One input-pair unit wired to the
+wrong drain in the layout (pair_drain_swapped) fails LVS.
+
+11. Layout
+==========
+
+The core (``ota``, ``replica``, Cc and Rz) is drawn by one gdstk script,
+``layout/core.py``, which writes ``build/gds/core.gds`` (``make layout``).
+The picture below is made from it by ``layout/plot.py`` (``make
+picture``).
+
+.. figure:: core_layout.png
+
+   The drawn core, 62.5 by 41.3 um.
+
+The transistors stand in rows with vertical gates. From the bottom, the rows
+hold the NMOS mirror M7 and M8 (two-finger units in ABBA, 8 um fingers at
+L 4 um), the input pair M1 and M2 (two-finger units in ABBA, 2 um fingers at
+L 1 um, on one diffusion with a dummy at each end tied to the tail), the
+OTA's tail devices with the replica's tail, and the replica's input device
+beside them. One n-well holds the two PMOS mirrors, each diode
+interdigitated with its output device (BABAB of two-finger units, dummies at
+the ends), and the replica's loads with the disable pull-up. Cc, a MIM
+capacitor of 20.5 um a side, and Rz, three res_high_po segments of w 1 um
+and l 17.87 um, sit on the left. Each source and drain strip carries a
+first-metal stripe onto a second-metal track of its net, and the tracks meet
+third-metal trunks on the right, the side that faces the ring, where every
+port is labelled at the top edge. The replica's devices sit at the right
+ends of their rows. A substrate ring surrounds the block, a well ring the
+n-well, and two substrate strips flank the tail row.
+
+``signoff run signoff/core.toml`` judges the core alone. The next table
+gives its results from the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Check
+     - Result
+   * - DRC, Magic full rules and the kit's KLayout deck
+     - no error
+   * - LVS, netgen
+     - match
+   * - Area
+     - 2611 um2 (62.5 by 41.3 um)
+   * - replica_level, core alone, 10 samples, within 25 mV
+     - -7.5 to 7.9 mV (tt), -9.5 to 5.2 mV (ss_cold), -6.6 to 10.7 mV
+       (ff_hot)
+   * - Planted fault pair_drain_swapped
+     - caught by LVS
+
+replica_level runs the extracted core with the ring as its load and the
+tail and floor biases from bench currents: 14 and 141 uA, the lowest and
+highest tail currents of the whole circuit at the control ends over the
+three corners, and 3.8 uA of floor current.
