@@ -14,7 +14,7 @@ JOBS       ?= 4
 # Main job
 # ------------------------------------------------------------------------------
 
-all: layout tune
+all: layout flow tune
 
 # The step table (frequency, duty, power and levels against control) is in
 # the post-processing log of the run.

@@ -683,6 +683,46 @@ replica stage's poles beyond its dominant one and the Miller zero. Its gm/ID
 tables are built at the corner of each run from sweeps of nfet_01v8,
 pfet_01v8 and pfet_01v8_lvt through the same models as the benches.
 
+The flow sizes the OTA for the targets it was designed to at tt and the
+0.4 V end: GBW of 30 MHz into Cc of 0.88 pF with B = 1, the input pair at a
+gm/ID of 15 (moderate inversion, so that the pair carries the slew current
+that start-up needs), the PMOS mirror at 10 and the NMOS mirror at 16. The
+pair current is then 11.06 uA, and the widths that the flow derives from its
+tables of that corner are given in the next table beside those drawn, from
+the flow bench of the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Device group
+     - L (um)
+     - W from the flow (um)
+     - W drawn (um)
+   * - input pair, xm1 and xm2
+     - 1
+     - 7.80
+     - 8
+   * - PMOS mirror diodes, xm3 and xm4
+     - 1
+     - 14.78
+     - 16
+   * - PMOS mirror outputs, xm5 and xm6
+     - 1.5
+     - 22.17
+     - 24
+   * - NMOS mirror, xm7 and xm8
+     - 4
+     - 30.92
+     - 32
+
+The drawn widths are the flow's rounded up to whole fingers. For these
+sizes the flow gives A0 = 41.0 dB. The OTA alone, as a one-pole amplifier
+into Cc at its GBW of 30 MHz, would keep 53 degrees by the three
+arctangents (beta1 = 3.1, beta2 = 0.86). In the loop the crossover is lower,
+20.6 MHz at tt, and the replica stage and the Miller zero add their own
+terms, so the loop's margin is the figure that counts.
+
 The next table gives the flow's predicted margin beside the loop bench's
 measured one, at both control ends of every corner and crossing, from the
 runs of sections 5 and 6 (``make report``). The loop bench injects by Tian's

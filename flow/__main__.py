@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from flow import loop, tables
+from flow import loop, size, tables
 from flow.loop import LoopError
 from flow.tables import TableError
 
@@ -36,6 +36,14 @@ def run():
     # gm/ID tables of this corner
     tables.build(header, vdd, corner, folder)
     found_tables = tables.load_all(folder)
+
+    # sizes for the targets of tt, from this corner's tables
+    sized = size.size(found_tables)
+    print("sizes from the gm/ID tables against ota.spice: " + ", ".join(
+        f"{group} {sized[group + '_w_um']:.2f} um (drawn {drawn:g})" for group, drawn in size.DRAWN.items()))
+    for name in ("pair_ua", "pair_w_um", "mirror_p_w_um", "output_p_w_um", "mirror_n_w_um", "a0_db",
+                 "beta1", "beta2", "pm_deg"):
+        print(f"sized_{name} = {sized[name]:.6g}")
 
     # operating point at both control ends
     devices, wires = loop.circuit(netlist, ring)

@@ -210,6 +210,23 @@ class Table:
         figures = {name: (1 - share) * low[name] + share * high[name] for name in low}
         return Point(**figures)
 
+    def density(self, gm_id, vds):
+        """Current density (A per um of width) at which the device runs at gm_id, at VDS.
+
+        gm/ID falls as the density rises above weak inversion; the search keeps
+        to that falling part of the curve."""
+        row = int(np.argmin(np.abs(self.vds - vds)))
+        current = np.maximum(self.columns["id"][row], 1e-30)
+        ratio = self.columns["gm"][row] / current
+        peak = int(np.argmax(ratio))
+        ratio, density = ratio[peak:], current[peak:] / self.w
+        falling = np.concatenate([[True], np.diff(ratio) < 0])
+        ratio, density = ratio[falling], density[falling]
+        if not ratio[-1] <= gm_id <= ratio[0]:
+            raise TableError(f"{self.path}: gm/ID {gm_id:g} is outside {ratio[-1]:.3g} to {ratio[0]:.3g} "
+                             f"at VDS {self.vds[row]:.3f} V")
+        return float(np.exp(np.interp(gm_id, ratio[::-1], np.log(density[::-1]))))
+
     def _slice(self, row, density):
         current = self.columns["id"][row] / self.w
         rising = np.maximum.accumulate(np.maximum(current, 1e-30))

@@ -16,7 +16,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.append(ROOT)
 
-from flow import loop, ota, report, tables                      # noqa: E402
+from flow import loop, ota, report, size, tables                # noqa: E402
 from flow.__main__ import main as flow_main                     # noqa: E402
 from flow.loop import LoopError                                 # noqa: E402
 from flow.tables import TableError                              # noqa: E402
@@ -370,3 +370,39 @@ def test_bode_of_a_single_pole_loop():
     assert gain_db[2] == pytest.approx(20, abs=0.01)
     assert phase_deg[1] == pytest.approx(-45, abs=0.1)
     assert phase_deg[2] == pytest.approx(-89.4, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def test_density_at_a_gm_id():
+    # at VDS 0.6 V the synthetic table runs at gm/ID 25, 20, 15 and 10 for
+    # 2e-8, 2e-7, 2e-6 and 2e-5 A/um; 12.5 lies halfway in log density
+    table = synthetic()
+    assert table.density(15, 0.6) == pytest.approx(2e-6, rel=1e-9)
+    assert table.density(20, 0.6) == pytest.approx(2e-7, rel=1e-9)
+    assert table.density(12.5, 0.6) == pytest.approx(math.sqrt(2e-6 * 2e-5), rel=1e-9)
+
+
+@pytest.mark.parametrize("gm_id", [30, 5])
+def test_density_outside_the_table_fails(gm_id):
+    with pytest.raises(TableError, match="flow_table.txt"):
+        synthetic().density(gm_id, 0.6)
+
+
+def test_sizes_from_the_crossover():
+    # by hand: gm1 = 2 pi 30 MHz 0.88 pF = 165.9 uS, id1 = gm1 / 15 = 11.06 uA,
+    # then W = id / density: 11.06 uA / 2e-6 = 5.529 um for the pair and
+    # the pmos diode at gm/ID 15, times L 1.5 / 1 for the diode's output
+    # half, and / 2e-7 = 55.29 um for the nmos mirror at gm/ID 20
+    table = synthetic()
+    found = {geometry: table for geometry in size.GEOMETRY.values()}
+    target = dict(size.TARGET, pair={"gm_id": 15, "vds": 0.6}, mirror_p={"gm_id": 15, "vds": 0.6},
+                  output_p={"vds": 0.6}, mirror_n={"gm_id": 20, "vds": 0.6})
+    sized = size.size(found, target)
+    assert sized["pair_ua"] == pytest.approx(11.06, rel=1e-3)
+    assert sized["pair_w_um"] == pytest.approx(5.529, rel=1e-3)
+    assert sized["mirror_p_w_um"] == pytest.approx(5.529, rel=1e-3)
+    assert sized["output_p_w_um"] == pytest.approx(8.294, rel=1e-3)
+    assert sized["mirror_n_w_um"] == pytest.approx(55.29, rel=1e-3)

@@ -50,7 +50,7 @@ benches.
 Two commands set everything up.
 
 ```
-make          # the core's layout, then the typical tune bench: frequency against control
+make          # the core's layout, the gm/ID flow against the loop bench, the typical tune bench
 make test     # the core's layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
