@@ -103,7 +103,7 @@ The pins of ``mamvco`` are given in the next table.
    * - vctrl
      - input, gate only
      - control voltage from the PLL's loop filter, 0.4 to 1.4 V for the
-       band; any level from 0 V to VDD is safe (section 5.3)
+       band; any level from 0 V to VDD is safe (section 5.2)
    * - vref
      - input, gate only
      - swing reference, VDD - 0.4 V
@@ -160,7 +160,7 @@ high), sf and fs (1.80 V, 27 C, typical passives).
 =============================
 
 The figures in this section are from ``signoff run signoff/mamvco.toml``
-(``make test``) at the revision that added them. The benches simulate the
+(``make test``) at the revision of this datasheet. The benches simulate the
 whole VCO on transistors, with the core extracted from its layout
 (capacitance only) and ``vtoi``, the delay cells and the buffer as
 schematics with estimated wire loads. Where a bench gives several values at

@@ -63,15 +63,16 @@ transients (tune, startup, supply) once at every crossing, and is not part
 of CI.
 
 `make test` is what `.ci/run` calls after installing what it needs. It runs
-the unit tests, then the three configurations side by side, the crossings
-at a lower priority, and then prints the flow's predicted loop margins
-beside the measured ones (`make report`). It took 1335 s on 8 cores at
-the revision of the datasheet's tables. It needs `signoff`, the project's
-sign-off tool, installed on the machine, together with ngspice, Magic,
-netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure is listed in `signoff/pending`, which is the
-one list of what is not met yet.
+the unit tests, then the three configurations side by side, the crossings at
+a lower priority, and then prints the flow's predicted loop margins beside
+the measured ones (`make report`). In a fresh clone `.ci/run`, which
+installs the Python packages and then calls `make test`, took 1135 s on 8
+cores at the revision of the datasheet's tables. It needs `signoff`, the
+project's sign-off tool, installed on the machine, together with ngspice,
+Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line
+of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which
+is the one list of what is not met yet.
 
 ## 5 Repository
 
