@@ -496,8 +496,8 @@ of the two control ends.
      - 11.2
      - 12.6
 
-Every row but duty_mismatch holds at every crossing, and duty_mismatch is
-met at fs alone. The OTA's A0 is 37.5 to 41.2 dB, and 32.0 dB at the 1.4 V
+Every row but duty_mismatch and the stretch bound holds at every crossing,
+and duty_mismatch is met at fs alone. The OTA's A0 is 37.5 to 41.2 dB, and 32.0 dB at the 1.4 V
 end of ff_hot_low (loop bench), where the OTA's output NMOS keeps only
 about 90 mV above saturation (section 7).
 
