@@ -396,12 +396,14 @@ def test_clean_log_passes():
     check_log(case("model_log_clean.txt"), solver="SPARSE")
 
 
+def corner_setup(folder, header):
+    return bench.Setup({"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": case(header),
+                        "SIGNOFF_NETLIST": case("model_cells.spice"), "SIGNOFF_VDD": "1.8",
+                        "SIGNOFF_VSWING": "0.4", "SIGNOFF_VCTRL_MIN": "0.4", "SIGNOFF_VCTRL_MAX": "1.4"})
+
+
 def test_mismatch_header(tmp_path):
-    environment = {name: "1" for name in bench.ENVIRONMENT}
-    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=case("model_header.spice"),
-                       SIGNOFF_NETLIST=case("model_cells.spice"), SIGNOFF_VDD="1.8",
-                       SIGNOFF_VSWING="0.4", SIGNOFF_VCTRL_MIN="0.4", SIGNOFF_VCTRL_MAX="1.4")
-    setup = bench.Setup(environment)
+    setup = corner_setup(tmp_path, "model_header.spice")
     assert setup.points == 21
     assert setup.mid == pytest.approx(0.9)
     with open(setup.mismatch_header(bench.Runner(str(tmp_path)), 23)) as handle:
@@ -412,11 +414,7 @@ def test_mismatch_header(tmp_path):
 
 
 def test_header_without_switch_fails(tmp_path):
-    environment = {name: "1" for name in bench.ENVIRONMENT}
-    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=case("model_header_no_switch.spice"),
-                       SIGNOFF_NETLIST=case("model_cells.spice"), SIGNOFF_VDD="1.8",
-                       SIGNOFF_VSWING="0.4", SIGNOFF_VCTRL_MIN="0.4", SIGNOFF_VCTRL_MAX="1.4")
-    setup = bench.Setup(environment)
+    setup = corner_setup(tmp_path, "model_header_no_switch.spice")
     with pytest.raises(MeasureError):
         setup.mismatch_header(bench.Runner(str(tmp_path)), 23)
 
