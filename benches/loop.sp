@@ -22,7 +22,7 @@ xenable  drive    0 0 aux aux en  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Bias, core and ring
 * ------------------------------------------------------------------------------
-xbias    vdd 0 vctrl en enb vbn vfloor          vtoi
+xbias    vdd 0 vctrl en enb 0 0 0 0 vbn vfloor  vtoi
 xcore    vdd 0 vref probe vbn vfloor en vbp vlow  core
 xring    vdd 0 vbp vbn outp outn                ring
 

@@ -19,7 +19,7 @@ vctrl_vdd   drive_vdd  0  {vdd}
 rctrl_vdd   drive_vdd  ctrl_vdd  10k
 rref_vdd    refsrc     ref_vdd   5k
 xen_vdd     enable 0 0 aux aux en_vdd  sky130_fd_sc_hd__buf_2
-xvdd        vdd 0 ctrl_vdd ref_vdd en_vdd out_vdd  mamvco
+xvdd        vdd 0 ctrl_vdd ref_vdd en_vdd 0 0 0 0 out_vdd  mamvco
 xdiv_vdd    out_vdd qn_vdd 0 0 aux aux q_vdd qn_vdd  sky130_fd_sc_hd__dfxbp_1
 cload_vdd   out_vdd 0  10f
 
@@ -30,7 +30,7 @@ vctrl_max   drive_max  0  {vctrl_max}
 rctrl_max   drive_max  ctrl_max  10k
 rref_max    refsrc     ref_max   5k
 xen_max     enable 0 0 aux aux en_max  sky130_fd_sc_hd__buf_2
-xmax        vdd 0 ctrl_max ref_max en_max out_max  mamvco
+xmax        vdd 0 ctrl_max ref_max en_max 0 0 0 0 out_max  mamvco
 xdiv_max    out_max qn_max 0 0 aux aux q_max qn_max  sky130_fd_sc_hd__dfxbp_1
 cload_max   out_max 0  10f
 
@@ -41,7 +41,7 @@ vctrl_zero  drive_zero 0  0
 rctrl_zero  drive_zero ctrl_zero 10k
 rref_zero   refsrc     ref_zero  5k
 xen_zero    enable 0 0 aux aux en_zero  sky130_fd_sc_hd__buf_2
-xzero       vdd 0 ctrl_zero ref_zero en_zero out_zero  mamvco
+xzero       vdd 0 ctrl_zero ref_zero en_zero 0 0 0 0 out_zero  mamvco
 xdiv_zero   out_zero qn_zero 0 0 aux aux q_zero qn_zero  sky130_fd_sc_hd__dfxbp_1
 cload_zero  out_zero 0  10f
 

@@ -32,7 +32,7 @@ xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Device and load
 * ------------------------------------------------------------------------------
-xdut     vdd 0 vctrl vref en out  mamvco
+xdut     vdd 0 vctrl vref en 0 0 0 0 out  mamvco
 
 xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1
 cload    out 0  10f

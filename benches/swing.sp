@@ -17,7 +17,7 @@ rref     refsrc   vref   5k
 venable  drive    0  {vdd}
 xenable  drive    0 0 aux aux en  sky130_fd_sc_hd__buf_2
 
-xdut     vdd 0 vctrl vref en out  mamvco
+xdut     vdd 0 vctrl vref en 0 0 0 0 out  mamvco
 
 xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1
 cload    out 0  10f

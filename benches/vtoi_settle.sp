@@ -19,7 +19,7 @@ xenable  drive    0 0 aux aux en  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Device and gate loads
 * ------------------------------------------------------------------------------
-xdut     vdd 0 vctrl en enb vbn vfloor  vtoi
+xdut     vdd 0 vctrl en enb 0 0 0 0 vbn vfloor  vtoi
 
 * tails of the four delay cells and the replica
 * Drains sit at a fixed tail level, so each gate carries its saturated

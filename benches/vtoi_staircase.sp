@@ -37,7 +37,7 @@ xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Device and gate loads
 * ------------------------------------------------------------------------------
-xdut     vdd 0 vctrl en enb vbn vfloor  vtoi
+xdut     vdd 0 vctrl en enb 0 0 0 0 vbn vfloor  vtoi
 
 vtail    tail     0  1.0
 xtail1   tail vbn    0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16

@@ -2,7 +2,7 @@
 * vtoi.spice - control voltage to tail current with PTAT floor
 * ==============================================================================
 
-.subckt vtoi vdd vss vctrl en enb vbn vfloor
+.subckt vtoi vdd vss vctrl en enb band3 band2 band1 band0 vbn vfloor
 
 * enable inverter
 xinvp  enb    en     vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58

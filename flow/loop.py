@@ -128,7 +128,7 @@ def number(text):
 # ------------------------------------------------------------------------------
 
 # Top-level nets as in the loop bench: fb is tied to vlow here.
-TOP = [("xbias", "vtoi", ["vdd", "0", "vctrl", "en", "enb", "vbn", "vfloor"]),
+TOP = [("xbias", "vtoi", ["vdd", "0", "vctrl", "en", "enb", "0", "0", "0", "0", "vbn", "vfloor"]),
        ("xcore", "core", ["vdd", "0", "vref", "vlow", "vbn", "vfloor", "en", "vbp", "vlow"]),
        ("xring", "ring", ["vdd", "0", "vbp", "vbn", "outp", "outn"])]
 
