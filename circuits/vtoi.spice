@@ -54,7 +54,8 @@ xb5    vcn    vcn    vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2         
 * floor copies
 * xf1 sinks 1.75 times the core current from pgm. The floor then passes through
 * the summing mirror, and its standing current keeps pgm fast at the low end.
-xf1    df1    nref   vss    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
+xf1    df1    nref   sf1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
+xfs    sf1    wide   vss    vss sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=9.16   ps=18.32
 xfc    pgm    vcn    df1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
 * half the core current into the vfloor diode
 xf2    dfl    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=1           ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -73,7 +74,7 @@ xg1    pgm    vctrl  sgm    vss sky130_fd_pr__nfet_01v8     w=32    l=2     nf=8
 * drain headroom under the lvt diode, which holds the tail at VDD to 1.3 to
 * 1.6 times that at 1.4 V.
 xrg    sgm    sw     vss        sky130_fd_pr__res_high_po   w=4     l=67.5
-xg2    sw     en     vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+xg2    sw     wide   vss    vss sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 
 * low-end path
 * The follower shifts vctrl up by one lvt VSG, with its body on its source
@@ -86,7 +87,8 @@ xl2    vss    vctrl  vsh    vsh sky130_fd_pr__pfet_01v8_lvt w=16    l=1     nf=4
 xl3    pgm    vsh    sl3    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2           ad=0.145  as=0.145  pd=1.58   ps=1.58
 * 41 kOhm, 0.7 uA per 0.1 V step
 xrl    sl3    sl4    vss        sky130_fd_pr__res_high_po   w=0.35  l=45
-xl4    sl4    nref   vss    vss sky130_fd_pr__nfet_01v8     w=5     l=0.5         ad=1.45   as=1.45   pd=10.58  ps=10.58
+xl4    sl4    nref   sl5    vss sky130_fd_pr__nfet_01v8     w=5     l=0.5         ad=1.45   as=1.45   pd=10.58  ps=10.58
+xl5    sl5    wide   vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * summing mirror
 * W/L of 80 keeps VSG at 0.87 V for 117 uA at ss_cold. The diode side is
@@ -108,13 +110,163 @@ xd2    vfloor vfloor vss    vss sky130_fd_pr__nfet_01v8     w=6     l=1         
 * Standard-threshold pull-ups keep their off leakage out of the floor at
 * ff_hot, where lvt switches cost about 4 % of it.
 xo1    pref   en     vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xo2    pgm    en     vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo2    pgm    wide   vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo3    nref   enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo4    kick   enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo5    vcp    enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo6    vbn    enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo7    vfloor enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo8    vcn    enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ------------------------------------------------------------------------------
+* Band decoder
+* ------------------------------------------------------------------------------
+
+* low bits compared with 1 to 7
+xu1    band2  band1  band0  vss vss vdd vdd u1     sky130_fd_sc_hd__or3_1
+xu2    band2  band1         vss vss vdd vdd u2     sky130_fd_sc_hd__or2_1
+xu3    band1  band0  band2  vss vss vdd vdd u3     sky130_fd_sc_hd__a21o_1
+xu5    band1  band0  band2  vss vss vdd vdd u5     sky130_fd_sc_hd__o21a_1
+xu6    band2  band1         vss vss vdd vdd u6     sky130_fd_sc_hd__and2_1
+xu7    band2  band1  band0  vss vss vdd vdd u7     sky130_fd_sc_hd__and3_1
+
+* mode
+xany   band3  u1            vss vss vdd vdd any    sky130_fd_sc_hd__or2_1
+xnar   en     any           vss vss vdd vdd nar    sky130_fd_sc_hd__and2_1
+xwide  any    en            vss vss vdd vdd wide   sky130_fd_sc_hd__and2b_1
+
+* thermometer, t(j) high for codes above j
+xt1    band3  u2            vss vss vdd vdd t1     sky130_fd_sc_hd__or2_1
+xt2    band3  u3            vss vss vdd vdd t2     sky130_fd_sc_hd__or2_1
+xt3    band3  band2         vss vss vdd vdd t3     sky130_fd_sc_hd__or2_1
+xt4    band3  u5            vss vss vdd vdd t4     sky130_fd_sc_hd__or2_1
+xt5    band3  u6            vss vss vdd vdd t5     sky130_fd_sc_hd__or2_1
+xt6    band3  u7            vss vss vdd vdd t6     sky130_fd_sc_hd__or2_1
+xt7    band3                vss vss vdd vdd t7     sky130_fd_sc_hd__buf_1
+xt8    band3  u1            vss vss vdd vdd t8     sky130_fd_sc_hd__and2_1
+xt9    band3  u2            vss vss vdd vdd t9     sky130_fd_sc_hd__and2_1
+xt10   band3  u3            vss vss vdd vdd t10    sky130_fd_sc_hd__and2_1
+xt11   band3  band2         vss vss vdd vdd t11    sky130_fd_sc_hd__and2_1
+xt12   band3  u5            vss vss vdd vdd t12    sky130_fd_sc_hd__and2_1
+xt13   band3  u6            vss vss vdd vdd t13    sky130_fd_sc_hd__and2_1
+xt14   band3  u7            vss vss vdd vdd t14    sky130_fd_sc_hd__and2_1
+
+* ------------------------------------------------------------------------------
+* Narrow bands
+* ------------------------------------------------------------------------------
+
+* native transconductor
+* The native device follows vctrl with VGS of 0.0 to 0.4 V, so its source
+* stays above ground at 0.4 V and the current is linear over the whole
+* control range. Its drain sits on the cascode node sn1, near VDD, for
+* headroom at 1.4 V.
+xnt    sn1    vctrl  snt    vss sky130_fd_pr__nfet_03v3_nvt w=8     l=0.9   nf=2  ad=1.16   as=2.32   pd=9.16   ps=18.32
+* 227 kOhm at tt. L of 0.9 um, the longest the native models take, keeps the
+* slope from falling at ff_hot.
+xrn    snt    snb    vss        sky130_fd_pr__res_high_po   w=0.35  l=249
+xns    snb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* offset current I0, CTAT part
+* xcb feeds xcm an eighth of the core current, so xcm sits in weak inversion
+* and its VGS falls steeply from ss_cold to ff_hot. xct forces that VGS
+* across xrc, 169 kOhm at tt.
+xcb    dcm    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1           ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcm    dcm    gcm    vss    vss sky130_fd_pr__nfet_01v8     w=16    l=1     nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+xct    pg1    dcm    gcm    vss sky130_fd_pr__nfet_01v8     w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
+xrc    gcm    scb    vss        sky130_fd_pr__res_high_po   w=0.35  l=185
+xcw    scb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcz    dcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* offset current I0, PTAT part
+* The PTAT copy is taken off I0 rather than added, which steepens its fall
+* from ss_cold to ff_hot. The native device's source sits closer to vctrl at
+* ff_hot, so I0 must fall there to keep the band centred on 0.9 V.
+xpt    pg1    pref   spt    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=2           ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpts   spt    narb   vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* cascode bias of the band mirror
+* xga runs at a higher current density than xp1c, so sn1 sits about the
+* difference of their overdrives, 0.3 V, below VDD. vcp would put sn1 lower
+* at ff_hot, where the native device needs it most.
+xga    vgc    vgc    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4           ad=0.12   as=0.12   pd=1.42   ps=1.42
+xgs    vgc    nref   sgs    vss sky130_fd_pr__nfet_01v8     w=0.5   l=0.5         ad=0.145  as=0.145  pd=1.58   ps=1.58
+xgw    sgs    nar    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* band mirror
+* The input carries I0 plus the native current, about 6 uA at mid control, and
+* the 40 um base group gives band 1 its 22 uA tail at tt.
+xp1    sn1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.6  l=1     nf=2  ad=1.68   as=3.36   pd=13.18  ps=26.36
+xp1c   pg1    vgc    sn1    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* band fingers
+* Each group's cascode gate goes to vcp when it is on and to VDD when it is
+* off, so no switch carries the tail current. The groups grow by 10 % of
+* the total each, which steps the frequency by about 8 %.
+xk0    sk0    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=40.0  l=1     nf=10 ad=5.8    as=5.8    pd=45.8   ps=45.8
+xkc0   vbn    ck0    sk0    vdd sky130_fd_pr__pfet_01v8_lvt w=40.0  l=0.5   nf=10 ad=5.8    as=5.8    pd=45.8   ps=45.8
+xkn0   ck0    nar    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp0   ck0    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk1    sk1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.0   l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkc1   vbn    ck1    sk1    vdd sky130_fd_pr__pfet_01v8_lvt w=4.0   l=0.5   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkn1   ck1    t1     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp1   ck1    t1     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk2    sk2    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.4   l=1     nf=2  ad=0.638  as=0.638  pd=5.56   ps=5.56
+xkc2   vbn    ck2    sk2    vdd sky130_fd_pr__pfet_01v8_lvt w=4.4   l=0.5   nf=2  ad=0.638  as=0.638  pd=5.56   ps=5.56
+xkn2   ck2    t2     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp2   ck2    t2     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk3    sk3    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.84  l=1     nf=2  ad=0.702  as=0.702  pd=6.0    ps=6.0
+xkc3   vbn    ck3    sk3    vdd sky130_fd_pr__pfet_01v8_lvt w=4.84  l=0.5   nf=2  ad=0.702  as=0.702  pd=6.0    ps=6.0
+xkn3   ck3    t3     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp3   ck3    t3     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk4    sk4    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.32  l=1     nf=2  ad=0.771  as=0.771  pd=6.48   ps=6.48
+xkc4   vbn    ck4    sk4    vdd sky130_fd_pr__pfet_01v8_lvt w=5.32  l=0.5   nf=2  ad=0.771  as=0.771  pd=6.48   ps=6.48
+xkn4   ck4    t4     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp4   ck4    t4     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk5    sk5    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.86  l=1     nf=2  ad=0.85   as=0.85   pd=7.02   ps=7.02
+xkc5   vbn    ck5    sk5    vdd sky130_fd_pr__pfet_01v8_lvt w=5.86  l=0.5   nf=2  ad=0.85   as=0.85   pd=7.02   ps=7.02
+xkn5   ck5    t5     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp5   ck5    t5     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk6    sk6    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.44  l=1     nf=2  ad=0.934  as=0.934  pd=7.6    ps=7.6
+xkc6   vbn    ck6    sk6    vdd sky130_fd_pr__pfet_01v8_lvt w=6.44  l=0.5   nf=2  ad=0.934  as=0.934  pd=7.6    ps=7.6
+xkn6   ck6    t6     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp6   ck6    t6     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk7    sk7    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.09  l=1     nf=2  ad=1.028  as=1.028  pd=8.25   ps=8.25
+xkc7   vbn    ck7    sk7    vdd sky130_fd_pr__pfet_01v8_lvt w=7.09  l=0.5   nf=2  ad=1.028  as=1.028  pd=8.25   ps=8.25
+xkn7   ck7    t7     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp7   ck7    t7     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk8    sk8    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.79  l=1     nf=2  ad=1.13   as=1.13   pd=8.95   ps=8.95
+xkc8   vbn    ck8    sk8    vdd sky130_fd_pr__pfet_01v8_lvt w=7.79  l=0.5   nf=2  ad=1.13   as=1.13   pd=8.95   ps=8.95
+xkn8   ck8    t8     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp8   ck8    t8     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk9    sk9    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8.57  l=1     nf=3  ad=1.243  as=1.243  pd=10.31  ps=10.31
+xkc9   vbn    ck9    sk9    vdd sky130_fd_pr__pfet_01v8_lvt w=8.57  l=0.5   nf=3  ad=1.243  as=1.243  pd=10.31  ps=10.31
+xkn9   ck9    t9     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp9   ck9    t9     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk10   sk10   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=9.43  l=1     nf=3  ad=1.367  as=1.367  pd=11.17  ps=11.17
+xkc10  vbn    ck10   sk10   vdd sky130_fd_pr__pfet_01v8_lvt w=9.43  l=0.5   nf=3  ad=1.367  as=1.367  pd=11.17  ps=11.17
+xkn10  ck10   t10    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp10  ck10   t10    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk11   sk11   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=10.37 l=1     nf=3  ad=1.504  as=1.504  pd=12.11  ps=12.11
+xkc11  vbn    ck11   sk11   vdd sky130_fd_pr__pfet_01v8_lvt w=10.37 l=0.5   nf=3  ad=1.504  as=1.504  pd=12.11  ps=12.11
+xkn11  ck11   t11    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp11  ck11   t11    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk12   sk12   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.41 l=1     nf=3  ad=1.654  as=1.654  pd=13.15  ps=13.15
+xkc12  vbn    ck12   sk12   vdd sky130_fd_pr__pfet_01v8_lvt w=11.41 l=0.5   nf=3  ad=1.654  as=1.654  pd=13.15  ps=13.15
+xkn12  ck12   t12    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp12  ck12   t12    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk13   sk13   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=12.55 l=1     nf=4  ad=1.82   as=1.82   pd=14.87  ps=14.87
+xkc13  vbn    ck13   sk13   vdd sky130_fd_pr__pfet_01v8_lvt w=12.55 l=0.5   nf=4  ad=1.82   as=1.82   pd=14.87  ps=14.87
+xkn13  ck13   t13    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp13  ck13   t13    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xk14   sk14   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=13.81 l=1     nf=4  ad=2.002  as=2.002  pd=16.13  ps=16.13
+xkc14  vbn    ck14   sk14   vdd sky130_fd_pr__pfet_01v8_lvt w=13.81 l=0.5   nf=4  ad=2.002  as=2.002  pd=16.13  ps=16.13
+xkn14  ck14   t14    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkp14  ck14   t14    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* narrow off
+xnb    narb   nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xpb    narb   nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xo9    pg1    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * estimated wire load
 cw1    vbn    vss    20f
