@@ -54,9 +54,8 @@ xb5    vcn    vcn    vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2         
 * floor copies
 * xf1 sinks 1.75 times the core current from pgm. The floor then passes through
 * the summing mirror, and its standing current keeps pgm fast at the low end.
-xf1    df1    nref   sf1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
-xfs    sf1    wide   vss    vss sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=9.16   ps=18.32
-xfc    pgm    vcn    df1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
+xf1    df1    nref   vss    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
+xfc    pgm    vcw    df1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
 * half the core current into the vfloor diode
 xf2    dfl    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=1           ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
@@ -87,8 +86,7 @@ xl2    vss    vctrl  vsh    vsh sky130_fd_pr__pfet_01v8_lvt w=16    l=1     nf=4
 xl3    pgm    vsh    sl3    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2           ad=0.145  as=0.145  pd=1.58   ps=1.58
 * 41 kOhm, 0.7 uA per 0.1 V step
 xrl    sl3    sl4    vss        sky130_fd_pr__res_high_po   w=0.35  l=45
-xl4    sl4    nref   sl5    vss sky130_fd_pr__nfet_01v8     w=5     l=0.5         ad=1.45   as=1.45   pd=10.58  ps=10.58
-xl5    sl5    wide   vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xl4    sl4    nref   vss    vss sky130_fd_pr__nfet_01v8     w=5     l=0.5         ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * summing mirror
 * W/L of 80 keeps VSG at 0.87 V for 117 uA at ss_cold. The diode side is
@@ -262,6 +260,13 @@ xk14   sk14   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=13.81 l=1     nf=4
 xkc14  vbn    ck14   sk14   vdd sky130_fd_pr__pfet_01v8_lvt w=13.81 l=0.5   nf=4  ad=2.002  as=2.002  pd=16.13  ps=16.13
 xkn14  ck14   t14    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp14  ck14   t14    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* wide path off
+* The floor copy and the low-end path are turned off at gates, not by
+* switches in series, so that code 0 keeps its currents exactly.
+xfw    vcw    wide   vcn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xfz    vcw    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xlz    vsh    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * narrow off
 xnb    narb   nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42

@@ -35,12 +35,14 @@ The blocks and the signals between them are shown below.
 
 .. code-block:: text
 
-                 +-----------+  vbn   +------------------------+  outp/outn  +--------+
+    band[3:0] <--- band_cal (band register and calibration, to come)
+        |
+        v        +-----------+  vbn   +------------------------+  outp/outn  +--------+
     vctrl ------>|   vtoi    |------->| ring (4 x delay_cell)  |------------>| buffer |----> out
     en --------->| V-to-I,   |---+    +------------------------+             +--------+
                  | PTAT floor|   |                ^ vbp                           ^ en
-                 +-----------+   | vbn, vfloor    |
-                                 v                |
+                 | band DAC  |   | vbn, vfloor    |
+                 +-----------+   v                |
                  +------------------------------------------+
     vref ------->| core: ota (+ fb = vlow, - vref), replica, |
                  | Cc and nulling resistor from vbp to vlow  |
@@ -63,10 +65,12 @@ listed in the next table.
      - vdd vss vbp vbn outp outn
      - four delay cells with one crossed link
    * - ``vtoi``
-     - vdd vss vctrl en enb vbn vfloor
-     - degenerated transconductor with a follower path for the low end,
-       PTAT floor with static start-up, lvt mirror into the ``vbn`` diode of
-       one tail's geometry, ``vfloor``, enable inverter
+     - vdd vss vctrl en enb band3 band2 band1 band0 vbn vfloor
+     - code 0: degenerated transconductor with a follower path for the low
+       end, PTAT floor with static start-up, lvt mirror into the ``vbn``
+       diode of one tail's geometry; codes 1 to 15: native transconductor,
+       offset current I0 and the band mirror's thermometer groups, with the
+       band decoder in kit cells; ``vfloor``, enable inverter
    * - ``replica``
      - vdd vss vbp vbn vlow
      - one half of a delay cell with its input at VDD
@@ -82,7 +86,7 @@ listed in the next table.
      - vdd vss inp inn en out
      - differential to CMOS, output low when disabled
    * - ``mamvco``
-     - vdd vss vctrl vref en out
+     - vdd vss vctrl vref en band3 band2 band1 band0 out
      - top level
 
 3. Pins
@@ -111,6 +115,10 @@ The pins of ``mamvco`` are given in the next table.
      - input, CMOS
      - high runs the VCO; low turns every tail off, pulls ``vbp`` to VDD
        and holds ``out`` low
+   * - band3 to band0
+     - input, CMOS
+     - band code, 0 or VDD; 0000 is the wide mode, codes 1 to 15 the narrow
+       bands (section 12)
    * - out
      - output, CMOS
      - rail-to-rail clock for the divider's first flip-flop

@@ -659,3 +659,99 @@ after enable and settles with a time constant of about 20 ns. Two
 consecutive 50 ns windows differed by 1.95 %, and the first check refused
 the run. The run now must change by less than 0.5 % between the two halves
 of its last 50 ns, which it does by 0.19 %.
+
+9. Narrow bands
+===============
+
+The figures of 9.1 to 9.4 come from trial decks run through ``signoff sim``
+at the corner named, outside the project's benches: ``vtoi`` alone with its
+band pins at DC and a copy of one tail on ``vbn``, and the ring with the
+extracted core fed an ideal tail current. The band frequencies in them are
+estimates, the tail current mapped through the ring's measured frequency
+against tail current at the same corner and temperature. The benches'
+own figures are in the datasheet.
+
+9.1 Band ratio and temperature drift pull I0 apart
+--------------------------------------------------
+
+The ring at a fixed tail current of 70 uA runs at 1.084, 1.001 and
+0.931 GHz at -40, 27 and 100 C at tt, and its frequency goes as about the
+0.8th power of the tail current at every corner. A flat band frequency
+therefore needs the mid-control current to rise about 21 % over the
+temperature range. The band rows hold a narrower quantity, the relative
+slope s of the tail current against control at 0.9 V, which must lie
+between about 0.52 and 0.55 per volt for f(0.4 V)/f(0.9 V) to stay at most
+0.80, f(1.4 V)/f(0.9 V) at least 1.20 and the relative Kvco at most 0.45.
+With I0 and the transconductor on the same kind of resistor, s depends on
+voltages alone, so the same s at ss_cold (-40 C) and at ff_hot (100 C)
+makes the mid-control current follow the slope's own temperature
+coefficient, that of 1/R. res_high_po rises 7 % from -40 to 100 C, and so
+does every other poly and diffusion resistor of the kit in ngspice (13 % for
+res_generic_po, 22 % for res_generic_nd; res_xhigh_po has no temperature
+coefficient there). I0 weighted towards the PTAT core, as planned, leaves s
+spread by about 30 % between ss_cold and ff_hot. The circuit therefore takes
+I0 for the band rows, and the drift row is missed (9.5).
+
+9.2 Weak-inversion gain stage defeated by DIBL
+----------------------------------------------
+
+The first circuit put a PMOS pair in weak inversion (W 80 um, L 0.5 um)
+between I0 plus the native current and the band mirror, with a gate offset
+meant to give the current a gain of exp(-dV/(n Ut)), which rises with
+temperature. The input device sat at a drain-source voltage of 0.14 V at
+ff_hot against about 0.3 V for its copy, and drain-induced barrier lowering
+in weak inversion doubled the copy's current (65.7 uA for band 1 at ff_hot
+against 34.4 uA at tt). The stage was dropped, and I0 and the native
+current feed the band mirror directly.
+
+9.3 Native slope low at ff_hot
+------------------------------
+
+With the native device at L 0.6 um the tail current's slope against control
+at ff_hot was 20 % below that at ss_cold in voltage terms, and the relative
+Kvco spread from 0.285 (ff_hot) to 0.382 (ss_cold). The drain-source
+voltage of the native device falls from about 1.1 V to 0.2 V over the control
+range, and barrier lowering at L 0.6 um took part of its source's travel.
+At L 0.9 um, the longest that the kit's native models take, the Kvco spread
+narrowed to 0.369 to 0.440.
+
+9.4 CTAT current near the zero-TC point
+---------------------------------------
+
+The CTAT part of I0 first came from a W 2 um, L 1 um NMOS fed a quarter of
+the core current, close to its zero temperature coefficient point. Its VGS
+moved by only 56 mV from ss_cold to ff_hot, so I0 barely fell at ff_hot, where
+the native device's source sits nearest to ``vctrl``. The device is now
+W 16 um, L 1 um fed an eighth of the core current, in weak inversion, and a
+PTAT copy is taken off I0 rather than added to it. The trial then read
+f(0.4 V)/f(0.9 V) of 0.771 to 0.796, f(1.4 V)/f(0.9 V) of 1.191 to 1.217 and
+a relative Kvco of 0.395 to 0.445 over codes 1, 8 and 15 at the three
+corners.
+
+9.5 Drift over temperature
+--------------------------
+
+The three circuits of 9.2 to 9.4 drift as follows at tt over -40, 27 and
+100 C at 0.9 V, estimated as above. The weak-inversion stage of 9.2 gave
+10 to 21 % over codes 1, 8 and 15, but with its gain set by barrier
+lowering and a Kvco of 0.22 to 0.23 at ff_hot. The CTAT current near its zero-TC
+point with a PTAT share added (9.4, first circuit) gave 13 to 15 %. The
+present circuit gives 22 to 24 %, because I0 now falls with temperature.
+Each is beyond the 10 % of the drift row, which stays on the pending list.
+A temperature-dependent gain common to I0 and the native current, which
+leaves s unchanged, is the remaining way to meet it.
+
+9.6 Code 0 moved by the wide path's switches
+--------------------------------------------
+
+The first narrow-band circuit turned the floor copy and the low-end path
+off with switches in series with their sources. Their resistance degenerated
+the copies, and code 0 lost 2.5 % of its frequency at 0.4 V at tt (band_low
+0.332 to 0.324 GHz) and 0.9 % at 0.9 V. Both paths are now turned off at
+gates (the floor copy's cascode gate and the follower's output), and tune,
+supply and loop at tt read as before the band was added (``signoff sim
+signoff/mamvco.toml tune supply loop swing --corner tt``, schematic vtoi
+with the extracted core): f_mid 0.794 GHz, band_low 0.332 GHz, band_high
+1.469 GHz, supply shift 2.49 to 2.94 %, phase margin 69.6 and 93.0 deg. The
+swing bench's mismatch samples draw differently once ``vtoi`` holds more
+devices, so its range moved from -8.3 to 11.9 mV to -8.2 to 9.0 mV at tt.

@@ -279,7 +279,109 @@ which simulate the extracted core.
      - Closed. settle reads at most 0.60 % at ss_cold, 0.4 V, and at most
        0.29 % at the crossings.
 
-3. Checked and found sound
+3. Third review
+===============
+
+The switched band and the supply-noise injection bench were added to the
+plan and read by a reviewer who had the specification, the plan and the
+measured figures of the wide mode. Findings 27 to 29 came from trial runs on
+the wide-mode circuit. The table below gives findings 22 to 29 in the same
+form as the earlier tables. Findings 25 to 28 belong to the supply-noise
+bench and the drawn delay cell, which are not built yet, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 34 28 15 10
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 22
+     - serious
+     - A narrow band that scales the wide mode's curved control current
+       puts 0.9 V at 38 to 42 % of the band's span and reaches only 16 to
+       17 % below mid control.
+     - A native transconductor of its own, linear from 0.4 to 1.4 V, on the
+       same resistor type as I0; range rows at least 20 % below and above
+       mid control in every band.
+     - bands bench, rows band_below, band_above and band_kvco, every code
+       at the three corners (CI); ``make bands`` at every control step and
+       crossing.
+     - Covered. The figures at the three corners are in section 12 of the
+       datasheet, with the rows still missed on the pending list.
+   * - 23
+     - serious
+     - With three band bits a union row written at 1.4 V can be met while
+       band 7's mid-control frequency sits at 0.84 GHz, so a PLL at 1.0 GHz
+       ends the calibration with ``error`` set.
+     - Four band bits, fifteen bands stepped by a thermometer of mirror
+       groups; union rows at mid control.
+     - bands bench, rows band_union_low, band_union_high and band_step
+       (CI); the logic bench and ``make calibrate`` once ``band_cal`` is
+       built.
+     - Open. The union and step rows are run (datasheet section 12); the
+       logic bench and the calibration on the whole circuit are not built
+       yet.
+   * - 24
+     - serious
+     - A bands deck stepping every code and control in one transient takes
+       about 4.3 us a corner, and CI would grow from 19 to about 40 minutes.
+     - One code a run from an operating point, codes side by side as
+       separate runs; drift on codes 1, 8 and 15 only; full sweeps in
+       ``make bands``.
+     - CI wall time and each bench's time, printed by ``.ci/run``.
+     - Covered. The bench times are in section 10 of the datasheet.
+   * - 25
+     - serious
+     - A supply sensitivity of 0.5 %/% gives 2.4 ps of period jitter for
+       10 mV rms at 1.0 GHz, and a held ``trrandom`` staircase puts 23 % of
+       its power above 500 MHz.
+     - Target 0.4 %/% at 10, 50, 200 and 500 MHz, code 0 and code 8, noise
+       through a first-order 500 MHz low-pass measured at the VDD pin.
+     - supply_noise bench, every corner.
+     - Open. The bench is not built yet.
+   * - 26
+     - serious
+     - Drawing the delay cell removes its estimated wire load while the ring
+       carries none between cells, so band_low at ff_hot reaches 0.52 to
+       0.56 GHz.
+     - Wiring between the cells estimated in ``ring.spice`` from the drawn
+       cell's pin positions, tune at ss_cold and ff_hot before the drawn
+       cell replaces the schematic.
+     - tune bench with the drawn delay cell.
+     - Open. The delay cell is not drawn yet.
+   * - 27
+     - serious
+     - With the swing reference's source held to ground a supply sine moves
+       the swing drop, and the run reads 2.6 to 3.9 %/%.
+     - The bench's reference source hangs from the VDD pin.
+     - supply_noise bench.
+     - Open. The bench is not built yet.
+   * - 28
+     - serious
+     - With the reference tracking, the wide mode reads 0.64 to 2.0 %/%
+       from 50 to 500 MHz against 0.4 %/%.
+     - ``vbp`` decoupled to VDD, loop_pm kept.
+     - supply_noise, loop and loop_narrow benches.
+     - Open. The repair is not made yet.
+   * - 29
+     - serious
+     - The ring falls about 15 % from -40 to 100 C at a fixed tail current,
+       so a band on a temperature-flat I0 drifts beyond 10 %.
+     - I0 weighted from the PTAT core and a CTAT current for a flat
+       frequency.
+     - band_temp bench, row band_drift (CI).
+     - Open. The fix in the plan breaks the band rows: with I0 and the
+       transconductor on one resistor type the band's shape fixes the
+       mid-control current's temperature coefficient to that of 1/R, and
+       every resistor of the kit rises with temperature (design notes 9.1).
+       The drift row is missed, with its attempts in design notes 9.2 to
+       9.5, and is on the pending list.
+
+4. Checked and found sound
 ==========================
 
 The first reviewers found no fault in the loop's sign and its single
@@ -288,4 +390,6 @@ power budget, and the delay-cell pair offset. The second review found the
 Miller zero in the left half-plane with the nulling resistor then in place,
 the ring pair and tail in saturation at ss_cold up to 300 uA, about 0.45 V
 across the OTA pair at ss_cold, one loop equilibrium from enable, and Tian's
-injection at ``fb`` exact with an extracted core.
+injection at ``fb`` exact with an extracted core. The third review found
+the logic's timing at 300 MHz at the slow library, the counter width, and
+the narrow-band tail currents inside 14 to 141 uA sound.
