@@ -8,7 +8,7 @@ BACKGROUND := signoff/crossings.toml
 CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 JOBS       ?= 4
 
-.PHONY: all layout picture curves tune flow model test unit signoff report crossings clean
+.PHONY: all layout picture curves tune flow model band-table test unit signoff report crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -29,10 +29,15 @@ flow: layout
 	$(PYTHON) -m flow.report build/flow
 
 # The model's figures at the three corners, two runs at a time. Each corner's
-# f against control and start-up tables are model_frequency.csv and
-# model_startup.csv in its run folder under build/model.
+# f against control, start-up and band tables are model_frequency.csv,
+# model_startup.csv and model_bands.csv in its run folder under build/model.
 model: layout
 	signoff sim signoff/mamvco.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model
+
+# The band logic's bench reads every code's frequency against control at the
+# three corners from logic/band_table.txt, which is committed.
+band-table: model
+	$(PYTHON) -m model.table build/model logic/band_table.txt
 
 # ------------------------------------------------------------------------------
 # Layout

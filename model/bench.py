@@ -7,9 +7,12 @@ import os
 import subprocess
 import time
 
+import numpy as np
+
 from model import decks
 from model.equations import (ModelError, charge_delay, delay_sigma, error_pct, frequency, gain_db,
-                             mean_delay, period, period_jitter, swing_error, systematic_error)
+                             mean_delay, period, period_jitter, relative_gain, swing_error,
+                             systematic_error)
 from model.measure import (OutsideRange, between, cell_devices, check_log, delay_at, edge_slope,
                            integrated_noise, level_crossing, mean_current, offset_sigma, read_all_values,
                            read_values, settled_frequency, silent_devices, stage_delay, startup_curve)
@@ -22,6 +25,18 @@ from waves import MeasureError, crossings, read_table, worst
 SWEEP_STEP       = 0.05      # V of control between bias points
 CHAIN_EVERY      = 2         # bias points per chain point
 TAIL_MIN_UA      = 10        # below this the bias is taken as dead
+
+# bands
+CODES            = range(16)
+TABLE_STEP       = 0.1       # V of control between the band table's points
+BAND_CHECKED     = 8         # code run on transistors at mid control
+BAND_FIGURES     = (1, 8, 15)
+# A narrow band may reach beyond the wide mode's currents at one corner, so
+# its lowest and highest currents get chain points of their own. Within
+# EXTEND_NEAR of the wide chains' ends the end segment serves, and beyond
+# EXTEND_FAR times them the current is refused rather than characterised.
+EXTEND_NEAR      = 0.02
+EXTEND_FAR       = 1.5
 
 # chains
 NODE_GUESS       = 30e-15    # F, a typical node with wiring, for the first period only
@@ -55,6 +70,8 @@ WHOLE_STOP       = 250e-9
 WHOLE_STEP       = 10e-12
 WINDOW           = 50e-9
 SETTLED_PCT      = 0.5       # largest change between the halves of the window
+BAND_STOP        = 100e-9
+RING_START       = (0.2, 0.5)  # V below VDD, the ring's outputs at the band run's start
 
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VSWING",
                "SIGNOFF_VCTRL_MIN", "SIGNOFF_VCTRL_MAX"]
@@ -117,6 +134,8 @@ class Setup:
                 raise MeasureError(f"no file {path}")
         self.mid = (self.low + self.high) / 2
         self.points = int(round((self.high - self.low) / SWEEP_STEP)) + 1
+        steps = int(round((self.high - self.low) / TABLE_STEP)) + 1
+        self.controls = [self.low + k * TABLE_STEP for k in range(steps)]
 
     def balanced_node(self):
         """The OTA's mirror diode, named as the extraction or the schematic names it."""
@@ -149,15 +168,13 @@ class Setup:
 # Bias and loop
 # ------------------------------------------------------------------------------
 
-def run_bias(setup, runner):
-    runner.run("bias", decks.bias(setup.header, setup.netlist, setup.low, setup.high, SWEEP_STEP,
-                                  "bias.txt"))
+def read_sweep(path, points):
     names = ["v-sweep", "i(esense)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vlow)", "v(vref)",
              "v(xdut.xring.s2p)"]
-    table = read_table(runner.path("bias.txt"), names, least=setup.points)
-    if len(table["v-sweep"]) != setup.points:
-        raise MeasureError(f"bias sweep has {len(table['v-sweep'])} points, expected {setup.points}")
-    sweep = {
+    table = read_table(path, names, least=points)
+    if len(table["v-sweep"]) != points:
+        raise MeasureError(f"{path}: {len(table['v-sweep'])} points, expected {points}")
+    return {
         "control": table["v-sweep"],
         "tail": -table["i(esense)"],
         "vbn": table["v(xdut.vbn)"],
@@ -165,10 +182,24 @@ def run_bias(setup, runner):
         "vlow": table["v(xdut.vlow)"],
         "balanced": table["v(xdut.xring.s2p)"],
     }
-    for control, tail in zip(sweep["control"], sweep["tail"]):
+
+
+def run_bias(setup, runner):
+    """Tail current and loop levels against control in every band code.
+
+    The wide mode is swept in SWEEP_STEP for the chains and the narrow bands
+    in TABLE_STEP. A dead bias in the wide mode ends the bench; in a narrow
+    band it refuses that band's figures alone."""
+    sweeps = [(code, SWEEP_STEP if code == 0 else TABLE_STEP, f"bias_{code:02d}.txt") for code in CODES]
+    runner.run("bias", decks.bias(setup.header, setup.netlist, setup.vdd, setup.low, setup.high, sweeps))
+    found = {}
+    for code, step, output in sweeps:
+        points = setup.points if code == 0 else len(setup.controls)
+        found[code] = read_sweep(runner.path(output), points)
+    for control, tail in zip(found[0]["control"], found[0]["tail"]):
         if tail * 1e6 < TAIL_MIN_UA:
             raise MeasureError(f"tail {tail * 1e6:.2f} uA at {control:.2f} V, bias dead")
-    return sweep
+    return found
 
 
 def run_loop(setup, runner):
@@ -280,12 +311,39 @@ def secant(tried):
     return length - miss * (length - before) / (miss - missed)
 
 
+def bias_point(sweep, index, code=0):
+    return {"control": sweep["control"][index], "nbias": sweep["vbn"][index], "pbias": sweep["vbp"][index],
+            "low": sweep["vlow"][index], "tail": sweep["tail"][index], "code": code}
+
+
 def chain_points(sweep):
     """Every CHAIN_EVERY-th bias point, both ends always among them."""
     last = len(sweep["control"]) - 1
     chosen = sorted(set(range(0, last + 1, CHAIN_EVERY)) | {last})
-    return [{"control": sweep["control"][k], "nbias": sweep["vbn"][k], "pbias": sweep["vbp"][k],
-             "low": sweep["vlow"][k], "tail": sweep["tail"][k]} for k in chosen]
+    return [bias_point(sweep, k) for k in chosen]
+
+
+def band_points(sweeps, points):
+    """The narrow bands' lowest and highest bias points, where they lie beyond
+    the wide chains' currents by more than EXTEND_NEAR and less than EXTEND_FAR."""
+    low, high = points[0]["tail"], points[-1]["tail"]
+    below, above = [], []
+    for code, sweep in sweeps.items():
+        if code == 0:
+            continue
+        for index, tail in enumerate(sweep["tail"]):
+            if tail * 1e6 < TAIL_MIN_UA:
+                continue
+            if low / EXTEND_FAR <= tail < low * (1 - EXTEND_NEAR):
+                below.append(bias_point(sweep, index, code))
+            elif high * (1 + EXTEND_NEAR) < tail <= high * EXTEND_FAR:
+                above.append(bias_point(sweep, index, code))
+    extra = []
+    if below:
+        extra.append(min(below, key=lambda point: point["tail"]))
+    if above:
+        extra.append(max(above, key=lambda point: point["tail"]))
+    return extra
 
 
 def model_frequency(tail, chains):
@@ -295,14 +353,43 @@ def model_frequency(tail, chains):
 
 
 def model_curve(sweep, chains):
-    """f against control, None where the V-to-I's current is beyond the chains'."""
+    """f against control, None where the V-to-I's current is dead or beyond the chains'."""
     curve = []
     for tail in sweep["tail"]:
         try:
-            curve.append(model_frequency(tail, chains))
+            curve.append(model_frequency(tail, chains) if tail * 1e6 >= TAIL_MIN_UA else None)
         except OutsideRange:
             curve.append(None)
     return curve
+
+
+def mid_frequency(setup, sweep, chains):
+    """Tail current and the model's f at mid control; OutsideRange where the
+    current is dead or beyond the chains'."""
+    tail = between(setup.mid, sweep["control"], sweep["tail"])
+    if tail * 1e6 < TAIL_MIN_UA:
+        raise OutsideRange(f"tail {tail * 1e6:.2f} uA at {setup.mid:.2f} V, bias dead")
+    return tail, model_frequency(tail, chains)
+
+
+def at_steps(sweep, controls, tolerance=1e-6):
+    """The sweep's rows at the given controls, each of which it must hold."""
+    rows = []
+    for control in controls:
+        index = np.nonzero(np.abs(np.asarray(sweep["control"]) - control) <= tolerance)[0]
+        if len(index) != 1:
+            raise MeasureError(f"the sweep holds {len(index)} points at {control:.3f} V")
+        rows.append(int(index[0]))
+    return {key: np.asarray(values)[rows] for key, values in sweep.items()}
+
+
+def band_curves(sweeps, controls, chains):
+    """{code: (sweep at the controls, f at each, None where refused)}."""
+    curves = {}
+    for code, sweep in sweeps.items():
+        picked = at_steps(sweep, controls)
+        curves[code] = (picked, model_curve(picked, chains))
+    return curves
 
 
 # ------------------------------------------------------------------------------
@@ -356,23 +443,39 @@ def run_jitter(setup, runner, sweep, points, chains):
 # Whole circuit
 # ------------------------------------------------------------------------------
 
+def settled_run(path, stop, level, names=("v(out)",)):
+    """The run's wave, and its frequency over the last WINDOW, which must have settled."""
+    wave = read_table(path, ["time", *names])
+    moment = wave["time"]
+    if moment[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {moment[-1] * 1e9:.1f} ns")
+    last, change = settled_frequency(moment, wave["v(out)"], level, WINDOW)
+    if abs(change) > SETTLED_PCT:
+        raise MeasureError(f"{path}: frequency still moves {change:.3f} % between the halves of the "
+                           f"last {WINDOW * 1e9:.0f} ns")
+    return wave, last, change
+
+
 def run_whole(setup, runner):
     runner.run("whole", decks.whole(setup.header, setup.netlist, setup.mid, ENABLE_AT, ENABLE_EDGE,
                                     WHOLE_STOP, WHOLE_STEP, "whole.txt"))
-    wave = read_table(runner.path("whole.txt"), ["time", "v(out)", "v(en)"])
-    moment = wave["time"]
-    if moment[-1] < WHOLE_STOP * (1 - 1e-6):
-        raise MeasureError(f"whole circuit run ends at {moment[-1] * 1e9:.1f} ns")
     level = setup.vdd / 2
-    enable = crossings(moment, wave["v(en)"], level, "rise")
+    wave, last, change = settled_run(runner.path("whole.txt"), WHOLE_STOP, level, ("v(out)", "v(en)"))
+    enable = crossings(wave["time"], wave["v(en)"], level, "rise")
     if len(enable) != 1:
         raise MeasureError(f"{len(enable)} enable edges")
-    last, change = settled_frequency(moment, wave["v(out)"], level, WINDOW)
-    if abs(change) > SETTLED_PCT:
-        raise MeasureError(f"frequency still moves {change:.3f} % between the halves of the last "
-                           f"{WINDOW * 1e9:.0f} ns")
     return {"frequency": last, "change": change,
-            "startup": startup_curve(moment, wave["v(out)"], level, enable[0])}
+            "startup": startup_curve(wave["time"], wave["v(out)"], level, enable[0])}
+
+
+def run_whole_band(setup, runner, code):
+    """The whole circuit in a narrow band at mid control, from its operating point."""
+    name = f"whole_{code:02d}"
+    start = (setup.vdd - RING_START[0], setup.vdd - RING_START[1])
+    runner.run(name, decks.whole_band(setup.header, setup.netlist, code, setup.mid, start, BAND_STOP,
+                                      WHOLE_STEP, f"{name}.txt"))
+    _, last, change = settled_run(runner.path(f"{name}.txt"), BAND_STOP, setup.vdd / 2)
+    return {"frequency": last, "change": change}
 
 
 # ------------------------------------------------------------------------------
@@ -380,11 +483,12 @@ def run_whole(setup, runner):
 # ------------------------------------------------------------------------------
 
 def write_csv(path, header, rows):
+    """Rows of numbers; None, a figure the model refused, is left empty."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(header)
         for row in rows:
-            writer.writerow([f"{value:.6g}" for value in row])
+            writer.writerow(["" if value is None else f"{value:.6g}" for value in row])
 
 
 # ------------------------------------------------------------------------------
@@ -393,7 +497,8 @@ def write_csv(path, header, rows):
 
 def report(points, chains, sweep, curve):
     for point, result in zip(points, chains):
-        print(f"chain at {point['control']:.2f} V: V-to-I {point['tail'] * 1e6:.2f} uA, chain tail "
+        where = f"code {point['code']}, " if point["code"] else ""
+        print(f"chain at {where}{point['control']:.2f} V: V-to-I {point['tail'] * 1e6:.2f} uA, chain tail "
               f"{result['tail'] * 1e6:.2f} uA, delay {result['plain'] * 1e12:.2f} ps, with buffer "
               f"{result['loaded'] * 1e12:.2f} ps, driven at {result['period'] * 1e9:.4f} ns after "
               f"{result['passes']} passes (last {100 * result['change']:+.3f} %)")
@@ -402,21 +507,55 @@ def report(points, chains, sweep, curve):
         print(f"control {control:.2f} V: tail {tail * 1e6:.2f} uA, vbp {bias:.4f} V, model {model}")
 
 
+def report_bands(bands, controls, mid, chains):
+    """Each code's f against control, then its range, gain and step at mid control."""
+    middle = int(np.argmin(np.abs(np.asarray(controls) - mid)))
+    span = controls[-1] - controls[0]
+    print("band f (GHz) at control " + " ".join(f"{control:6.2f}" for control in controls) + " V")
+    for code, (picked, values) in bands.items():
+        print(f"code {code:2d}" + " " * 17 + " ".join("     -" if value is None else f"{value / 1e9:6.4f}"
+                                                 for value in values))
+    low, high = chains[0]["tail"], chains[-1]["tail"]
+    for code, (picked, values) in bands.items():
+        refused = [f"{control:.2f} V ({tail * 1e6:.2f} uA)" for control, tail, value
+                   in zip(picked["control"], picked["tail"], values) if value is None]
+        if refused:
+            print(f"code {code}: refused at {', '.join(refused)}, the chains hold {low * 1e6:.2f} to "
+                  f"{high * 1e6:.2f} uA")
+        ends = (values[0], values[middle], values[-1])
+        if None in ends:
+            continue
+        line = (f"code {code}: tail {picked['tail'][0] * 1e6:.2f} to {picked['tail'][-1] * 1e6:.2f} uA, "
+                f"f(low)/f(mid) {ends[0] / ends[1]:.3f}, f(high)/f(mid) {ends[2] / ends[1]:.3f}, "
+                f"relative Kvco {relative_gain(*ends, span):.3f} /V")
+        following = bands.get(code + 1)
+        if code and following and following[1][middle]:
+            line += f", step to code {code + 1} {following[1][middle] / ends[1]:.4f}"
+        print(line)
+
+
 def main(environment):
     figures, refused = [], []
     try:
         setup = Setup(environment)
         runner = Runner(setup.folder)
 
-        sweep = run_bias(setup, runner)
+        sweeps = run_bias(setup, runner)
+        sweep = sweeps[0]
         loop = run_loop(setup, runner)
         offsets = run_offset(setup, runner)
         points = chain_points(sweep)
-        chains = run_chains(setup, runner, points, "chain")
-        curve = model_curve(sweep, chains)
+        extra = band_points(sweeps, points)
+        measured = run_chains(setup, runner, points + extra, "chain")
+        chains = measured[:len(points)]
+        every = sorted(measured, key=lambda result: result["tail"])
+        curve = model_curve(sweep, every)
+        bands = band_curves(sweeps, setup.controls, every)
         jitter = run_jitter(setup, runner, sweep, points, chains)
         transistors = run_whole(setup, runner)
-        report(points, chains, sweep, curve)
+        checked = run_whole_band(setup, runner, BAND_CHECKED)
+        report(points + extra, measured, sweep, curve)
+        report_bands(bands, setup.controls, setup.mid, every)
 
         # datasheet tables
         write_csv(runner.path("model_frequency.csv"), ["vctrl_v", "tail_ua", "frequency_ghz", "vbp_v"],
@@ -424,6 +563,11 @@ def main(environment):
                    in zip(sweep["control"], sweep["tail"], curve, sweep["vbp"]) if value])
         write_csv(runner.path("model_startup.csv"), ["time_ns", "frequency_ghz"],
                   [(moment * 1e9, value / 1e9) for moment, value in transistors["startup"]])
+        write_csv(runner.path("model_bands.csv"), ["code", "vctrl_v", "tail_ua", "frequency_ghz", "vbp_v"],
+                  [(code, control, tail * 1e6, None if value is None else value / 1e9, bias)
+                   for code, (picked, values) in bands.items()
+                   for control, tail, value, bias in zip(picked["control"], picked["tail"], values,
+                                                         picked["vbp"])])
 
         # frequency
         # A V-to-I current beyond the chains' range refuses that figure alone,
@@ -431,7 +575,7 @@ def main(environment):
         f_transistors = transistors["frequency"]
         tail_mid = between(setup.mid, sweep["control"], sweep["tail"])
         try:
-            f_mid = model_frequency(tail_mid, chains)
+            f_mid = model_frequency(tail_mid, every)
             error = error_pct(f_mid, f_transistors)
             figures += [("f_mid_error_pct", abs(error)), ("f_mid_error_signed_pct", error),
                         ("f_mid_ghz", f_mid / 1e9)]
@@ -446,6 +590,22 @@ def main(environment):
                 refused.append(f"{name}: the V-to-I current at {control:.2f} V is beyond the "
                                f"chains' currents")
         figures.append(("tail_mid_ua", tail_mid * 1e6))
+
+        # bands
+        f_checked = checked["frequency"]
+        try:
+            _, f_band = mid_frequency(setup, sweeps[BAND_CHECKED], every)
+            error = error_pct(f_band, f_checked)
+            figures += [("band_error_pct", abs(error)), ("band_error_signed_pct", error)]
+        except OutsideRange as error:
+            refused.append(f"band_error_pct: {error}")
+        figures.append((f"band{BAND_CHECKED}_f_mid_transistors_ghz", f_checked / 1e9))
+        for code in BAND_FIGURES:
+            try:
+                tail, value = mid_frequency(setup, sweeps[code], every)
+                figures += [(f"band{code}_f_mid_ghz", value / 1e9), (f"band{code}_tail_mid_ua", tail * 1e6)]
+            except OutsideRange as error:
+                refused.append(f"band{code}_f_mid_ghz: {error}")
 
         # swing error
         rows = []
@@ -482,6 +642,9 @@ def main(environment):
         print(f"transistors: {f_transistors / 1e9:.4f} GHz over the last {WINDOW * 1e9:.0f} ns, "
               f"{transistors['change']:+.3f} % from its first half to its second")
         figures.append(("settle_change_pct", abs(transistors["change"])))
+        print(f"transistors in code {BAND_CHECKED}: {f_checked / 1e9:.4f} GHz over the last "
+              f"{WINDOW * 1e9:.0f} ns of {BAND_STOP * 1e9:.0f} ns from the operating point, "
+              f"{checked['change']:+.3f} % from its first half to its second")
         print(f"{runner.count} ngspice runs, {runner.seconds:.0f} s")
     except (MeasureError, ModelError) as error:
         print(f"no figure: {error}")

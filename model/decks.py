@@ -6,6 +6,8 @@ import os
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+BAND_PINS = ["band3", "band2", "band1", "band0"]
+
 SENSE = "sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16"
 
 
@@ -40,6 +42,31 @@ def sense(vbn, tail):
     ]
 
 
+def band_bits(code):
+    """Levels of band3 to band0, 1 for VDD, of a code from 0 to 15."""
+    if not (isinstance(code, int) and 0 <= code <= 15):
+        raise ValueError(f"band code {code!r} is not an integer from 0 to 15")
+    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def band_levels(code, vdd):
+    """alter lines that move the band buffers' inputs to a code.
+
+    alter leaves the circuit loaded, where alterparam would need a reset
+    that reloads it, which costs a third of each code's sweep."""
+    return [f"alter v{pin} = {number(bit * vdd)}" for pin, bit in zip(BAND_PINS, band_bits(code))]
+
+
+def band_drive(code):
+    """The band pins from kit buffers on aux, their inputs at the code's DC levels."""
+    lines = []
+    for pin, bit in zip(BAND_PINS, band_bits(code)):
+        level = "{vdd}" if bit else "0"
+        lines += [f"v{pin:<7s} {pin}_in 0  {level}",
+                  f"x{pin:<7s} {pin}_in 0 0 aux aux {pin}  sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
 def control(lines):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             *lines, ".endc", ".end"]
@@ -53,22 +80,34 @@ def number(value):
 # Bias sweep
 # ------------------------------------------------------------------------------
 
-def bias(header, netlist, low, high, step, output):
-    """vtoi with its gate loads and the closed loop, as in mamvco, over control."""
+def bias(header, netlist, vdd, low, high, sweeps):
+    """vtoi with its gate loads and the closed loop, as in mamvco, over control.
+
+    sweeps holds a (code, step, output) for each band code to be swept."""
+    runs = []
+    for code, step, output in sweeps:
+        runs += [
+            *band_levels(code, vdd),
+            f"dc vctrl {number(low)} {number(high)} {number(step)}",
+            f"wrdata {output} i(esense) v(xdut.vbn) v(xdut.vbp) v(xdut.vlow) v(vref) v(xdut.xring.s2p)",
+            "destroy all",
+        ]
     return "\n".join([
-        "* model bias - tail current and loop levels against control",
+        "* model bias - tail current and loop levels against control, each band code",
         *include(header, netlist),
         "",
+        "* Every point of the sweep falls back to gmin stepping, even in 1 mV steps,",
+        "* and twenty gmin steps take half the time of the default.",
+        ".options gminsteps=20",
+        "",
         *supplies(),
+        *band_drive(sweeps[0][0]),
         "vctrl    vctrl    0  {vctrl_min}",
-        "xdut     vdd 0 vctrl vref en 0 0 0 0 out  mamvco",
+        "xdut     vdd 0 vctrl vref en band3 band2 band1 band0 out  mamvco",
         "",
         *sense("xdut.vbn", "xdut.xring.x3.tail"),
         "",
-        *control([
-            f"dc vctrl {number(low)} {number(high)} {number(step)}",
-            f"wrdata {output} i(esense) v(xdut.vbn) v(xdut.vbp) v(xdut.vlow) v(vref) v(xdut.xring.s2p)",
-        ]),
+        *control(runs),
     ]) + "\n"
 
 
@@ -274,5 +313,41 @@ def whole(header, netlist, vctrl, enable, edge, stop, step, output):
             "save v(out) v(en) v(xdut.outp) v(xdut.outn)",
             f"tran {number(step)} {number(stop)}",
             f"wrdata {output} v(out) v(en) v(xdut.outp) v(xdut.outn)",
+        ]),
+    ]) + "\n"
+
+
+def whole_band(header, netlist, code, vctrl, start, stop, step, output):
+    """mamvco in a band code at one control, with the divide-by-two on out.
+
+    The run starts from the operating point with the ring's outputs held
+    apart at start, so the bias and the replica loop start settled and the
+    ring starts at once."""
+    high, low = start
+    return "\n".join([
+        f"* model whole band - whole circuit in band code {code} from its operating point",
+        *include(header, netlist),
+        "",
+        "vvco     vdd      0  {vdd}",
+        "vaux     aux      0  {vdd}",
+        f"vdrive   drive    0  {number(vctrl)}",
+        "rctrl    drive    vctrl  10k",
+        "vrefsrc  refsrc   0  {vdd - vswing}",
+        "rref     refsrc   vref   5k",
+        "venable  enable   0  {vdd}",
+        "xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2",
+        *band_drive(code),
+        "xdut     vdd 0 vctrl vref en band3 band2 band1 band0 out  mamvco",
+        "",
+        "* divide-by-two flip-flop plus wiring",
+        "xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1",
+        "cload    out 0  10f",
+        "",
+        f".ic v(xdut.outp)={number(high)} v(xdut.outn)={number(low)}",
+        "",
+        *control([
+            "save v(out) v(xdut.outp) v(xdut.outn)",
+            f"tran {number(step)} {number(stop)}",
+            f"wrdata {output} v(out) v(xdut.outp) v(xdut.outn)",
         ]),
     ]) + "\n"

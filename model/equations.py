@@ -39,6 +39,15 @@ def error_pct(model, reference):
     return 100 * (model - reference) / reference
 
 
+def relative_gain(low, mid, high, span):
+    """Kvco / f = (f_high - f_low) / (span f_mid), per volt of control."""
+    if not mid > 0:
+        raise ModelError(f"mid-control frequency {mid} is not positive")
+    if not span > 0:
+        raise ModelError(f"control span {span} V is not positive")
+    return (high - low) / (span * mid)
+
+
 def charge_delay(capacitance, swing, current):
     """td = C V / I, the first guess before any stage has been simulated."""
     if not current > 0:

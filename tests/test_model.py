@@ -8,9 +8,10 @@ import os
 import numpy as np
 import pytest
 
-from model import bench
+from model import bench, decks
 from model.equations import (ModelError, charge_delay, delay_sigma, error_pct, frequency, gain_db,
-                             mean_delay, period, period_jitter, swing_error, systematic_error)
+                             mean_delay, period, period_jitter, relative_gain, swing_error,
+                             systematic_error)
 from model.measure import (OutsideRange, between, cell_devices, check_log, delay_at, edge_slope,
                            integrated_noise, level_crossing, mean_current, offset_sigma, read_all_values,
                            read_values, settled_frequency, silent_devices, stage_delay, startup_curve)
@@ -80,6 +81,21 @@ def test_error_sign_follows_the_model():
 def test_error_refuses_missing_reference():
     with pytest.raises(ModelError):
         error_pct(0.8e9, 0.0)
+
+
+def test_relative_gain_hand_worked():
+    # 0.4 to 0.6 GHz over 1 V around 0.5 GHz is 0.4 per volt, and the
+    # same rise over half a volt is twice that.
+    assert relative_gain(0.4e9, 0.5e9, 0.6e9, 1.0) == pytest.approx(0.4)
+    assert relative_gain(0.4e9, 0.5e9, 0.6e9, 0.5) == pytest.approx(0.8)
+    assert relative_gain(0.6e9, 0.5e9, 0.4e9, 1.0) == pytest.approx(-0.4)
+
+
+def test_relative_gain_refuses_zero_mid_or_span():
+    with pytest.raises(ModelError):
+        relative_gain(0.4e9, 0.0, 0.6e9, 1.0)
+    with pytest.raises(ModelError):
+        relative_gain(0.4e9, 0.5e9, 0.6e9, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -474,3 +490,203 @@ def test_startup_curve_from_enable():
     curve = startup_curve(time, value, 0.9, 9e-9)
     assert curve[0][0] == pytest.approx(1e-9, abs=5e-12)
     assert all(hz == pytest.approx(0.5e9, rel=1e-3) for _, hz in curve)
+
+
+# ------------------------------------------------------------------------------
+# Band codes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, bits", [(0, [0, 0, 0, 0]), (1, [0, 0, 0, 1]), (8, [1, 0, 0, 0]),
+                                        (13, [1, 1, 0, 1]), (15, [1, 1, 1, 1])])
+def test_band_bits_msb_first(code, bits):
+    assert decks.band_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 16, 1.0, "8"])
+def test_band_bits_refuse_other_codes(code):
+    with pytest.raises(ValueError):
+        decks.band_bits(code)
+
+
+def test_band_levels_move_the_buffer_inputs():
+    assert decks.band_levels(13, 1.71) == ["alter vband3 = 1.71", "alter vband2 = 1.71", "alter vband1 = 0",
+                                           "alter vband0 = 1.71"]
+
+
+def test_band_drive_through_kit_buffers():
+    lines = decks.band_drive(5)
+    assert lines[0].split() == ["vband3", "band3_in", "0", "0"]
+    assert lines[2].split() == ["vband2", "band2_in", "0", "{vdd}"]
+    assert lines[7].split() == ["xband0", "band0_in", "0", "0", "aux", "aux", "band0", "sky130_fd_sc_hd__buf_2"]
+
+
+def test_bias_deck_sweeps_each_code_in_turn():
+    text = decks.bias("header.spice", "cells.spice", 1.8, 0.4, 1.4, [(0, 0.05, "bias_00.txt"),
+                                                                  (9, 0.1, "bias_09.txt")])
+    lines = text.splitlines()
+    assert "xdut     vdd 0 vctrl vref en band3 band2 band1 band0 out  mamvco" in lines
+    ninth = lines.index("alter vband3 = 1.8")
+    assert lines[ninth:ninth + 6] == ["alter vband3 = 1.8", "alter vband2 = 0", "alter vband1 = 0",
+                                      "alter vband0 = 1.8", "dc vctrl 0.4 1.4 0.1", lines[ninth + 5]]
+    assert lines[ninth + 5].startswith("wrdata bias_09.txt ")
+    assert lines.index("dc vctrl 0.4 1.4 0.05") < ninth
+
+
+def test_whole_band_deck_starts_the_ring_apart():
+    text = decks.whole_band("header.spice", "cells.spice", 8, 0.9, (1.6, 1.3), 100e-9, 10e-12, "whole_08.txt")
+    assert ".ic v(xdut.outp)=1.6 v(xdut.outn)=1.3" in text
+    assert "vband3   band3_in 0  {vdd}" in text
+    assert "vband0   band0_in 0  0" in text
+    assert "tran 1e-11 1e-07" in text
+
+
+# ------------------------------------------------------------------------------
+# Band curves
+# ------------------------------------------------------------------------------
+# Chains with td = Q / I and Q = 12.5 fC give f = I / (8 Q), 10 MHz per uA,
+# so the model's frequency in MHz is ten times the current in uA.
+
+CHARGE = 12.5e-15
+
+
+def power_chains(currents_ua):
+    return [{"tail": current * 1e-6, "delay": CHARGE / (current * 1e-6)} for current in currents_ua]
+
+
+def band_sweep(controls, tails_ua):
+    tails = np.array(tails_ua) * 1e-6
+    return {"control": np.array(controls), "tail": tails, "vbn": 0.6 + 1000 * tails,
+            "vbp": 1.1 - 1000 * tails, "vlow": np.full(len(tails), 1.4), "balanced": np.full(len(tails), 1.6)}
+
+
+CONTROLS = [0.4 + 0.1 * k for k in range(11)]
+
+
+def test_read_sweep_of_a_band():
+    sweep = bench.read_sweep(case("model_bias.txt"), 11)
+    assert sweep["control"][5] == pytest.approx(0.9)
+    assert sweep["tail"][5] == pytest.approx(54.860586722e-6)
+    assert sweep["vbp"][0] == pytest.approx(1.0723572781)
+
+
+@pytest.mark.parametrize("name", ["model_bias_garbled.txt", "model_bias_missing_column.txt",
+                                  "model_bias_short.txt", "model_no_such_file.txt"])
+def test_read_sweep_refuses_bad_output(name):
+    with pytest.raises(MeasureError):
+        bench.read_sweep(case(name), 11)
+
+
+def test_at_steps_picks_the_table_controls():
+    controls = [0.4 + 0.05 * k + 1e-12 for k in range(21)]
+    sweep = band_sweep(controls, range(10, 31))
+    picked = bench.at_steps(sweep, CONTROLS)
+    assert list(picked["tail"] * 1e6) == pytest.approx(list(range(10, 31, 2)))
+    assert picked["vbn"][5] == pytest.approx(0.6 + 0.020)
+
+
+def test_at_steps_refuses_a_missing_control():
+    sweep = band_sweep(CONTROLS[:-1], range(10, 20))
+    with pytest.raises(MeasureError):
+        bench.at_steps(sweep, CONTROLS)
+
+
+def test_band_curves_hand_worked():
+    chains = power_chains([15, 30, 60, 120, 160])
+    sweeps = {
+        0: band_sweep(CONTROLS, [20, 25, 30, 40, 50, 60, 70, 80, 90, 100, 110]),
+        3: band_sweep(CONTROLS, [30, 33, 36, 39, 42, 45, 48, 51, 54, 57, 60]),
+        15: band_sweep(CONTROLS, [5, 8, 14.5, 50, 90, 120, 140, 160, 167, 169, 300]),
+    }
+    curves = bench.band_curves(sweeps, CONTROLS, chains)
+    mhz = {code: [None if value is None else round(value / 1e6, 6) for value in values]
+           for code, (_, values) in curves.items()}
+    assert mhz[0] == [200, 250, 300, 400, 500, 600, 700, 800, 900, 1000, 1100]
+    assert mhz[3] == [300, 330, 360, 390, 420, 450, 480, 510, 540, 570, 600]
+    # 5 and 8 uA are dead, 169 and 300 uA are beyond 160 uA by more than 5 %
+    assert mhz[15] == [None, None, 145, 500, 900, 1200, 1400, 1600, 1670, None, None]
+    assert list(curves[3][0]["tail"] * 1e6) == pytest.approx([30, 33, 36, 39, 42, 45, 48, 51, 54, 57, 60])
+
+
+def test_model_frequency_refuses_a_current_beyond_the_chains():
+    chains = power_chains([15, 30, 60, 120])
+    with pytest.raises(OutsideRange):
+        bench.model_frequency(127e-6, chains)
+    with pytest.raises(OutsideRange):
+        bench.model_frequency(14e-6, chains)
+
+
+def corner(tmp_path):
+    return corner_setup(tmp_path, "model_header.spice")
+
+
+def test_mid_frequency_hand_worked(tmp_path):
+    chains = power_chains([15, 30, 60, 120])
+    tail, value = bench.mid_frequency(corner(tmp_path), band_sweep(CONTROLS, range(20, 75, 5)), chains)
+    assert tail == pytest.approx(45e-6)
+    assert value == pytest.approx(450e6)
+
+
+@pytest.mark.parametrize("tails", [range(1, 12), range(100, 650, 50)])
+def test_mid_frequency_refuses_dead_or_far_currents(tmp_path, tails):
+    chains = power_chains([15, 30, 60, 120])
+    with pytest.raises(OutsideRange):
+        bench.mid_frequency(corner(tmp_path), band_sweep(CONTROLS, tails), chains)
+
+
+def test_band_points_extend_the_chains_at_both_ends():
+    points = [{"tail": tail * 1e-6} for tail in (20, 40, 60, 80, 100)]
+    sweeps = {
+        0: band_sweep(CONTROLS, [20, 25, 30, 40, 50, 60, 70, 80, 90, 100, 100]),
+        1: band_sweep(CONTROLS, [15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25]),
+        2: band_sweep(CONTROLS, [5, 19.8, 20, 30, 40, 50, 60, 70, 80, 90, 101]),
+        9: band_sweep(CONTROLS, [40, 50, 60, 70, 80, 90, 100, 110, 120, 130, 200]),
+    }
+    extra = bench.band_points(sweeps, points)
+    assert [(point["code"], round(point["tail"] * 1e6, 6)) for point in extra] == [(1, 15), (9, 130)]
+    assert extra[0]["control"] == pytest.approx(0.4)
+    assert extra[1]["nbias"] == pytest.approx(0.73)
+    assert extra[1]["pbias"] == pytest.approx(0.97)
+
+
+def test_band_points_none_inside_the_chains():
+    points = [{"tail": tail * 1e-6} for tail in (20, 60, 100)]
+    sweeps = {0: band_sweep(CONTROLS, range(10, 120, 10)),
+              4: band_sweep(CONTROLS, [19.8, 20, 30, 40, 50, 60, 70, 80, 90, 100, 101.5])}
+    assert bench.band_points(sweeps, points) == []
+
+
+def test_band_csv_leaves_refused_figures_empty(tmp_path):
+    path = tmp_path / "model_bands.csv"
+    bench.write_csv(path, ["code", "vctrl_v", "frequency_ghz"], [(8, 0.9, 0.7892), (15, 1.4, None)])
+    assert path.read_text().splitlines() == ["code,vctrl_v,frequency_ghz", "8,0.9,0.7892", "15,1.4,"]
+
+
+def test_band_run_settled_known_answer(tmp_path):
+    time, value = clock([(0, 0.8e9)], 100.01e-9)
+    path = tmp_path / "whole_08.txt"
+    np.savetxt(path, np.column_stack([time, value]), header="time v(out)", comments="")
+    _, last, change = bench.settled_run(str(path), 100e-9, 0.9)
+    assert last == pytest.approx(0.8e9, rel=1e-3)
+    assert change == pytest.approx(0.0, abs=0.1)
+
+
+def test_band_run_still_moving_fails(tmp_path):
+    time, value = clock([(0, 0.8e9), (80e-9, 0.82e9)], 100.01e-9)
+    path = tmp_path / "whole_08.txt"
+    np.savetxt(path, np.column_stack([time, value]), header="time v(out)", comments="")
+    with pytest.raises(MeasureError):
+        bench.settled_run(str(path), 100e-9, 0.9)
+
+
+def test_band_run_cut_short_fails(tmp_path):
+    time, value = clock([(0, 0.8e9)], 90e-9)
+    path = tmp_path / "whole_08.txt"
+    np.savetxt(path, np.column_stack([time, value]), header="time v(out)", comments="")
+    with pytest.raises(MeasureError):
+        bench.settled_run(str(path), 100e-9, 0.9)
+
+
+@pytest.mark.parametrize("name", ["model_whole_band_garbled.txt", "model_no_such_file.txt"])
+def test_band_run_bad_output_fails(name):
+    with pytest.raises(MeasureError):
+        bench.settled_run(case(name), 1.1e-10, 0.9)

@@ -1,0 +1,158 @@
+# ==============================================================================
+# table.py - band table for the band logic's bench
+# ==============================================================================
+
+import csv
+import math
+import os
+import sys
+
+from model.bench import CODES, TABLE_STEP
+
+CORNERS  = ("tt", "ss_cold", "ff_hot")
+LOW_MV   = 400
+HIGH_MV  = 1400
+SOURCE   = "model_bands.csv"
+COLUMNS  = ["code", "vctrl_v", "tail_ua", "frequency_ghz", "vbp_v"]
+CELLS    = ("vtoi", "delay_cell", "buffer", "core")
+COMMAND  = "python3 -m model.table build/model logic/band_table.txt"
+RULE     = "# " + "=" * 78
+
+
+class TableError(Exception):
+    pass
+
+
+def controls_mv():
+    step = int(round(1000 * TABLE_STEP))
+    return list(range(LOW_MV, HIGH_MV + 1, step))
+
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+
+def corner_folder(folder, corner):
+    path = os.path.join(folder, "spec", "model", corner)
+    if not os.path.isdir(path):
+        raise TableError(f"no model run at {corner} ({path})")
+    return path
+
+
+def read_corner(folder, corner):
+    """{(code, control in mV): frequency in MHz} of one corner's model run.
+
+    Every code and control must be there once, with a frequency that the
+    model gave; a refused figure is left empty in the run's file."""
+    path = os.path.join(corner_folder(folder, corner), SOURCE)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}")
+    if not rows or rows[0] != COLUMNS:
+        raise TableError(f"{path}: the header is not {','.join(COLUMNS)}")
+    found = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise TableError(f"{path}, line {number}: {len(row)} fields")
+        code, control, _, frequency, _ = row
+        try:
+            code, millivolts = int(code), 1000 * float(control)
+        except ValueError:
+            raise TableError(f"{path}, line {number}: code or control is not a number") from None
+        step = int(round(millivolts))
+        if abs(millivolts - step) > 0.5e-3:
+            raise TableError(f"{path}, line {number}: control {control} V is off the table's steps")
+        if not frequency:
+            raise TableError(f"the model refused code {code} at {control} V at {corner}")
+        try:
+            value = 1000 * float(frequency)
+        except ValueError:
+            raise TableError(f"{path}, line {number}: frequency {frequency} is not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise TableError(f"{path}, line {number}: frequency {frequency} GHz is not positive")
+        if (code, step) in found:
+            raise TableError(f"{path}: code {code} at {step} mV twice")
+        found[(code, step)] = value
+    missing = [f"code {code} at {step} mV" for code in CODES for step in controls_mv()
+               if (code, step) not in found]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing[:4])}" + (" and more" if len(missing) > 4 else ""))
+    return found
+
+
+def read_sources(folder, corner):
+    """Which cells the corner's run simulated from a layout, as its cell file says."""
+    path = os.path.join(corner_folder(folder, corner), "cells.spice")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}")
+    sources = {}
+    for line in lines:
+        words = line[1:].strip().split(",", 1) if line.startswith("*") else []
+        if words and words[0].strip() in CELLS:
+            sources[words[0].strip()] = "extracted" if len(words) > 1 and "extracted" in words[1] else "schematic"
+    missing = [cell for cell in CELLS if cell not in sources]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    return sources
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def describe(sources):
+    extracted = [cell for cell in CELLS if sources[cell] == "extracted"]
+    schematic = [cell for cell in CELLS if sources[cell] == "schematic"]
+    parts = []
+    if extracted:
+        parts.append(", ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(", ".join(schematic) + " schematic")
+    return "; ".join(parts)
+
+
+def table(folder):
+    frequencies = {corner: read_corner(folder, corner) for corner in CORNERS}
+    sources = {corner: read_sources(folder, corner) for corner in CORNERS}
+    lines = [
+        RULE,
+        "# band_table.txt - model frequency of each band code against control",
+        RULE,
+        f"# Generated by make band-table ({COMMAND}); do not edit by hand.",
+        "# Made by the model bench (signoff sim signoff/mamvco.toml model), which takes each",
+        "# code's tail current from the V-to-I and the delay against current from the delay cells.",
+        "# Its runs simulated these cells:",
+        *[f"#   {corner:<8s} {describe(sources[corner])}" for corner in CORNERS],
+        "# Columns: corner, band code, control in mV, frequency in MHz.",
+    ]
+    for corner in CORNERS:
+        for code in CODES:
+            for step in controls_mv():
+                lines.append(f"{corner:<8s} {code:2d} {step:4d} {frequencies[corner][(code, step)]:9.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m model.table RUNS OUTPUT")
+        return 2
+    folder, output = arguments
+    try:
+        text = table(folder)
+    except TableError as error:
+        print(f"no table: {error}")
+        return 1
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    with open(output, "w") as handle:
+        handle.write(text)
+    print(f"wrote {output}: {len(CORNERS)} corners, {len(CODES)} codes, {len(controls_mv())} controls")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
