@@ -188,14 +188,15 @@ def tune(folder):
         say(name, value)
 
 
-def settle_error(wave, enable):
-    """Worst period error after SETTLE_AT against the mean over the final span, in %."""
+def settle_error(wave, moment, final_from, final_to):
+    """Worst period error from SETTLE_AT after moment against the mean frequency
+    over [final_from, final_to], in %, and that frequency."""
     time, level = wave["time"], average(wave["time"], wave["v(vdd)"], 0, wave["time"][-1]) / 2
-    final = frequency(time, wave["v(out)"], level, enable + FINAL_FROM, enable + FINAL_TO)
-    judged = periods(time, wave["v(out)"], level, enable + SETTLE_AT, enable + SETTLE_AT + SETTLE_SPAN)
+    final = frequency(time, wave["v(out)"], level, final_from, final_to)
+    judged = periods(time, wave["v(out)"], level, moment + SETTLE_AT, moment + SETTLE_AT + SETTLE_SPAN)
     if not judged:
         raise MeasureError("no whole period after the settling time")
-    return worst([100 * (1 / length - final) / final for _, length in judged])
+    return worst([100 * (1 / length - final) / final for _, length in judged]), final
 
 
 def startup(folder):
@@ -206,7 +207,7 @@ def startup(folder):
             raise MeasureError(f"{len(enable)} enable edges")
         stop = wave["time"][-1]
         check_bias([{"tail_ua": tail_ua(wave, stop - WINDOW, stop), "control": float("nan")}])
-        error = settle_error(wave, enable[0])
+        error, _ = settle_error(wave, enable[0], enable[0] + FINAL_FROM, enable[0] + FINAL_TO)
         print(f"{end} control end: error {error:.3f} % at {SETTLE_AT * 1e9:.0f} ns")
         say("settle_pct", abs(error))
 
@@ -530,9 +531,205 @@ def vtoi_off(folder):
     say("vfloor_mv", average(time, wave["v(vfloor)"], start, stop) * 1e3)
 
 
+# ------------------------------------------------------------------------------
+# Switched band
+# ------------------------------------------------------------------------------
+
+BAND_PINS      = ["v(band3)", "v(band2)", "v(band1)", "v(band0)"]
+BAND_COLUMNS   = ["time", "v(drive)", "v(vdd)", "i(vvco)", "v(out)", "i(vsense)"] + BAND_PINS
+NARROW_CODES   = range(1, 16)
+PIN_LOW        = 0.2      # share of VDD
+PIN_HIGH       = 0.8
+
+# band_switch: pin edges closer than SWITCH_GAP make one step, and the final
+# frequency of a step is the mean over the last SWITCH_FINAL before the next
+# step or the end of the run.
+SWITCH_GAP     = 5e-9
+SWITCH_FINAL   = 50e-9
+SWITCH_COLUMNS = ["time", "v(vdd)", "v(out)", "i(vsense)"] + BAND_PINS
+
+
+def band_code(vdd, spans):
+    """The code of the band pins' (lowest, highest) levels, band3 first.
+
+    A pin that leaves either level has no value."""
+    code = 0
+    for pin, (low, high) in zip(BAND_PINS, spans):
+        if high < PIN_LOW * vdd:
+            bit = 0
+        elif low > PIN_HIGH * vdd:
+            bit = 1
+        else:
+            raise MeasureError(f"{pin} between levels, {low:.3f} to {high:.3f} V")
+        code = 2 * code + bit
+    return code
+
+
+def pin_code(wave, start, stop):
+    """The code that the band pins hold over [start, stop]."""
+    time = wave["time"]
+    vdd = average(time, wave["v(vdd)"], start, stop)
+    try:
+        return band_code(vdd, [extremes(time, wave[pin], start, stop) for pin in BAND_PINS])
+    except MeasureError as error:
+        raise MeasureError(f"{error} in {start:.3e} to {stop:.3e} s") from None
+
+
+def band_point(wave, stop):
+    """Code, control and tail current over the window that ends at stop."""
+    start = stop - WINDOW
+    return {
+        "code": pin_code(wave, start, stop),
+        "control": average(wave["time"], wave["v(drive)"], start, stop),
+        "tail_ua": tail_ua(wave, start, stop),
+    }
+
+
+def band_points(points):
+    """The run's points as (mid, upper, low, high): the code at mid control, its
+    upper neighbour at mid control, then the code at either control end. The
+    top code has no neighbour, and upper is then None."""
+    if len(points) == 4:
+        mid, upper, low, high = points
+    elif len(points) == 3:
+        (mid, low, high), upper = points, None
+    else:
+        raise MeasureError(f"{len(points)} points, expected 3 or 4")
+    code = mid["code"]
+    if code not in NARROW_CODES:
+        raise MeasureError(f"code {code} on the band pins, not a narrow band")
+    if low["code"] != code or high["code"] != code:
+        raise MeasureError(f"codes {code}, {low['code']} and {high['code']} in one band's points")
+    if upper is None and code != NARROW_CODES[-1]:
+        raise MeasureError(f"code {code} has no neighbour in the run")
+    if upper is not None and upper["code"] != code + 1:
+        raise MeasureError(f"code {upper['code']} follows code {code}")
+    if upper is not None and abs(upper["control"] - mid["control"]) > 1e-3:
+        raise MeasureError(f"neighbour at {upper['control']:.3f} V, not at mid control")
+    if not low["control"] < mid["control"] < high["control"]:
+        raise MeasureError(f"control points {low['control']:.3f}, {mid['control']:.3f} and "
+                           f"{high['control']:.3f} V out of order")
+    return mid, upper, low, high
+
+
+def point_ends(wave):
+    """Ends of the run's points: each change of the control, SWITCH_GAP / 2 before
+    each change of the code, where the pins are still, and the end of the run.
+    Changes closer than SWITCH_GAP are taken as one, at the first of them."""
+    moments = step_ends(wave["time"], wave["v(drive)"])[:-1]
+    moments += [moment - SWITCH_GAP / 2 for moment, _, _ in code_steps(wave)]
+    ends = []
+    for moment in sorted(moments):
+        if not ends or moment - ends[-1] > SWITCH_GAP:
+            ends.append(moment)
+    return ends + [float(wave["time"][-1])]
+
+
+def bands(folder):
+    wave = read_table(os.path.join(folder, "bands.txt"), BAND_COLUMNS)
+    ends = point_ends(wave)
+    points = [band_point(wave, stop) for stop in ends]
+    check_bias(points)
+    mid, upper, low, high = band_points(points)
+    for point, stop in zip(points, ends):
+        point.update(measure_output(wave, stop))
+        print(f"code {point['code']} at {point['control']:.2f} V: {point['ghz']:.4f} GHz, "
+              f"{point['mw']:.3f} mW, tail {point['tail_ua']:.1f} uA")
+
+    say("f_low_ghz", low["ghz"])
+    say("f_mid_ghz", mid["ghz"])
+    say("f_high_ghz", high["ghz"])
+    say("below_ratio", low["ghz"] / mid["ghz"])
+    say("above_ratio", high["ghz"] / mid["ghz"])
+    say("kvco_per_v", (high["ghz"] - low["ghz"]) / ((high["control"] - low["control"]) * mid["ghz"]))
+    say("power_mw", high["mw"])
+    if upper is None:
+        print(f"code {mid['code']} has no upper neighbour, so no step")
+    else:
+        say("step_ratio", upper["ghz"] / mid["ghz"])
+
+
+def code_steps(wave):
+    """(time, code before, code after) of each change of the code on the band pins.
+
+    The pins' edges are grouped when closer than SWITCH_GAP. A step's time is
+    its first pin edge, and its codes are read where the pins are still, from
+    SWITCH_GAP before the group to SWITCH_GAP after it."""
+    time = wave["time"]
+    level = average(time, wave["v(vdd)"], time[0], time[-1]) / 2
+    edges = np.sort(np.concatenate([crossings(time, wave[pin], level, edge)
+                                    for pin in BAND_PINS for edge in ("rise", "fall")]))
+    groups = []
+    for moment in edges:
+        if groups and moment - groups[-1][-1] < SWITCH_GAP:
+            groups[-1].append(moment)
+        else:
+            groups.append([moment])
+    steps = []
+    for group in groups:
+        first, last = group[0], group[-1]
+        if first - SWITCH_GAP < time[0] or last + SWITCH_GAP > time[-1]:
+            raise MeasureError(f"band pin edge at {first:.3e} s too near an end of the run")
+        before = pin_code(wave, first - SWITCH_GAP, first - SWITCH_GAP / 2)
+        after = pin_code(wave, last + SWITCH_GAP / 2, last + SWITCH_GAP)
+        steps.append((float(first), before, after))
+    return steps
+
+
+def band_switch(folder):
+    wave = read_table(os.path.join(folder, "band_switch.txt"), SWITCH_COLUMNS)
+    time = wave["time"]
+    steps = code_steps(wave)
+    if len(steps) != 2:
+        raise MeasureError(f"{len(steps)} code steps, expected one up and one down")
+    (_, start, top), (_, back_from, back_to) = steps
+    if top != start + 1 or back_from != top or back_to != start or top not in NARROW_CODES:
+        raise MeasureError(f"codes {start} to {top}, then {back_from} to {back_to}; "
+                           f"expected one narrow band up and back")
+
+    stops = [steps[1][0], float(time[-1])]
+    errors = []
+    for (moment, before, after), stop in zip(steps, stops):
+        if stop - SWITCH_FINAL < moment + SETTLE_AT + SETTLE_SPAN:
+            raise MeasureError(f"code {after} held {(stop - moment) * 1e9:.0f} ns, too short to judge")
+        tail = tail_ua(wave, stop - SWITCH_FINAL, stop)
+        check_bias([{"tail_ua": tail, "control": float("nan")}])
+        error, final = settle_error(wave, moment, stop - SWITCH_FINAL, stop)
+        print(f"code {before} to {after} at {moment * 1e9:.1f} ns: error {error:.3f} % at "
+              f"{SETTLE_AT * 1e9:.0f} ns, final {final / 1e9:.4f} GHz, tail {tail:.1f} uA")
+        errors.append(error)
+    say("settle_pct", max(abs(error) for error in errors))
+
+
+NARROW_ENDS = {"low": 1, "high": 15}
+
+
+def loop_narrow(folder):
+    """The loop's figures, once the band pins are seen to hold band 1 at the low
+    control end and band 15 at the high end."""
+    for end, code in NARROW_ENDS.items():
+        point = read_point(os.path.join(folder, f"loop_{end}_op.txt"), ["v(vdd)"] + BAND_PINS)
+        held = band_code(point["v(vdd)"], [(point[pin], point[pin]) for pin in BAND_PINS])
+        if held != code:
+            raise MeasureError(f"code {held} on the band pins at the {end} control end, expected {code}")
+        print(f"{end} control end: code {held}")
+    loop(folder)
+
+
+def drift_pct(frequencies):
+    """Peak-to-peak spread of one code's frequencies over temperature, against their mean, in %."""
+    values = np.asarray(frequencies, dtype=float)
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} temperatures, at least two needed")
+    if not np.all(values > 0):
+        raise MeasureError("a frequency is not positive")
+    return float(100 * (values.max() - values.min()) / values.mean())
+
+
 BENCHES = {"tune": tune, "startup": startup, "supply": supply, "rail": rail, "duty": duty_cycle,
            "core_level": core_level, "loop": loop, "swing": swing, "vtoi_settle": vtoi_settle,
-           "vtoi_staircase": vtoi_staircase, "vtoi_off": vtoi_off}
+           "vtoi_staircase": vtoi_staircase, "vtoi_off": vtoi_off, "bands": bands,
+           "band_switch": band_switch, "loop_narrow": loop_narrow}
 
 
 def main(argv):

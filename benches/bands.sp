@@ -1,0 +1,88 @@
+* bands - one narrow band at both control ends and mid control, and its upper neighbour
+.include circuits/ring.spice
+.include circuits/mamvco.spice
+
+* ------------------------------------------------------------------------------
+* Schedule
+* ------------------------------------------------------------------------------
+* The run holds the code at mid control, then its upper neighbour, so the
+* step between them sees the code change alone, and then the code again at
+* either control end. Code 15 has no neighbour and holds itself.
+.param code   = 1
+.param above  = {min(code + 1, 15)}
+.param tnext  = 50n
+.param tpoint = 100n
+.param tedge  = 1n
+.param vmid   = {(vctrl_min + vctrl_max) / 2}
+.param tlow   = {tnext + tpoint}
+.param thigh  = {tnext + 2 * tpoint}
+
+* bits of the code and of its neighbour
+.param bit0   = {code - 2 * floor(code / 2)}
+.param bit1   = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2   = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3   = {floor(code / 8) - 2 * floor(code / 16)}
+.param next0  = {above - 2 * floor(above / 2)}
+.param next1  = {floor(above / 2) - 2 * floor(above / 4)}
+.param next2  = {floor(above / 4) - 2 * floor(above / 8)}
+.param next3  = {floor(above / 8) - 2 * floor(above / 16)}
+
+* ------------------------------------------------------------------------------
+* Supplies and drives
+* ------------------------------------------------------------------------------
+vvco     vdd      0  {vdd}
+vaux     aux      0  {vdd}
+
+vdrive   drive    0  pwl(0 {vmid}
++  {tlow}   {vmid}       {tlow+tedge}   {vctrl_min}
++  {thigh}  {vctrl_min}  {thigh+tedge}  {vctrl_max})
+rctrl    drive    vctrl  10k
+
+vrefsrc  refsrc   0  {vdd - vswing}
+rref     refsrc   vref   5k
+
+venable  enable   0  {vdd}
+xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2
+
+* band pins from kit buffers
+vbit3    bin3     0  pwl(0 {vdd*bit3} {tnext} {vdd*bit3} {tnext+tedge} {vdd*next3}
++                        {tlow} {vdd*next3} {tlow+tedge} {vdd*bit3})
+vbit2    bin2     0  pwl(0 {vdd*bit2} {tnext} {vdd*bit2} {tnext+tedge} {vdd*next2}
++                        {tlow} {vdd*next2} {tlow+tedge} {vdd*bit2})
+vbit1    bin1     0  pwl(0 {vdd*bit1} {tnext} {vdd*bit1} {tnext+tedge} {vdd*next1}
++                        {tlow} {vdd*next1} {tlow+tedge} {vdd*bit1})
+vbit0    bin0     0  pwl(0 {vdd*bit0} {tnext} {vdd*bit0} {tnext+tedge} {vdd*next0}
++                        {tlow} {vdd*next0} {tlow+tedge} {vdd*bit0})
+xband3   bin3     0 0 aux aux band3  sky130_fd_sc_hd__buf_2
+xband2   bin2     0 0 aux aux band2  sky130_fd_sc_hd__buf_2
+xband1   bin1     0 0 aux aux band1  sky130_fd_sc_hd__buf_2
+xband0   bin0     0 0 aux aux band0  sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Device and load
+* ------------------------------------------------------------------------------
+xdut     vdd 0 vctrl vref en band3 band2 band1 band0 out  mamvco
+
+* divide-by-two flip-flop plus wiring
+xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1
+cload    out 0  10f
+
+* copy of one delay-cell tail, as in tune
+vsense   sense    0  0.6
+xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16
+
+.ic v(xdut.outp)=1.6 v(xdut.outn)=1.3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* The run starts from the operating point with the ring's outputs held
+* apart, so the bias and the replica loop start settled and the ring starts
+* at once. Each point is judged over its last 30 ns.
+save v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
+* stop at thigh + tpoint
+tran 10p 350n
+wrdata bands.txt v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
+.endc
+.end

@@ -1,0 +1,461 @@
+# ==============================================================================
+# test_bands.py - switched-band figures from synthetic runs with known answers
+# ==============================================================================
+
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+import band_temp
+import post
+from test_decks import figures_of, two_pole, write_loop
+from test_post import clock, figures
+from waves import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+STEP     = 10e-12
+VDD      = 1.8
+DELAY    = 0.5e-9     # buffer delay of a band pin
+EDGE     = 0.1e-9
+SKEW     = 10e-12     # between adjacent pins
+MID      = 0.9
+
+
+def held(time, changes, ramp=0.0):
+    """A level from (moment, value) pairs, each change a linear ramp of ramp seconds."""
+    points, values = [time[0]], [changes[0][1]]
+    for moment, value in changes[1:]:
+        points += [moment, moment + ramp]
+        values += [values[-1], value]
+    points.append(time[-1])
+    values.append(values[-1])
+    return np.interp(time, points, values)
+
+
+def pins(time, codes):
+    """Band pin levels from (moment, code) pairs, each pin a buffer delay and a skew late."""
+    levels = {}
+    for index, pin in enumerate(post.BAND_PINS):
+        shift = 3 - index
+        changes = [(codes[0][0], VDD * ((codes[0][1] >> shift) & 1))]
+        changes += [(moment + DELAY + index * SKEW, VDD * ((code >> shift) & 1)) for moment, code in codes[1:]]
+        levels[pin] = held(time, changes, EDGE)
+    return levels
+
+
+def oscillator(time, ghz):
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(ghz[:-1] * 1e9 * STEP)
+    return clock(phase, 0.5)
+
+
+def write_run(path, names, time, columns):
+    table = np.column_stack([time] + [columns[name] for name in names[1:]])
+    np.savetxt(path, table, header=" ".join(names), comments="")
+
+
+# ------------------------------------------------------------------------------
+# bands
+# ------------------------------------------------------------------------------
+# A run holds the code at mid control, its neighbour at mid control, then
+# the code at 0.4 and at 1.4 V, as the deck does.
+
+NEXT, LOW, HIGH, STOP = 50e-9, 150e-9, 250e-9, 350e-9
+
+
+def band_run(folder, code=5, above=None, ghz=(0.70, 0.756, 0.52, 0.90), mw=(1.5, 1.6, 1.2, 2.5),
+             tails=(60, 65, 30, 95), controls=(MID, 0.4, 1.4), pin_level=None):
+    """One run; above=None puts the code's upper neighbour in the second point,
+    and above=code holds the code there."""
+    above = code + 1 if above is None else above
+    time = np.arange(0, STOP, STEP)
+    starts = (0, NEXT, LOW, HIGH)
+    middle, low, high = controls
+    drive = held(time, [(0, middle), (LOW, low), (HIGH, high)], 1e-9)
+    columns = {
+        "v(drive)": drive,
+        "v(vdd)": np.full_like(time, VDD),
+        "i(vvco)": held(time, list(zip(starts, [-power / 1e3 / VDD for power in mw]))),
+        "v(out)": oscillator(time, held(time, list(zip(starts, ghz)))),
+        "i(vsense)": held(time, list(zip(starts, [-tail * 1e-6 for tail in tails]))),
+        **pins(time, [(0, code), (NEXT, above), (LOW, code)]),
+    }
+    if pin_level is not None:
+        columns["v(band0)"] = np.full_like(time, pin_level)
+    write_run(folder / "bands.txt", post.BAND_COLUMNS, time, columns)
+
+
+def test_bands_known_answers(tmp_path, capsys):
+    band_run(tmp_path)
+    post.bands(str(tmp_path))
+    found = figures(capsys)
+    assert found["f_mid_ghz"] == [pytest.approx(0.70, rel=1e-3)]
+    assert found["f_low_ghz"] == [pytest.approx(0.52, rel=1e-3)]
+    assert found["f_high_ghz"] == [pytest.approx(0.90, rel=1e-3)]
+    assert found["below_ratio"] == [pytest.approx(0.52 / 0.70, rel=1e-3)]
+    assert found["above_ratio"] == [pytest.approx(0.90 / 0.70, rel=1e-3)]
+    assert found["kvco_per_v"] == [pytest.approx(0.38 / 0.70, rel=2e-3)]
+    assert found["step_ratio"] == [pytest.approx(1.08, rel=1e-3)]
+    assert found["power_mw"] == [pytest.approx(2.5, rel=1e-3)]
+
+
+def test_bands_lines_name_codes_and_tails(tmp_path, capsys):
+    band_run(tmp_path, code=7)
+    post.bands(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "code 7 at 0.90 V: 0.7000 GHz" in output
+    assert "code 8 at 0.90 V: 0.7560 GHz" in output
+    assert "code 7 at 0.40 V: 0.5200 GHz, 1.200 mW, tail 30.0 uA" in output
+    assert "code 7 at 1.40 V: 0.9000 GHz, 2.500 mW, tail 95.0 uA" in output
+
+
+def test_bands_gain_scales_with_the_control_span(tmp_path, capsys):
+    band_run(tmp_path, controls=(0.9, 0.6, 1.2))
+    post.bands(str(tmp_path))
+    assert figures(capsys)["kvco_per_v"] == [pytest.approx(0.38 / 0.6 / 0.70, rel=2e-3)]
+
+
+def test_bands_top_code_has_no_step(tmp_path, capsys):
+    band_run(tmp_path, code=15, above=15, ghz=(1.1, 1.1, 0.8, 1.4))
+    post.bands(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "code 15 has no upper neighbour" in output
+    found = figures_of(output)
+    assert "step_ratio" not in found
+    assert found["f_mid_ghz"] == [pytest.approx(1.1, rel=1e-3)]
+    assert found["below_ratio"] == [pytest.approx(0.8 / 1.1, rel=1e-3)]
+
+
+@pytest.mark.parametrize("code, above", [(5, 7), (5, 4), (0, 1), (14, 14)])
+def test_bands_wrong_codes_fail(tmp_path, capsys, code, above):
+    band_run(tmp_path, code=code, above=above)
+    with pytest.raises(MeasureError):
+        post.bands(str(tmp_path))
+    assert "f_mid_ghz" not in figures(capsys)
+
+
+def test_bands_swapped_control_ends_fail(tmp_path, capsys):
+    band_run(tmp_path, controls=(MID, 1.4, 0.4))
+    with pytest.raises(MeasureError):
+        post.bands(str(tmp_path))
+    assert "kvco_per_v" not in figures(capsys)
+
+
+def test_bands_pin_between_levels_fails(tmp_path):
+    band_run(tmp_path, pin_level=VDD / 2)
+    with pytest.raises(MeasureError, match="between levels"):
+        post.bands(str(tmp_path))
+
+
+@pytest.mark.parametrize("point", range(4))
+def test_bands_dead_bias_gives_no_figure(tmp_path, capsys, point):
+    tails = [60, 65, 30, 95]
+    tails[point] = 2
+    band_run(tmp_path, tails=tails)
+    with pytest.raises(MeasureError, match="bias dead"):
+        post.bands(str(tmp_path))
+    assert figures(capsys) == {}
+
+
+def test_bands_stopped_ring_fails(tmp_path, capsys):
+    band_run(tmp_path, ghz=(0.70, 0.756, 0.0, 0.90))
+    with pytest.raises(MeasureError):
+        post.bands(str(tmp_path))
+    assert "f_low_ghz" not in figures(capsys)
+
+
+@pytest.mark.parametrize("case", ["bands_garbled.txt", "bands_missing_column.txt"])
+def test_bands_bad_run_fails(tmp_path, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "bands.txt")
+    with pytest.raises(MeasureError):
+        post.bands(str(tmp_path))
+
+
+def test_bands_exit_code_on_missing_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "bands"]) == 1
+    assert "no figure" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# band_switch
+# ------------------------------------------------------------------------------
+# Each step holds its frequency off the final one by a share until it lands,
+# so the error 200 ns after the step is that share or nothing.
+
+UP, DOWN, END = 20e-9, 320e-9, 620e-9
+
+
+def switch_run(folder, codes=((0, 7), (UP, 8), (DOWN, 7)), final=(0.79, 0.85, 0.79),
+               off=(0.0, 0.0, 0.0), lands=(0.0, 100e-9, 100e-9), stop=END, tail=60.0):
+    time = np.arange(0, stop, STEP)
+    changes = []
+    for (moment, _), frequency, share, after in zip(codes, final, off, lands):
+        changes += [(moment, frequency * (1 + share)), (moment + after, frequency)]
+    columns = {
+        "v(vdd)": np.full_like(time, VDD),
+        "v(out)": oscillator(time, held(time, sorted(changes))),
+        "i(vsense)": np.full_like(time, -tail * 1e-6),
+        **pins(time, list(codes)),
+    }
+    write_run(folder / "band_switch.txt", post.SWITCH_COLUMNS, time, columns)
+
+
+def test_switch_settled_steps_read_nothing(tmp_path, capsys):
+    switch_run(tmp_path)
+    post.band_switch(str(tmp_path))
+    output = capsys.readouterr().out
+    assert figures_of(output)["settle_pct"] == [pytest.approx(0.0, abs=0.01)]
+    assert "code 7 to 8 at 20.6 ns" in output
+    assert "final 0.8500 GHz" in output
+    assert "code 8 to 7 at 320.6 ns" in output
+
+
+@pytest.mark.parametrize("slow, share", [(1, -0.008), (2, 0.015)])
+def test_switch_worst_step_either_order(tmp_path, capsys, slow, share):
+    off, lands = [0.0, 0.0, 0.0], [0.0, 100e-9, 100e-9]
+    off[slow], lands[slow] = share, 230e-9
+    off[3 - slow] = share / 3
+    switch_run(tmp_path, off=off, lands=lands)
+    post.band_switch(str(tmp_path))
+    assert figures(capsys)["settle_pct"] == [pytest.approx(100 * abs(share), abs=0.01)]
+
+
+def test_switch_final_is_each_steps_own(tmp_path, capsys):
+    switch_run(tmp_path, final=(0.79, 0.95, 0.70))
+    post.band_switch(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "final 0.9500 GHz" in output
+    assert "final 0.7000 GHz" in output
+    assert figures_of(output)["settle_pct"] == [pytest.approx(0.0, abs=0.01)]
+
+
+@pytest.mark.parametrize("codes", [((0, 7), (UP, 8)), ((0, 7), (UP, 9), (DOWN, 7)),
+                                   ((0, 8), (UP, 7), (DOWN, 8)), ((0, 7), (UP, 8), (DOWN, 6)),
+                                   ((0, 15), (UP, 0), (DOWN, 15))])
+def test_switch_wrong_steps_fail(tmp_path, capsys, codes):
+    switch_run(tmp_path, codes=codes)
+    with pytest.raises(MeasureError):
+        post.band_switch(str(tmp_path))
+    assert "settle_pct" not in figures(capsys)
+
+
+def test_switch_short_hold_fails(tmp_path):
+    switch_run(tmp_path, stop=DOWN + 250e-9)
+    with pytest.raises(MeasureError, match="too short"):
+        post.band_switch(str(tmp_path))
+
+
+def test_switch_dead_bias_gives_no_figure(tmp_path, capsys):
+    switch_run(tmp_path, tail=2.0)
+    with pytest.raises(MeasureError, match="bias dead"):
+        post.band_switch(str(tmp_path))
+    assert "settle_pct" not in figures(capsys)
+
+
+@pytest.mark.parametrize("case", ["band_switch_garbled.txt", "band_switch_missing_column.txt"])
+def test_switch_bad_run_fails(tmp_path, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "band_switch.txt")
+    with pytest.raises(MeasureError):
+        post.band_switch(str(tmp_path))
+
+
+def test_switch_exit_code_on_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "band_switch"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# loop_narrow
+# ------------------------------------------------------------------------------
+
+def narrow_loop(folder, codes=(1, 15), level=None):
+    for end, code in zip(post.LEVEL_ENDS, codes):
+        write_loop(folder, end, two_pole(20e6, 1.0), tail_ua=40.0)
+        names = post.LOOP_POINT + ["v(vdd)"] + post.BAND_PINS
+        pins = [VDD * ((code >> shift) & 1) for shift in (3, 2, 1, 0)]
+        if level is not None:
+            pins[0] = level
+        values = [1.0, 1.4, 1.4, -40e-6, VDD] + pins
+        (folder / f"loop_{end}_op.txt").write_text(
+            " ".join(names) + "\n" + " ".join(f"{value:.10e}" for value in values) + "\n")
+
+
+def test_loop_narrow_checks_the_codes_then_measures(tmp_path, capsys):
+    narrow_loop(tmp_path)
+    post.loop_narrow(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "low control end: code 1" in output
+    assert "high control end: code 15" in output
+    assert figures_of(output)["pm_deg"] == pytest.approx([45.057, 45.057], abs=0.05)
+
+
+@pytest.mark.parametrize("codes", [(0, 15), (1, 0), (15, 1), (1, 14)])
+def test_loop_narrow_wrong_code_fails(tmp_path, capsys, codes):
+    narrow_loop(tmp_path, codes=codes)
+    with pytest.raises(MeasureError):
+        post.loop_narrow(str(tmp_path))
+    assert "pm_deg" not in figures(capsys)
+
+
+def test_loop_narrow_pin_between_levels_fails(tmp_path):
+    narrow_loop(tmp_path, level=VDD / 2)
+    with pytest.raises(MeasureError, match="between levels"):
+        post.loop_narrow(str(tmp_path))
+
+
+def test_loop_narrow_missing_pins_fail(tmp_path):
+    for end in post.LEVEL_ENDS:
+        write_loop(tmp_path, end, two_pole(20e6, 1.0))
+    with pytest.raises(MeasureError):
+        post.loop_narrow(str(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# band_temp
+# ------------------------------------------------------------------------------
+
+def test_drift_known_answer_in_any_order():
+    assert post.drift_pct([0.9, 1.0, 1.1]) == pytest.approx(20.0, rel=1e-9)
+    assert post.drift_pct([1.1, 0.9, 1.0]) == pytest.approx(20.0, rel=1e-9)
+    assert post.drift_pct([0.5, 0.5, 0.5]) == 0.0
+
+
+@pytest.mark.parametrize("values", [[1.0], [], [1.0, 0.0, 1.1], [1.0, -0.1]])
+def test_drift_bad_values_fail(values):
+    with pytest.raises(MeasureError):
+        post.drift_pct(values)
+
+
+def temp_run(path, code, ghz=0.8, tail=60.0, stop=band_temp.STOP, late_ghz=None):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    frequency = np.full_like(time, ghz)
+    if late_ghz is not None:
+        frequency[time > stop - band_temp.WINDOW / 2] = late_ghz
+    columns = {
+        "v(vdd)": np.full_like(time, VDD),
+        "v(out)": oscillator(time, frequency),
+        "i(esense)": np.full_like(time, -tail * 1e-6),
+        **pins(time, [(0, code)]),
+    }
+    write_run(path, band_temp.COLUMNS, time, columns)
+
+
+def test_temp_measure_known_answer(tmp_path):
+    temp_run(tmp_path / "run.txt", 8, ghz=0.8123, tail=55.0)
+    point = band_temp.measure(tmp_path / "run.txt", 8)
+    assert point["ghz"] == pytest.approx(0.8123, rel=1e-3)
+    assert point["tail_ua"] == pytest.approx(55.0, rel=1e-6)
+
+
+def test_temp_measure_dead_bias_has_no_frequency(tmp_path):
+    temp_run(tmp_path / "run.txt", 8, tail=2.0)
+    assert band_temp.measure(tmp_path / "run.txt", 8)["ghz"] is None
+
+
+@pytest.mark.parametrize("options", [{"stop": 60e-9}, {"late_ghz": 0.82}])
+def test_temp_measure_short_or_moving_run_fails(tmp_path, options):
+    temp_run(tmp_path / "run.txt", 8, **options)
+    with pytest.raises(MeasureError):
+        band_temp.measure(tmp_path / "run.txt", 8)
+
+
+def test_temp_measure_wrong_code_fails(tmp_path):
+    temp_run(tmp_path / "run.txt", 7)
+    with pytest.raises(MeasureError, match="code 7"):
+        band_temp.measure(tmp_path / "run.txt", 8)
+
+
+@pytest.mark.parametrize("case", ["band_temp_garbled.txt", "band_temp_missing_column.txt"])
+def test_temp_bad_run_fails(case):
+    with pytest.raises(MeasureError):
+        band_temp.measure(os.path.join(CASES, case), 1)
+
+
+def corner(tmp_path, header_lines=(".include models.spice", ".temp 27", ".param vdd=1.8")):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(header_lines) + "\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_VDD": "1.8", "SIGNOFF_VSWING": "0.4", "SIGNOFF_VCTRL_MIN": "0.4",
+            "SIGNOFF_VCTRL_MAX": "1.4"}
+
+
+def test_temp_header_sets_each_temperature(tmp_path):
+    setup = band_temp.Setup(corner(tmp_path))
+    runner = band_temp.Runner(str(tmp_path))
+    path = band_temp.temperature_header(setup, runner, -40)
+    lines = open(path).read().splitlines()
+    assert lines == [".include models.spice", ".temp -40", ".param vdd=1.8"]
+
+
+@pytest.mark.parametrize("lines", [(".include models.spice",), (".temp 27", ".temp 100")])
+def test_temp_header_needs_one_temp_line(tmp_path, lines):
+    setup = band_temp.Setup(corner(tmp_path, lines))
+    with pytest.raises(MeasureError):
+        band_temp.temperature_header(setup, band_temp.Runner(str(tmp_path)), 100)
+
+
+def test_temp_deck_runs_each_code_from_its_header(tmp_path):
+    text = band_temp.deck("header_m40.spice", "cells.spice", 0.9, (1, 8, 15), "band_temp_m40")
+    assert ".include header_m40.spice" in text
+    assert [line for line in text.splitlines() if line.startswith("alterparam")] == [
+        "alterparam code = 1", "alterparam code = 8", "alterparam code = 15"]
+    assert text.count("tran 1e-11 1e-07") == 3
+    assert "wrdata band_temp_m40_2.txt" in text
+    assert "vdrive   drive    0  0.9" in text
+    assert "set num_threads=1" in text
+
+
+def fake_runs(frequencies, tails=None):
+    """A stand-in for ngspice that writes each code's run at each temperature."""
+    def run(runner, name, text):
+        temperature = band_temp.TEMPERATURES[[f"band_temp_{band_temp.temperature_name(value)}"
+                                              for value in band_temp.TEMPERATURES].index(name)]
+        for index, code in enumerate(band_temp.CODES):
+            tail = 60.0 if tails is None else tails[code][temperature]
+            temp_run(runner.path(f"{name}_{index}.txt"), code, frequencies[code][temperature], tail)
+        runner.count += 1
+    return run
+
+
+FLAT  = {-40: 0.80, 27: 0.80, 100: 0.80}
+SWING = {-40: 0.90, 27: 1.00, 100: 1.10}
+
+
+@pytest.mark.parametrize("worst", band_temp.CODES)
+def test_temp_main_takes_the_worst_code(tmp_path, monkeypatch, capsys, worst):
+    frequencies = {code: SWING if code == worst else FLAT for code in band_temp.CODES}
+    monkeypatch.setattr(band_temp.Runner, "run", fake_runs(frequencies))
+    assert band_temp.main(corner(tmp_path)) == 0
+    output = capsys.readouterr().out
+    assert figures_of(output)["drift_pct"] == [pytest.approx(20.0, rel=2e-3)]
+    assert f"code {worst} at 100 C: 1.1000 GHz, tail 60.0 uA" in output
+
+
+def test_temp_main_dead_bias_gives_no_figure(tmp_path, monkeypatch, capsys):
+    tails = {code: {-40: 60.0, 27: 60.0, 100: 60.0} for code in band_temp.CODES}
+    tails[15][-40] = 2.0
+    monkeypatch.setattr(band_temp.Runner, "run", fake_runs({code: FLAT for code in band_temp.CODES}, tails))
+    assert band_temp.main(corner(tmp_path)) == 1
+    output = capsys.readouterr().out
+    assert "drift_pct" not in output
+    assert "code 15 at -40 C: no frequency, tail 2.0 uA" in output
+
+
+def test_temp_main_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def broken(runner, name, text):
+        raise MeasureError(f"ngspice exited with 1 on {name}.sp")
+    monkeypatch.setattr(band_temp.Runner, "run", broken)
+    assert band_temp.main(corner(tmp_path)) == 1
+    assert "no figure: ngspice exited" in capsys.readouterr().out
+
+
+def test_temp_main_needs_the_corner(tmp_path, capsys):
+    environment = corner(tmp_path)
+    del environment["SIGNOFF_HEADER"]
+    assert band_temp.main(environment) == 1
