@@ -10,7 +10,32 @@ replica's low level equals the swing reference, VDD - 0.4 V. The biased half
 of each load works in triode at that level, so the ring's outputs follow the
 replica's level across the band. The OTA's tail tracks the ring's tail
 current with a fixed share from the floor reference beside it, so the loop
-keeps its phase margin over the whole control range.
+keeps its phase margin over the whole control range. Four CMOS pins select a
+band: code 0000 is the wide mode above, and codes 1 to 15 are narrow bands
+for a locked PLL, each about 8 % above the one below at 0.9 V and reaching
+about 20 % either side of it. The band calibration logic that will drive the
+pins, `band_cal`, is not built yet.
+
+```
+ band[3:0] <--- band_cal (to come) <--- clk_ref, fb_clk, cal_start
+     |
+     v
+ vctrl ---> vtoi ---vbn---+---> ring (4 delay cells) ---outp/outn---> buffer ---> out
+ en ------> (PTAT floor,  +---> replica ---vlow---> ota(+) <--- vref
+            band mirror)  +---> ota tail               |
+                                     vbp <-------------+ (ring and replica loads; Cc from vbp to vlow)
+```
+
+The main results are given in the next table. The wide-mode figures are from
+`signoff run signoff/mamvco.toml` (`make test`) at the revision of the
+datasheet's tables, on the whole circuit with the core extracted from its
+layout and `vtoi`, the delay cells and the buffer as schematics. Code 0 was
+run again at tt after the band was added (`signoff sim signoff/mamvco.toml
+tune supply loop swing --corner tt`) and reads the same. The band figures
+are from `signoff sim signoff/mamvco.toml bands band_switch loop_narrow
+band_temp` on the same netlists. Section 5 of the datasheet gives every row.
+
+BAND_TABLE
 
 ## 1 Blocks
 
