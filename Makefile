@@ -6,9 +6,10 @@ PYTHON     ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BACKGROUND := signoff/crossings.toml
 CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+CODES      := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 JOBS       ?= 4
 
-.PHONY: all layout picture curves tune flow model test unit signoff report crossings clean
+.PHONY: all layout picture curves tune flow model test unit signoff report crossings bands clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -99,6 +100,24 @@ crossings: layout
 	signoff sim signoff/long/crossings_long.toml tune startup supply --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Narrow bands over the whole control range
+# ------------------------------------------------------------------------------
+# Run by hand, not in CI. Every code runs at every 0.1 V of control, at the
+# corners and at the crossings, and the table of frequency against control
+# for each corner ends the log in build/bands.log.
+
+bands: layout
+	@mkdir -p build
+	@status=0; \
+	{ signoff sim signoff/long/bands_corners.toml band_sweep --corner tt,ss_cold,ff_hot \
+		--at code=$(CODES) -j $(JOBS) --out build/bands/corners || status=1; \
+	  signoff sim signoff/long/bands_crossings.toml band_sweep --corner $(CROSSINGS) \
+		--at code=$(CODES) -j $(JOBS) --out build/bands/crossings || status=1; \
+	  $(PYTHON) benches/band_table.py build/bands/corners build/bands/crossings || status=1; } \
+		> build/bands.log 2>&1; \
+	cat build/bands.log; exit $$status
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@
 .param code   = 7
 .param above  = {code + 1}
 .param tup    = 20n
-.param thold  = 300n
+.param thold  = 270n
 .param tdown  = {tup + thold}
 .param tedge  = 1n
 .param vmid   = {(vctrl_min + vctrl_max) / 2}
@@ -73,10 +73,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Starts from the operating point as bands does. Each step is judged 200 ns
-* after it against its last 50 ns.
+* after it against its last 40 ns.
 save v(vdd) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
 * stop at tdown + thold
-tran 10p 620n
+tran 10p 560n
 wrdata band_switch.txt v(vdd) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
 .endc
 .end

@@ -16,9 +16,9 @@ from waves import MeasureError, average, read_table
 
 CODES        = (1, 8, 15)
 TEMPERATURES = (-40, 27, 100)
-STOP         = 100e-9
+STOP         = 60e-9
 STEP         = 10e-12
-WINDOW       = 50e-9
+WINDOW       = 40e-9
 SETTLED_PCT  = 0.5       # largest change between the halves of the window
 
 NODES   = ["v(vdd)", "v(out)", "i(esense)"] + BAND_PINS
@@ -81,6 +81,7 @@ def deck(header, netlist, mid, codes, prefix):
         "xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1",
         "cload    out 0  10f",
         "",
+        "* copy of one delay-cell tail",
         *decks.sense("xdut.vbn", "xdut.xring.x3.tail"),
         "",
         "* ring outputs held apart, so the ring starts at once",

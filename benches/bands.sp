@@ -1,31 +1,23 @@
-* bands - one narrow band at both control ends and mid control, and its upper neighbour
+* bands - one narrow band at mid control and both control ends, and its upper neighbour
 .include circuits/ring.spice
 .include circuits/mamvco.spice
 
 * ------------------------------------------------------------------------------
-* Schedule
+* Points
 * ------------------------------------------------------------------------------
-* The run holds the code at mid control, then its upper neighbour, so the
-* step between them sees the code change alone, and then the code again at
-* either control end. Code 15 has no neighbour and holds itself.
+* Point 0 holds the code at mid control, point 1 its upper neighbour there,
+* points 2 and 3 the code at either control end. Code 15 has no neighbour
+* and holds itself in point 1.
 .param code   = 1
-.param above  = {min(code + 1, 15)}
-.param tnext  = 50n
-.param tpoint = 100n
-.param tedge  = 1n
-.param vmid   = {(vctrl_min + vctrl_max) / 2}
-.param tlow   = {tnext + tpoint}
-.param thigh  = {tnext + 2 * tpoint}
+.param point  = 0
+.param level  = {point == 2 ? vctrl_min : point == 3 ? vctrl_max : (vctrl_min + vctrl_max) / 2}
+.param held   = {code + (point == 1 ? min(1, 15 - code) : 0)}
 
-* bits of the code and of its neighbour
-.param bit0   = {code - 2 * floor(code / 2)}
-.param bit1   = {floor(code / 2) - 2 * floor(code / 4)}
-.param bit2   = {floor(code / 4) - 2 * floor(code / 8)}
-.param bit3   = {floor(code / 8) - 2 * floor(code / 16)}
-.param next0  = {above - 2 * floor(above / 2)}
-.param next1  = {floor(above / 2) - 2 * floor(above / 4)}
-.param next2  = {floor(above / 4) - 2 * floor(above / 8)}
-.param next3  = {floor(above / 8) - 2 * floor(above / 16)}
+* bits of the code held
+.param bit0   = {held - 2 * floor(held / 2)}
+.param bit1   = {floor(held / 2) - 2 * floor(held / 4)}
+.param bit2   = {floor(held / 4) - 2 * floor(held / 8)}
+.param bit3   = {floor(held / 8) - 2 * floor(held / 16)}
 
 * ------------------------------------------------------------------------------
 * Supplies and drives
@@ -33,9 +25,7 @@
 vvco     vdd      0  {vdd}
 vaux     aux      0  {vdd}
 
-vdrive   drive    0  pwl(0 {vmid}
-+  {tlow}   {vmid}       {tlow+tedge}   {vctrl_min}
-+  {thigh}  {vctrl_min}  {thigh+tedge}  {vctrl_max})
+vdrive   drive    0  {level}
 rctrl    drive    vctrl  10k
 
 vrefsrc  refsrc   0  {vdd - vswing}
@@ -45,14 +35,10 @@ venable  enable   0  {vdd}
 xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2
 
 * band pins from kit buffers
-vbit3    bin3     0  pwl(0 {vdd*bit3} {tnext} {vdd*bit3} {tnext+tedge} {vdd*next3}
-+                        {tlow} {vdd*next3} {tlow+tedge} {vdd*bit3})
-vbit2    bin2     0  pwl(0 {vdd*bit2} {tnext} {vdd*bit2} {tnext+tedge} {vdd*next2}
-+                        {tlow} {vdd*next2} {tlow+tedge} {vdd*bit2})
-vbit1    bin1     0  pwl(0 {vdd*bit1} {tnext} {vdd*bit1} {tnext+tedge} {vdd*next1}
-+                        {tlow} {vdd*next1} {tlow+tedge} {vdd*bit1})
-vbit0    bin0     0  pwl(0 {vdd*bit0} {tnext} {vdd*bit0} {tnext+tedge} {vdd*next0}
-+                        {tlow} {vdd*next0} {tlow+tedge} {vdd*bit0})
+vbit3    bin3     0  {vdd * bit3}
+vbit2    bin2     0  {vdd * bit2}
+vbit1    bin1     0  {vdd * bit1}
+vbit0    bin0     0  {vdd * bit0}
 xband3   bin3     0 0 aux aux band3  sky130_fd_sc_hd__buf_2
 xband2   bin2     0 0 aux aux band2  sky130_fd_sc_hd__buf_2
 xband1   bin1     0 0 aux aux band1  sky130_fd_sc_hd__buf_2
@@ -77,12 +63,18 @@ xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The run starts from the operating point with the ring's outputs held
-* apart, so the bias and the replica loop start settled and the ring starts
-* at once. Each point is judged over its last 30 ns.
-save v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
-* stop at thigh + tpoint
-tran 10p 350n
-wrdata bands.txt v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
+* Each point starts from its own operating point with the ring's outputs
+* held apart, so the bias and the replica loop start settled and the ring
+* starts at once. A point is judged over its last 25 ns. Stepping the
+* control within one transient instead leaves band 1 still settling by
+* about 1 % 100 ns after a step.
+foreach point 0 1 2 3
+  alterparam point = $point
+  reset
+  save v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
+  tran 10p 40n
+  wrdata bands_{$point}.txt v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
+  destroy all
+end
 .endc
 .end

@@ -3,6 +3,7 @@
 # post.py - figures from the bench runs
 # ==============================================================================
 
+import csv
 import os
 import sys
 
@@ -84,9 +85,9 @@ def measure_levels(wave, stop):
     }
 
 
-def measure_output(wave, stop):
+def measure_output(wave, stop, window=WINDOW):
     """Frequency, duty and power over the window that ends at stop."""
-    start = stop - WINDOW
+    start = stop - window
     time, vdd = wave["time"], wave["v(vdd)"]
     level = average(time, vdd, start, stop) / 2
     return {
@@ -540,13 +541,20 @@ BAND_COLUMNS   = ["time", "v(drive)", "v(vdd)", "i(vvco)", "v(out)", "i(vsense)"
 NARROW_CODES   = range(1, 16)
 PIN_LOW        = 0.2      # share of VDD
 PIN_HIGH       = 0.8
+BAND_POINT     = 40e-9    # each bands point runs from its operating point
+BAND_WINDOW    = 25e-9    # at the end of each point
 
 # band_switch: pin edges closer than SWITCH_GAP make one step, and the final
 # frequency of a step is the mean over the last SWITCH_FINAL before the next
-# step or the end of the run.
+# step or the end of the run, after the span that is judged.
 SWITCH_GAP     = 5e-9
-SWITCH_FINAL   = 50e-9
+SWITCH_FINAL   = 40e-9
 SWITCH_COLUMNS = ["time", "v(vdd)", "v(out)", "i(vsense)"] + BAND_PINS
+
+NARROW_ENDS    = {"low": 1, "high": 15}    # loop_narrow's codes at each control end
+SWEEP_POINTS   = 11
+SWEEP_TABLE    = "band_sweep.csv"
+SWEEP_HEADER   = ["corner", "code", "vctrl_v", "frequency_ghz", "power_mw", "tail_ua"]
 
 
 def band_code(vdd, spans):
@@ -575,66 +583,51 @@ def pin_code(wave, start, stop):
         raise MeasureError(f"{error} in {start:.3e} to {stop:.3e} s") from None
 
 
-def band_point(wave, stop):
-    """Code, control and tail current over the window that ends at stop."""
-    start = stop - WINDOW
-    return {
+def band_point(path):
+    """Code, control, frequency, power and tail current over the last BAND_WINDOW of one point.
+
+    The tail comes first, so a dead bias is named as such rather than as a
+    ring that has stopped."""
+    wave = read_table(path, BAND_COLUMNS)
+    stop = wave["time"][-1]
+    if stop < BAND_POINT * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {stop * 1e9:.1f} ns, short of {BAND_POINT * 1e9:.0f} ns")
+    start = stop - BAND_WINDOW
+    point = {
         "code": pin_code(wave, start, stop),
         "control": average(wave["time"], wave["v(drive)"], start, stop),
         "tail_ua": tail_ua(wave, start, stop),
     }
+    check_bias([point])
+    return {**point, **measure_output(wave, stop, BAND_WINDOW)}
 
 
 def band_points(points):
     """The run's points as (mid, upper, low, high): the code at mid control, its
     upper neighbour at mid control, then the code at either control end. The
-    top code has no neighbour, and upper is then None."""
-    if len(points) == 4:
-        mid, upper, low, high = points
-    elif len(points) == 3:
-        (mid, low, high), upper = points, None
-    else:
-        raise MeasureError(f"{len(points)} points, expected 3 or 4")
+    top code holds itself in place of a neighbour, and upper is then None."""
+    mid, upper, low, high = points
     code = mid["code"]
     if code not in NARROW_CODES:
         raise MeasureError(f"code {code} on the band pins, not a narrow band")
     if low["code"] != code or high["code"] != code:
         raise MeasureError(f"codes {code}, {low['code']} and {high['code']} in one band's points")
-    if upper is None and code != NARROW_CODES[-1]:
-        raise MeasureError(f"code {code} has no neighbour in the run")
-    if upper is not None and upper["code"] != code + 1:
-        raise MeasureError(f"code {upper['code']} follows code {code}")
-    if upper is not None and abs(upper["control"] - mid["control"]) > 1e-3:
+    if upper["code"] != min(code + 1, NARROW_CODES[-1]):
+        raise MeasureError(f"code {upper['code']} in place of the neighbour of code {code}")
+    if abs(upper["control"] - mid["control"]) > 1e-3:
         raise MeasureError(f"neighbour at {upper['control']:.3f} V, not at mid control")
     if not low["control"] < mid["control"] < high["control"]:
         raise MeasureError(f"control points {low['control']:.3f}, {mid['control']:.3f} and "
                            f"{high['control']:.3f} V out of order")
-    return mid, upper, low, high
-
-
-def point_ends(wave):
-    """Ends of the run's points: each change of the control, SWITCH_GAP / 2 before
-    each change of the code, where the pins are still, and the end of the run.
-    Changes closer than SWITCH_GAP are taken as one, at the first of them."""
-    moments = step_ends(wave["time"], wave["v(drive)"])[:-1]
-    moments += [moment - SWITCH_GAP / 2 for moment, _, _ in code_steps(wave)]
-    ends = []
-    for moment in sorted(moments):
-        if not ends or moment - ends[-1] > SWITCH_GAP:
-            ends.append(moment)
-    return ends + [float(wave["time"][-1])]
+    return mid, None if upper["code"] == code else upper, low, high
 
 
 def bands(folder):
-    wave = read_table(os.path.join(folder, "bands.txt"), BAND_COLUMNS)
-    ends = point_ends(wave)
-    points = [band_point(wave, stop) for stop in ends]
-    check_bias(points)
-    mid, upper, low, high = band_points(points)
-    for point, stop in zip(points, ends):
-        point.update(measure_output(wave, stop))
+    points = [band_point(os.path.join(folder, f"bands_{index}.txt")) for index in range(4)]
+    for point in points:
         print(f"code {point['code']} at {point['control']:.2f} V: {point['ghz']:.4f} GHz, "
               f"{point['mw']:.3f} mW, tail {point['tail_ua']:.1f} uA")
+    mid, upper, low, high = band_points(points)
 
     say("f_low_ghz", low["ghz"])
     say("f_mid_ghz", mid["ghz"])
@@ -693,7 +686,8 @@ def band_switch(folder):
         if stop - SWITCH_FINAL < moment + SETTLE_AT + SETTLE_SPAN:
             raise MeasureError(f"code {after} held {(stop - moment) * 1e9:.0f} ns, too short to judge")
         tail = tail_ua(wave, stop - SWITCH_FINAL, stop)
-        check_bias([{"tail_ua": tail, "control": float("nan")}])
+        if tail < TAIL_MIN_UA:
+            raise MeasureError(f"tail {tail:.2f} uA in code {after}, bias dead")
         error, final = settle_error(wave, moment, stop - SWITCH_FINAL, stop)
         print(f"code {before} to {after} at {moment * 1e9:.1f} ns: error {error:.3f} % at "
               f"{SETTLE_AT * 1e9:.0f} ns, final {final / 1e9:.4f} GHz, tail {tail:.1f} uA")
@@ -701,7 +695,30 @@ def band_switch(folder):
     say("settle_pct", max(abs(error) for error in errors))
 
 
-NARROW_ENDS = {"low": 1, "high": 15}
+def band_sweep(folder):
+    """Frequency at each control step of one code, printed and written to SWEEP_TABLE."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    points = [band_point(os.path.join(folder, f"band_sweep_{index}.txt")) for index in range(SWEEP_POINTS)]
+    codes = sorted({point["code"] for point in points})
+    if len(codes) != 1 or codes[0] not in NARROW_CODES:
+        raise MeasureError(f"codes {', '.join(map(str, codes))} in one sweep, expected one narrow band")
+    controls = [point["control"] for point in points]
+    if any(after <= before for before, after in zip(controls[:-1], controls[1:])):
+        raise MeasureError("the control does not rise from point to point")
+
+    rows = []
+    for point in points:
+        print(f"code {point['code']} at {point['control']:.2f} V: {point['ghz']:.4f} GHz, "
+              f"{point['mw']:.3f} mW, tail {point['tail_ua']:.1f} uA")
+        rows.append([corner, point["code"], f"{point['control']:.4f}", f"{point['ghz']:.6g}",
+                     f"{point['mw']:.6g}", f"{point['tail_ua']:.6g}"])
+    with open(os.path.join(folder, SWEEP_TABLE), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(SWEEP_HEADER)
+        writer.writerows(rows)
+    say("rising_steps", rising_steps([point["ghz"] for point in points]))
 
 
 def loop_narrow(folder):
@@ -729,7 +746,7 @@ def drift_pct(frequencies):
 BENCHES = {"tune": tune, "startup": startup, "supply": supply, "rail": rail, "duty": duty_cycle,
            "core_level": core_level, "loop": loop, "swing": swing, "vtoi_settle": vtoi_settle,
            "vtoi_staircase": vtoi_staircase, "vtoi_off": vtoi_off, "bands": bands,
-           "band_switch": band_switch, "loop_narrow": loop_narrow}
+           "band_switch": band_switch, "loop_narrow": loop_narrow, "band_sweep": band_sweep}
 
 
 def main(argv):

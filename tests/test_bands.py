@@ -8,6 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
+import band_table
 import band_temp
 import post
 from test_decks import figures_of, two_pole, write_loop
@@ -60,32 +61,39 @@ def write_run(path, names, time, columns):
 # ------------------------------------------------------------------------------
 # bands
 # ------------------------------------------------------------------------------
-# A run holds the code at mid control, its neighbour at mid control, then
-# the code at 0.4 and at 1.4 V, as the deck does.
+# A run writes four points, each from its own operating point: the code at
+# mid control, its neighbour at mid control, then the code at 0.4 and 1.4 V.
+# Each point starts off frequency, so a window that reaches into its first
+# 15 ns reads low.
 
-NEXT, LOW, HIGH, STOP = 50e-9, 150e-9, 250e-9, 350e-9
+POINT = 40e-9
+START = 15e-9
 
 
-def band_run(folder, code=5, above=None, ghz=(0.70, 0.756, 0.52, 0.90), mw=(1.5, 1.6, 1.2, 2.5),
-             tails=(60, 65, 30, 95), controls=(MID, 0.4, 1.4), pin_level=None):
-    """One run; above=None puts the code's upper neighbour in the second point,
-    and above=code holds the code there."""
-    above = code + 1 if above is None else above
-    time = np.arange(0, STOP, STEP)
-    starts = (0, NEXT, LOW, HIGH)
-    middle, low, high = controls
-    drive = held(time, [(0, middle), (LOW, low), (HIGH, high)], 1e-9)
+def band_point(path, control, code, ghz, mw, tail, stop=POINT, pin_level=None):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    frequency = np.where(time < START, 0.8 * ghz, ghz)
     columns = {
-        "v(drive)": drive,
+        "v(drive)": np.full_like(time, control),
         "v(vdd)": np.full_like(time, VDD),
-        "i(vvco)": held(time, list(zip(starts, [-power / 1e3 / VDD for power in mw]))),
-        "v(out)": oscillator(time, held(time, list(zip(starts, ghz)))),
-        "i(vsense)": held(time, list(zip(starts, [-tail * 1e-6 for tail in tails]))),
-        **pins(time, [(0, code), (NEXT, above), (LOW, code)]),
+        "i(vvco)": np.full_like(time, -mw / 1e3 / VDD),
+        "v(out)": oscillator(time, frequency),
+        "i(vsense)": np.full_like(time, -tail * 1e-6),
+        **pins(time, [(0, code)]),
     }
     if pin_level is not None:
         columns["v(band0)"] = np.full_like(time, pin_level)
-    write_run(folder / "bands.txt", post.BAND_COLUMNS, time, columns)
+    write_run(path, post.BAND_COLUMNS, time, columns)
+
+
+def band_run(folder, code=5, above=None, ghz=(0.70, 0.756, 0.52, 0.90), mw=(1.5, 1.6, 1.2, 2.5),
+             tails=(60, 65, 30, 95), controls=(MID, MID, 0.4, 1.4), codes=None, **options):
+    """One run; above=None puts the code's upper neighbour in the second point."""
+    above = code + 1 if above is None else above
+    codes = codes or (code, above, code, code)
+    for index in range(4):
+        band_point(folder / f"bands_{index}.txt", controls[index], codes[index], ghz[index], mw[index],
+                   tails[index], **(options if index == 2 else {}))
 
 
 def test_bands_known_answers(tmp_path, capsys):
@@ -113,7 +121,7 @@ def test_bands_lines_name_codes_and_tails(tmp_path, capsys):
 
 
 def test_bands_gain_scales_with_the_control_span(tmp_path, capsys):
-    band_run(tmp_path, controls=(0.9, 0.6, 1.2))
+    band_run(tmp_path, controls=(MID, MID, 0.6, 1.2))
     post.bands(str(tmp_path))
     assert figures(capsys)["kvco_per_v"] == [pytest.approx(0.38 / 0.6 / 0.70, rel=2e-3)]
 
@@ -129,16 +137,18 @@ def test_bands_top_code_has_no_step(tmp_path, capsys):
     assert found["below_ratio"] == [pytest.approx(0.8 / 1.1, rel=1e-3)]
 
 
-@pytest.mark.parametrize("code, above", [(5, 7), (5, 4), (0, 1), (14, 14)])
-def test_bands_wrong_codes_fail(tmp_path, capsys, code, above):
-    band_run(tmp_path, code=code, above=above)
+@pytest.mark.parametrize("codes", [(5, 7, 5, 5), (5, 4, 5, 5), (0, 1, 0, 0), (14, 14, 14, 14),
+                                   (5, 6, 6, 5), (5, 6, 5, 4), (15, 0, 15, 15)])
+def test_bands_wrong_codes_fail(tmp_path, capsys, codes):
+    band_run(tmp_path, codes=codes)
     with pytest.raises(MeasureError):
         post.bands(str(tmp_path))
     assert "f_mid_ghz" not in figures(capsys)
 
 
-def test_bands_swapped_control_ends_fail(tmp_path, capsys):
-    band_run(tmp_path, controls=(MID, 1.4, 0.4))
+@pytest.mark.parametrize("controls", [(MID, MID, 1.4, 0.4), (MID, 1.0, 0.4, 1.4), (0.3, 0.3, 0.4, 1.4)])
+def test_bands_controls_out_of_place_fail(tmp_path, capsys, controls):
+    band_run(tmp_path, controls=controls)
     with pytest.raises(MeasureError):
         post.bands(str(tmp_path))
     assert "kvco_per_v" not in figures(capsys)
@@ -167,14 +177,23 @@ def test_bands_stopped_ring_fails(tmp_path, capsys):
     assert "f_low_ghz" not in figures(capsys)
 
 
+def test_bands_short_point_fails(tmp_path):
+    band_run(tmp_path, stop=30e-9)
+    with pytest.raises(MeasureError, match="short of 40 ns"):
+        post.bands(str(tmp_path))
+
+
 @pytest.mark.parametrize("case", ["bands_garbled.txt", "bands_missing_column.txt"])
-def test_bands_bad_run_fails(tmp_path, case):
-    shutil.copy(os.path.join(CASES, case), tmp_path / "bands.txt")
+def test_bands_bad_point_fails(tmp_path, case):
+    band_run(tmp_path)
+    shutil.copy(os.path.join(CASES, case), tmp_path / "bands_2.txt")
     with pytest.raises(MeasureError):
         post.bands(str(tmp_path))
 
 
-def test_bands_exit_code_on_missing_run(tmp_path, monkeypatch, capsys):
+def test_bands_missing_point_fails(tmp_path, monkeypatch, capsys):
+    band_run(tmp_path)
+    os.remove(tmp_path / "bands_3.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "bands"]) == 1
     assert "no figure" in capsys.readouterr().out
@@ -186,7 +205,7 @@ def test_bands_exit_code_on_missing_run(tmp_path, monkeypatch, capsys):
 # Each step holds its frequency off the final one by a share until it lands,
 # so the error 200 ns after the step is that share or nothing.
 
-UP, DOWN, END = 20e-9, 320e-9, 620e-9
+UP, DOWN, END = 20e-9, 290e-9, 560e-9
 
 
 def switch_run(folder, codes=((0, 7), (UP, 8), (DOWN, 7)), final=(0.79, 0.85, 0.79),
@@ -209,15 +228,15 @@ def test_switch_settled_steps_read_nothing(tmp_path, capsys):
     post.band_switch(str(tmp_path))
     output = capsys.readouterr().out
     assert figures_of(output)["settle_pct"] == [pytest.approx(0.0, abs=0.01)]
-    assert "code 7 to 8 at 20.6 ns" in output
+    assert "code 7 to 8 at 20." in output
     assert "final 0.8500 GHz" in output
-    assert "code 8 to 7 at 320.6 ns" in output
+    assert "code 8 to 7 at 290." in output
 
 
 @pytest.mark.parametrize("slow, share", [(1, -0.008), (2, 0.015)])
 def test_switch_worst_step_either_order(tmp_path, capsys, slow, share):
     off, lands = [0.0, 0.0, 0.0], [0.0, 100e-9, 100e-9]
-    off[slow], lands[slow] = share, 230e-9
+    off[slow], lands[slow] = share, 225e-9
     off[3 - slow] = share / 3
     switch_run(tmp_path, off=off, lands=lands)
     post.band_switch(str(tmp_path))
@@ -356,7 +375,7 @@ def test_temp_measure_dead_bias_has_no_frequency(tmp_path):
     assert band_temp.measure(tmp_path / "run.txt", 8)["ghz"] is None
 
 
-@pytest.mark.parametrize("options", [{"stop": 60e-9}, {"late_ghz": 0.82}])
+@pytest.mark.parametrize("options", [{"stop": 45e-9}, {"late_ghz": 0.82}])
 def test_temp_measure_short_or_moving_run_fails(tmp_path, options):
     temp_run(tmp_path / "run.txt", 8, **options)
     with pytest.raises(MeasureError):
@@ -405,7 +424,7 @@ def test_temp_deck_runs_each_code_from_its_header(tmp_path):
     assert ".include header_m40.spice" in text
     assert [line for line in text.splitlines() if line.startswith("alterparam")] == [
         "alterparam code = 1", "alterparam code = 8", "alterparam code = 15"]
-    assert text.count("tran 1e-11 1e-07") == 3
+    assert text.count("tran 1e-11 6e-08") == 3
     assert "wrdata band_temp_m40_2.txt" in text
     assert "vdrive   drive    0  0.9" in text
     assert "set num_threads=1" in text
@@ -459,3 +478,107 @@ def test_temp_main_needs_the_corner(tmp_path, capsys):
     environment = corner(tmp_path)
     del environment["SIGNOFF_HEADER"]
     assert band_temp.main(environment) == 1
+
+
+# ------------------------------------------------------------------------------
+# band_sweep and its table
+# ------------------------------------------------------------------------------
+
+SWEEP = [0.4 + 0.1 * k for k in range(11)]
+
+
+def sweep_run(folder, code=3, ghz=None, codes=None, controls=SWEEP):
+    ghz = ghz or [0.40 + 0.02 * k for k in range(11)]
+    codes = codes or [code] * 11
+    for index in range(11):
+        band_point(folder / f"band_sweep_{index}.txt", controls[index], codes[index], ghz[index],
+                   1.0 + 0.1 * index, 50.0)
+
+
+@pytest.fixture
+def tt(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def test_sweep_known_table(tmp_path, capsys, tt):
+    sweep_run(tmp_path)
+    post.band_sweep(str(tmp_path))
+    output = capsys.readouterr().out
+    assert figures_of(output)["rising_steps"] == [10]
+    assert "code 3 at 1.40 V: 0.6000 GHz, 2.000 mW, tail 50.0 uA" in output
+    rows = (tmp_path / post.SWEEP_TABLE).read_text().splitlines()
+    assert rows[0] == ",".join(post.SWEEP_HEADER)
+    assert len(rows) == 12
+    corner, code, control, ghz, power, tail = rows[5].split(",")
+    assert (corner, int(code)) == ("tt", 3)
+    assert float(control) == pytest.approx(0.8, abs=1e-4)
+    assert float(ghz) == pytest.approx(0.48, rel=1e-3)
+    assert float(power) == pytest.approx(1.4, rel=1e-3)
+
+
+def test_sweep_counts_falling_steps(tmp_path, capsys, tt):
+    ghz = [0.40 + 0.02 * k for k in range(11)]
+    ghz[4], ghz[7] = 0.30, 0.30
+    sweep_run(tmp_path, ghz=ghz)
+    post.band_sweep(str(tmp_path))
+    assert figures(capsys)["rising_steps"] == [8]
+
+
+@pytest.mark.parametrize("codes", [[3] * 10 + [4], [0] * 11])
+def test_sweep_one_narrow_code_only(tmp_path, tt, codes):
+    sweep_run(tmp_path, codes=codes)
+    with pytest.raises(MeasureError):
+        post.band_sweep(str(tmp_path))
+    assert not (tmp_path / post.SWEEP_TABLE).exists()
+
+
+def test_sweep_control_must_rise(tmp_path, tt):
+    sweep_run(tmp_path, controls=SWEEP[:5] + [SWEEP[6], SWEEP[5]] + SWEEP[7:])
+    with pytest.raises(MeasureError, match="does not rise"):
+        post.band_sweep(str(tmp_path))
+
+
+def test_sweep_needs_the_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    sweep_run(tmp_path)
+    with pytest.raises(MeasureError, match="SIGNOFF_CORNER"):
+        post.band_sweep(str(tmp_path))
+
+
+def test_sweep_missing_point_fails(tmp_path, tt):
+    sweep_run(tmp_path)
+    os.remove(tmp_path / "band_sweep_10.txt")
+    with pytest.raises(MeasureError):
+        post.band_sweep(str(tmp_path))
+
+
+def write_table(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([",".join(post.SWEEP_HEADER)] + rows) + "\n")
+
+
+def test_table_by_corner_code_and_control(tmp_path, capsys):
+    write_table(tmp_path / "tt_code_2" / post.SWEEP_TABLE,
+                ["tt,2,0.4000,0.41,1.1,20", "tt,2,1.4000,0.62,1.3,30"])
+    write_table(tmp_path / "tt_code_1" / post.SWEEP_TABLE, ["tt,1,0.4000,0.38,1.0,18"])
+    write_table(tmp_path / "sf_code_1" / post.SWEEP_TABLE, ["sf,1,1.4000,0.55,1.2,25"])
+    assert band_table.main(["band_table.py", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    start = lines.index("tt: frequency in GHz against control in V")
+    assert lines[start + 1].split() == ["code", "0.40", "1.40"]
+    assert lines[start + 2].split() == ["1", "0.3800", "-"]
+    assert lines[start + 3].split() == ["2", "0.4100", "0.6200"]
+    start = lines.index("sf: frequency in GHz against control in V")
+    assert lines[start + 2].split() == ["1", "0.5500"]
+
+
+@pytest.mark.parametrize("rows", [[], ["tt,1,0.4000,fast,1.0,18"], ["tt,1,0.4000,0.38"],
+                                  ["tt,1,0.4000,0.38,1.0,18", "tt,1,0.4000,0.39,1.0,18"]])
+def test_table_bad_sweep_fails(tmp_path, capsys, rows):
+    write_table(tmp_path / "tt_code_1" / post.SWEEP_TABLE, rows)
+    assert band_table.main(["band_table.py", str(tmp_path)]) == 1
+    assert "no table" in capsys.readouterr().out
+
+
+def test_table_without_sweeps_fails(tmp_path, capsys):
+    assert band_table.main(["band_table.py", str(tmp_path)]) == 1

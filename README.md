@@ -60,7 +60,9 @@ at the three corners and prints the predicted margins beside the measured
 ones, and `make model` runs the model there. `make curves` remakes the
 datasheet's plots from the last `make test`. `make crossings` runs the long
 transients (tune, startup, supply) once at every crossing, and is not part
-of CI.
+of CI. `make bands` runs every narrow band at every 0.1 V of control at the
+corners and the crossings and prints a table of frequency against control
+for each of them. It takes hours and is not part of CI either.
 
 `make test` is what `.ci/run` calls after installing what it needs. It runs
 the unit tests, then the three configurations side by side, the crossings at
@@ -84,7 +86,7 @@ is the one list of what is not met yet.
 | `flow/` | the gm/ID flow of the OTA |
 | `model/` | the model of frequency, swing error and jitter |
 | `signoff/` | sign-off configurations (`mamvco.toml` at the corners of the specification, `crossings.toml` at the corner crossings, `core.toml` for the drawn core alone), the specification's limits, the pending list |
-| `signoff/long/` | the long transients at the crossings, run by `make crossings` and not in CI |
+| `signoff/long/` | the long transients at the crossings and the sweep of every band, run by `make crossings` and `make bands` and not in CI |
 | `tests/` | unit tests, their cases, planted faults |
 | `doc/` | datasheet with its plots and their script, design review findings, design notes |
 
