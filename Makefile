@@ -55,7 +55,7 @@ picture: layout
 # The datasheet's curves come from the last signoff run of the corners, so
 # run make test first. The pictures are committed.
 curves:
-	$(PYTHON) doc/plots.py build/signoff/mamvco doc
+	$(PYTHON) doc/plots.py build/signoff/mamvco doc --bands build/bands/corners
 
 # ------------------------------------------------------------------------------
 # Tests

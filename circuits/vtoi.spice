@@ -166,12 +166,14 @@ xns    snb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15      
 
 * offset current I0, CTAT part
 * xcb feeds xcm an eighth of the core current, so xcm sits in weak inversion
-* and its VGS falls steeply from ss_cold to ff_hot. xct forces that VGS
-* across xrc, 169 kOhm at tt.
+* and its VGS falls steeply from ss_cold to ff_hot. xct and xcx force that
+* VGS across xrc, 173 kOhm at tt, and xcx takes a fifth of the current for
+* the offset of the temperature gain stage.
 xcb    dcm    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1           ad=0.29   as=0.29   pd=2.58   ps=2.58
 xcm    dcm    gcm    vss    vss sky130_fd_pr__nfet_01v8     w=16    l=1     nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 xct    pg1    dcm    gcm    vss sky130_fd_pr__nfet_01v8     w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
-xrc    gcm    scb    vss        sky130_fd_pr__res_high_po   w=0.35  l=200
+xcx    pcx    dcm    gcm    vss sky130_fd_pr__nfet_01v8     w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrc    gcm    scb    vss        sky130_fd_pr__res_high_po   w=0.35  l=190
 xcw    scb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcz    dcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 * The xcm and xct loop has a gain of about 200 with poles at dcm and gcm, and
@@ -195,73 +197,95 @@ xga    vgc    vgc    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4         
 xgs    vgc    nref   sgs    vss sky130_fd_pr__nfet_01v8     w=0.5   l=0.5         ad=0.145  as=0.145  pd=1.58   ps=1.58
 xgw    sgs    nar    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* band mirror
-* The input carries I0 plus the native current, about 6 uA at mid control, and
-* the 40 um base group gives band 1 its 22 uA tail at tt.
+* input mirror
+* xp1 carries I0 plus the native current, about 6 uA at mid control.
 xp1    sn1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.6  l=1     nf=2  ad=1.68   as=3.36   pd=13.18  ps=26.36
 xp1c   pg1    vgc    sn1    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* temperature gain
+* xw1 and xw2 run in weak inversion. xpy drives the current of xcx through
+* xrx, so the gate of xw1 sits about 10 mV above that of xw2 at tt and xw2
+* carries exp(-dV/(n Ut)) of the input, a gain that does not depend on the
+* current and rises with temperature. It lifts the mid-control tail current
+* about 15 % from -40 to 100 C, which cancels most of the ring's own fall at
+* a fixed current and leaves the band's shape alone. xw2c holds the drain of
+* xw2 near that of xw1, because barrier lowering in weak inversion would
+* otherwise set the gain.
+xp2    sp2    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.6  l=1     nf=2  ad=1.68   as=3.36   pd=13.18  ps=26.36
+xp2c   nd     vgc    sp2    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpx    pcx    pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpy    ga     pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
+xrx    ga     nd     vss        sky130_fd_pr__res_high_po   w=0.35  l=21
+xw1    nd     ga     vss    vss sky130_fd_pr__nfet_01v8     w=80    l=2     nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+xw2    dw2    nd     vss    vss sky130_fd_pr__nfet_01v8     w=80    l=2     nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+xw2c   pg3    vcn    dw2    vss sky130_fd_pr__nfet_01v8     w=16    l=1     nf=2  ad=2.32   as=4.64   pd=18.58  ps=37.16
+
+* band mirror
+* The 40 um base group gives band 1 a tail of about 22 uA at tt.
+xp3    sn3    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.6   l=1     nf=2  ad=1.1    as=2.2    pd=9.18   ps=18.36
+xp3c   pg3    vcp    sn3    vdd sky130_fd_pr__pfet_01v8_lvt w=7.6   l=0.5   nf=2  ad=1.1    as=2.2    pd=9.18   ps=18.36
 
 * band fingers
 * Each group's cascode gate goes to vcp when it is on and to VDD when it is
 * off, so no switch carries the tail current. The groups grow by 10 % of
 * the total each, which steps the frequency by about 8 %.
-xk0    sk0    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=40.0  l=1     nf=10 ad=5.8    as=5.8    pd=45.8   ps=45.8
+xk0    sk0    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=40.0  l=1     nf=10 ad=5.8    as=5.8    pd=45.8   ps=45.8
 xkc0   vbn    ck0    sk0    vdd sky130_fd_pr__pfet_01v8_lvt w=80.0  l=1     nf=20 ad=11.6   as=11.6   pd=91.6   ps=91.6
 xkn0   ck0    nar    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp0   ck0    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk1    sk1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.0   l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xk1    sk1    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.0   l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xkc1   vbn    ck1    sk1    vdd sky130_fd_pr__pfet_01v8_lvt w=8.0   l=1     nf=2  ad=1.16   as=1.16   pd=9.16   ps=9.16
 xkn1   ck1    t1     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp1   ck1    t1     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk2    sk2    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.4   l=1     nf=2  ad=0.638  as=0.638  pd=5.56   ps=5.56
+xk2    sk2    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.4   l=1     nf=2  ad=0.638  as=0.638  pd=5.56   ps=5.56
 xkc2   vbn    ck2    sk2    vdd sky130_fd_pr__pfet_01v8_lvt w=8.8   l=1     nf=4  ad=1.276  as=1.276  pd=11.12  ps=11.12
 xkn2   ck2    t2     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp2   ck2    t2     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk3    sk3    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.84  l=1     nf=2  ad=0.702  as=0.702  pd=6.0    ps=6.0
+xk3    sk3    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.84  l=1     nf=2  ad=0.702  as=0.702  pd=6.0    ps=6.0
 xkc3   vbn    ck3    sk3    vdd sky130_fd_pr__pfet_01v8_lvt w=9.68  l=1     nf=4  ad=1.404  as=1.404  pd=12.0   ps=12.0
 xkn3   ck3    t3     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp3   ck3    t3     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk4    sk4    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.32  l=1     nf=2  ad=0.771  as=0.771  pd=6.48   ps=6.48
+xk4    sk4    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.32  l=1     nf=2  ad=0.771  as=0.771  pd=6.48   ps=6.48
 xkc4   vbn    ck4    sk4    vdd sky130_fd_pr__pfet_01v8_lvt w=10.64 l=1     nf=4  ad=1.543  as=1.543  pd=12.96  ps=12.96
 xkn4   ck4    t4     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp4   ck4    t4     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk5    sk5    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.86  l=1     nf=2  ad=0.85   as=0.85   pd=7.02   ps=7.02
+xk5    sk5    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.86  l=1     nf=2  ad=0.85   as=0.85   pd=7.02   ps=7.02
 xkc5   vbn    ck5    sk5    vdd sky130_fd_pr__pfet_01v8_lvt w=11.72 l=1     nf=4  ad=1.699  as=1.699  pd=14.04  ps=14.04
 xkn5   ck5    t5     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp5   ck5    t5     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk6    sk6    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.44  l=1     nf=2  ad=0.934  as=0.934  pd=7.6    ps=7.6
+xk6    sk6    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.44  l=1     nf=2  ad=0.934  as=0.934  pd=7.6    ps=7.6
 xkc6   vbn    ck6    sk6    vdd sky130_fd_pr__pfet_01v8_lvt w=12.88 l=1     nf=4  ad=1.868  as=1.868  pd=15.2   ps=15.2
 xkn6   ck6    t6     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp6   ck6    t6     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk7    sk7    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.09  l=1     nf=2  ad=1.028  as=1.028  pd=8.25   ps=8.25
+xk7    sk7    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.09  l=1     nf=2  ad=1.028  as=1.028  pd=8.25   ps=8.25
 xkc7   vbn    ck7    sk7    vdd sky130_fd_pr__pfet_01v8_lvt w=14.18 l=1     nf=4  ad=2.056  as=2.056  pd=16.5   ps=16.5
 xkn7   ck7    t7     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp7   ck7    t7     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk8    sk8    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.79  l=1     nf=2  ad=1.13   as=1.13   pd=8.95   ps=8.95
+xk8    sk8    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.79  l=1     nf=2  ad=1.13   as=1.13   pd=8.95   ps=8.95
 xkc8   vbn    ck8    sk8    vdd sky130_fd_pr__pfet_01v8_lvt w=15.58 l=1     nf=4  ad=2.259  as=2.259  pd=17.9   ps=17.9
 xkn8   ck8    t8     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp8   ck8    t8     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk9    sk9    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8.57  l=1     nf=3  ad=1.243  as=1.243  pd=10.31  ps=10.31
+xk9    sk9    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8.57  l=1     nf=3  ad=1.243  as=1.243  pd=10.31  ps=10.31
 xkc9   vbn    ck9    sk9    vdd sky130_fd_pr__pfet_01v8_lvt w=17.14 l=1     nf=6  ad=2.485  as=2.485  pd=20.62  ps=20.62
 xkn9   ck9    t9     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp9   ck9    t9     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk10   sk10   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=9.43  l=1     nf=3  ad=1.367  as=1.367  pd=11.17  ps=11.17
+xk10   sk10   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=9.43  l=1     nf=3  ad=1.367  as=1.367  pd=11.17  ps=11.17
 xkc10  vbn    ck10   sk10   vdd sky130_fd_pr__pfet_01v8_lvt w=18.86 l=1     nf=6  ad=2.735  as=2.735  pd=22.34  ps=22.34
 xkn10  ck10   t10    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp10  ck10   t10    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk11   sk11   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=10.37 l=1     nf=3  ad=1.504  as=1.504  pd=12.11  ps=12.11
+xk11   sk11   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=10.37 l=1     nf=3  ad=1.504  as=1.504  pd=12.11  ps=12.11
 xkc11  vbn    ck11   sk11   vdd sky130_fd_pr__pfet_01v8_lvt w=20.74 l=1     nf=6  ad=3.007  as=3.007  pd=24.22  ps=24.22
 xkn11  ck11   t11    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp11  ck11   t11    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk12   sk12   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.41 l=1     nf=3  ad=1.654  as=1.654  pd=13.15  ps=13.15
+xk12   sk12   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.41 l=1     nf=3  ad=1.654  as=1.654  pd=13.15  ps=13.15
 xkc12  vbn    ck12   sk12   vdd sky130_fd_pr__pfet_01v8_lvt w=22.82 l=1     nf=6  ad=3.309  as=3.309  pd=26.3   ps=26.3
 xkn12  ck12   t12    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp12  ck12   t12    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk13   sk13   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=12.55 l=1     nf=4  ad=1.82   as=1.82   pd=14.87  ps=14.87
+xk13   sk13   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=12.55 l=1     nf=4  ad=1.82   as=1.82   pd=14.87  ps=14.87
 xkc13  vbn    ck13   sk13   vdd sky130_fd_pr__pfet_01v8_lvt w=25.1  l=1     nf=8  ad=3.639  as=3.639  pd=29.74  ps=29.74
 xkn13  ck13   t13    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp13  ck13   t13    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk14   sk14   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=13.81 l=1     nf=4  ad=2.002  as=2.002  pd=16.13  ps=16.13
+xk14   sk14   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=13.81 l=1     nf=4  ad=2.002  as=2.002  pd=16.13  ps=16.13
 xkc14  vbn    ck14   sk14   vdd sky130_fd_pr__pfet_01v8_lvt w=27.62 l=1     nf=8  ad=4.005  as=4.005  pd=32.26  ps=32.26
 xkn14  ck14   t14    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkp14  ck14   t14    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
@@ -277,6 +301,8 @@ xlz    vsh    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15      
 xnb    narb   nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xpb    narb   nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
 xo9    pg1    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo10   pg3    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo11   nd     narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * estimated wire load
 cw1    vbn    vss    20f

@@ -663,13 +663,14 @@ of its last 50 ns, which it does by 0.19 %.
 9. Narrow bands
 ===============
 
-The figures of 9.1 to 9.4 come from trial decks run through ``signoff sim``
+The figures of 9.1 to 9.6 come from trial decks run through ``signoff sim``
 at the corner named, outside the project's benches: ``vtoi`` alone with its
 band pins at DC and a copy of one tail on ``vbn``, and the ring with the
 extracted core fed an ideal tail current. The band frequencies in them are
 estimates, the tail current mapped through the ring's measured frequency
-against tail current at the same corner and temperature. The benches'
-own figures are in the datasheet.
+against tail current at the same corner and temperature. Against the bands
+bench they read the relative Kvco about 0.005 low. The benches' own figures
+are in section 12 of the datasheet.
 
 9.1 Band ratio and temperature drift pull I0 apart
 --------------------------------------------------
@@ -688,9 +689,10 @@ makes the mid-control current follow the slope's own temperature
 coefficient, that of 1/R. res_high_po rises 7 % from -40 to 100 C, and so
 does every other poly and diffusion resistor of the kit in ngspice (13 % for
 res_generic_po, 22 % for res_generic_nd; res_xhigh_po has no temperature
-coefficient there). I0 weighted towards the PTAT core, as planned, leaves s
-spread by about 30 % between ss_cold and ff_hot. The circuit therefore takes
-I0 for the band rows, and the drift row is missed (9.5).
+coefficient there). I0 weighted towards the PTAT core, as first planned,
+leaves s spread by about 30 % between ss_cold and ff_hot. I0 is therefore
+set for the band's shape, and a gain stage common to I0 and the native
+current sets the temperature coefficient (9.7).
 
 9.2 Weak-inversion gain stage defeated by DIBL
 ----------------------------------------------
@@ -701,8 +703,8 @@ meant to give the current a gain of exp(-dV/(n Ut)), which rises with
 temperature. The input device sat at a drain-source voltage of 0.14 V at
 ff_hot against about 0.3 V for its copy, and drain-induced barrier lowering
 in weak inversion doubled the copy's current (65.7 uA for band 1 at ff_hot
-against 34.4 uA at tt). The stage was dropped, and I0 and the native
-current feed the band mirror directly.
+against 34.4 uA at tt). The stage was dropped for the next circuits and came
+back as an NMOS pair at L 2 um with its drains held together (9.7).
 
 9.3 Native slope low at ff_hot
 ------------------------------
@@ -722,26 +724,49 @@ The CTAT part of I0 first came from a W 2 um, L 1 um NMOS fed a quarter of
 the core current, close to its zero temperature coefficient point. Its VGS
 moved by only 56 mV from ss_cold to ff_hot, so I0 barely fell at ff_hot, where
 the native device's source sits nearest to ``vctrl``. The device is now
-W 16 um, L 1 um fed an eighth of the core current, in weak inversion, and a
-PTAT copy is taken off I0 rather than added to it. The trial then read
-f(0.4 V)/f(0.9 V) of 0.771 to 0.796, f(1.4 V)/f(0.9 V) of 1.191 to 1.217 and
-a relative Kvco of 0.395 to 0.445 over codes 1, 8 and 15 at the three
-corners.
+W 16 um, L 1 um fed an eighth of the core current, in weak inversion.
 
-9.5 Drift over temperature
+9.5 Leakage of the idle band groups at ff_hot
+---------------------------------------------
+
+With the band cascodes at L 0.5 um, the fourteen idle groups of band 1 at
+ff_hot leaked about 3 uA into ``vbn`` with their gates at VDD, a fixed
+current beside band 1's 24 uA that lowered its relative slope from 0.55 to
+0.48. The cascodes are now L 1 um at the same W/L, and band 1 reads the
+slope of band 15 at every corner.
+
+9.6 I0's loop rang after a control step
+---------------------------------------
+
+The bands bench first read band 1 at ss_cold with f(0.4 V)/f(0.9 V) of
+0.718 and f(1.4 V)/f(0.9 V) of 1.182, where the trial decks, which start
+each point from an operating point, read 0.771 and 1.211. A step of the
+control from 0.9 to 0.4 V set the loop of ``xcm`` and ``xct`` ringing for
+over 300 ns, with ``gcm`` moving from 0.46 to 0.65 V, and the tail current
+settled 7 % low in the bench's window. The loop has a gain of about 200 and
+two poles of similar frequency at ``dcm`` and ``gcm``. A 0.5 pF MIM
+capacitor on ``dcm`` makes that pole dominant, and the tail current now
+settles to within 0.1 % of its operating point 50 ns after the step.
+
+9.7 Drift over temperature
 --------------------------
 
-The three circuits of 9.2 to 9.4 drift as follows at tt over -40, 27 and
-100 C at 0.9 V, estimated as above. The weak-inversion stage of 9.2 gave
-10 to 21 % over codes 1, 8 and 15, but with its gain set by barrier
-lowering and a Kvco of 0.22 to 0.23 at ff_hot. The CTAT current near its zero-TC
-point with a PTAT share added (9.4, first circuit) gave 13 to 15 %. The
-present circuit gives 22 to 24 %, because I0 now falls with temperature.
-Each is beyond the 10 % of the drift row, which stays on the pending list.
-A temperature-dependent gain common to I0 and the native current, which
-leaves s unchanged, is the remaining way to meet it.
+Without a gain stage the bands drift 21 to 25 % peak to peak at tt over
+-40, 27 and 100 C (trial estimate 21 to 25 %; band_temp bench 25.6 %),
+because I0, set for the band's shape, falls slightly with temperature while
+the ring slows by 16 %. Three gain stages were tried. The weak-inversion
+PMOS pair of 9.2 gave 10 to 21 % with its gain set by barrier lowering. A
+gate offset of about 70 mV on the band mirror's output devices in strong
+inversion gave 5 to 7 %, but their gain (1 - dV/Vov) squared changes the
+band's relative slope by 1/(1 - dV/Vov), and Vov differs enough between
+ss_cold and ff_hot to spread the relative Kvco from 0.41 to 0.49. The
+present stage is an NMOS pair in weak inversion at L 2 um with its drains
+held together by a cascode. A CTAT current through a 19 kOhm resistor
+offsets the gates by about 10 mV, so the gain exp(-dV/(n Ut)) does not
+depend on the current and leaves the band's shape alone. The trial
+estimate is 3.5 to 7.5 % over codes 1, 8 and 15.
 
-9.6 Code 0 moved by the wide path's switches
+9.8 Code 0 moved by the wide path's switches
 --------------------------------------------
 
 The first narrow-band circuit turned the floor copy and the low-end path

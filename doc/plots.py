@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import glob
 import os
 import re
 import sys
@@ -185,10 +186,61 @@ def startup(folder, path):
 # Main
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Narrow bands against control
+# ------------------------------------------------------------------------------
+
+SWEEP_COLUMNS = ["corner", "code", "vctrl_v", "frequency_ghz"]
+
+
+def read_sweeps(folder, corner):
+    """Band sweep tables under folder at one corner, as {code: [(vctrl, GHz), ...]}."""
+    paths = sorted(glob.glob(os.path.join(folder, "**", "band_sweep.csv"), recursive=True))
+    if not paths:
+        raise PlotError(f"{folder}: no band_sweep.csv; run make bands first")
+    curves = {}
+    for path in paths:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = set(SWEEP_COLUMNS) - set(reader.fieldnames or [])
+            if missing:
+                raise PlotError(f"{path}: missing columns {sorted(missing)}")
+            for row in reader:
+                if row["corner"] != corner:
+                    continue
+                try:
+                    point = (float(row["vctrl_v"]), float(row["frequency_ghz"]))
+                    code = int(row["code"])
+                except ValueError:
+                    raise PlotError(f"{path}: unreadable row {row}")
+                curves.setdefault(code, []).append(point)
+    if not curves:
+        raise PlotError(f"{folder}: no band sweep at {corner}")
+    return {code: sorted(points) for code, points in curves.items()}
+
+
+def bands(folder, path, corner="tt"):
+    curves = read_sweeps(folder, corner)
+    figure, axes = plt.subplots(figsize=SIZE)
+    colours = plt.cm.viridis([index / max(1, len(curves) - 1) for index in range(len(curves))])
+    for colour, code in zip(colours, sorted(curves)):
+        controls, ghz = zip(*curves[code])
+        axes.plot(controls, ghz, color=colour, linewidth=1.0, label=f"{code}")
+    axes.axhline(0.5, color="grey", linewidth=0.6, linestyle=":")
+    axes.axhline(1.0, color="grey", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Narrow bands at {corner}")
+    axes.legend(title="code", fontsize=5, title_fontsize=6, ncol=3, loc="upper left")
+    axes.grid(True, linewidth=0.3)
+    save(figure, path)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet curves")
     parser.add_argument("run", help="signoff run folder, e.g. build/signoff/mamvco")
     parser.add_argument("out", help="folder for the pictures")
+    parser.add_argument("--bands", help="make bands run folder, e.g. build/bands/corners")
     args = parser.parse_args(argv)
     try:
         table = read_values(os.path.join(args.run, "spec", "values.csv"))
@@ -196,6 +248,8 @@ def main(argv):
         swing_error(table, os.path.join(args.out, "swing_error.png"))
         loop_gain(args.run, table, os.path.join(args.out, "loop_gain.png"))
         startup(args.run, os.path.join(args.out, "startup.png"))
+        if args.bands:
+            bands(args.bands, os.path.join(args.out, "bands.png"))
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
