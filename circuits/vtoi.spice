@@ -57,8 +57,14 @@ xb5    vcn    vcn    vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=2         
 xf1    df1    nref   vss    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
 xfc    pgm    vcw    df1    vss sky130_fd_pr__nfet_01v8     w=14    l=0.5   nf=7  ad=2.32   as=2.32   pd=16.32  ps=16.32
 * half the core current into the vfloor diode
-xf2    dfl    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=1           ad=1.16   as=1.16   pd=8.58   ps=8.58
-xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+* Three quarters of it are turned off in the narrow bands. Band 1 at 0.4 V
+* runs the ring at 21 uA at ff_hot, below the wide mode's lowest current
+* there, and the full share put the loop's crossover at 18 MHz with a phase
+* margin of 51 degrees.
+xf2    dfl    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1           ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcf    vfloor vcp    dfl    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+xf3    dfm    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=3     l=1           ad=0.87   as=0.87   pd=6.58   ps=6.58
+xcg    vfloor cgf    dfm    vdd sky130_fd_pr__pfet_01v8_lvt w=3     l=0.5         ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * ------------------------------------------------------------------------------
 * Transconductor and output
@@ -296,6 +302,10 @@ xkp14  ck14   t14    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15      
 xfw    vcw    wide   vcn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xfz    vcw    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xlz    vsh    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* OTA share switch
+xfn    cgf    wide   vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xfp    cgf    wide   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * narrow off
 xnb    narb   nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
