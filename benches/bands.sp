@@ -65,9 +65,7 @@ set wr_singlescale
 set wr_vecnames
 * Each point starts from its own operating point with the ring's outputs
 * held apart, so the bias and the replica loop start settled and the ring
-* starts at once. A point is judged over its last 25 ns. Stepping the
-* control within one transient instead leaves band 1 still settling by
-* about 1 % 100 ns after a step.
+* starts at once. A point is judged over its last 25 ns.
 foreach point 0 1 2 3
   alterparam point = $point
   reset
