@@ -660,6 +660,34 @@ consecutive 50 ns windows differed by 1.95 %, and the first check refused
 the run. The run now must change by less than 0.5 % between the two halves
 of its last 50 ns, which it does by 0.19 %.
 
+8.6 An operating point at every sweep point
+-------------------------------------------
+
+The model sweeps the V-to-I's current against control in every band code,
+16 DC sweeps in one deck. Every point of these sweeps falls back to gmin
+stepping, even a point of a sweep of a source that nothing depends on, so
+each point costs a whole operating point and the sweeps are the model's
+longest run. In a trial on ``vtoi`` alone,
+removing the summing mirror (xm1, xcd, xm2, xco) was the only change that let
+the points converge from their neighbours. Twenty fixed gmin steps halved the
+time at tt, but at ss_cold they failed into a transient operating point,
+which the model refuses, where the default dynamic stepping converged, so
+the deck keeps the default. The narrow bands are swept at the band table's
+0.1 V steps, and only the wide mode at the chains' 0.05 V.
+
+8.7 Narrow bands beyond the wide mode's currents
+------------------------------------------------
+
+The narrow bands stay inside the wide mode's tail currents over the three
+corners, but not at each corner. Band 1 at 0.4 V draws 16.2 uA at tt, where
+the wide mode's lowest is 19.0 uA, and 19.3 uA at ff_hot against 29.6 uA.
+Beyond 5 % of the chains' ends the model refuses a figure, so the bands'
+lowest and highest currents that lie outside the wide chains get chain
+points of their own, run with the wide ones. These points were first
+limited to 1.5 times beyond the wide chains' ends, which left band 1 at
+0.4 V refused at ff_hot. The limit is now a factor of 2, and a current
+beyond it is still refused.
+
 9. Narrow bands
 ===============
 

@@ -35,8 +35,9 @@ BAND_FIGURES     = (1, 8, 15)
 # its lowest and highest currents get chain points of their own. Within
 # EXTEND_NEAR of the wide chains' ends the end segment serves, and beyond
 # EXTEND_FAR times them the current is refused rather than characterised.
+# Band 1 at 0.4 V draws 0.65 times the wide mode's lowest current at ff_hot.
 EXTEND_NEAR      = 0.02
-EXTEND_FAR       = 1.5
+EXTEND_FAR       = 2
 
 # chains
 NODE_GUESS       = 30e-15    # F, a typical node with wiring, for the first period only

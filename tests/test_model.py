@@ -634,15 +634,17 @@ def test_mid_frequency_refuses_dead_or_far_currents(tmp_path, tails):
 
 
 def test_band_points_extend_the_chains_at_both_ends():
-    points = [{"tail": tail * 1e-6} for tail in (20, 40, 60, 80, 100)]
+    # 14 uA is more than twice below the wide chains' 30 uA and 201 uA more
+    # than twice above their 100 uA, so 16 and 130 uA are the ends chosen.
+    points = [{"tail": tail * 1e-6} for tail in (30, 40, 60, 80, 100)]
     sweeps = {
-        0: band_sweep(CONTROLS, [20, 25, 30, 40, 50, 60, 70, 80, 90, 100, 100]),
-        1: band_sweep(CONTROLS, [15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25]),
-        2: band_sweep(CONTROLS, [5, 19.8, 20, 30, 40, 50, 60, 70, 80, 90, 101]),
-        9: band_sweep(CONTROLS, [40, 50, 60, 70, 80, 90, 100, 110, 120, 130, 200]),
+        0: band_sweep(CONTROLS, [30, 35, 40, 45, 50, 60, 70, 80, 90, 100, 100]),
+        1: band_sweep(CONTROLS, [16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26]),
+        2: band_sweep(CONTROLS, [5, 14, 29.8, 30, 40, 50, 60, 70, 80, 90, 101]),
+        9: band_sweep(CONTROLS, [40, 50, 60, 70, 80, 90, 100, 110, 120, 130, 201]),
     }
     extra = bench.band_points(sweeps, points)
-    assert [(point["code"], round(point["tail"] * 1e6, 6)) for point in extra] == [(1, 15), (9, 130)]
+    assert [(point["code"], round(point["tail"] * 1e6, 6)) for point in extra] == [(1, 16), (9, 130)]
     assert extra[0]["control"] == pytest.approx(0.4)
     assert extra[1]["nbias"] == pytest.approx(0.73)
     assert extra[1]["pbias"] == pytest.approx(0.97)

@@ -64,9 +64,10 @@ tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt from ngspice sweeps at the
 corner it runs at, reads the loop's operating point at both control ends,
 and predicts A0, the crossover, the mirror pole, the doublet and the phase
 margin from the equations of the OTA paper cited in the datasheet. The
-Python model in `model/` gives frequency against control, the swing error
-and the period jitter from block simulations, and compares its frequency
-with the whole circuit's at 0.9 V. Both run as command benches of
+Python model in `model/` gives frequency against control in every band
+code, the swing error and the period jitter from block simulations, and
+compares its frequency with the whole circuit's at 0.9 V in code 0 and in
+code 8. Both run as command benches of
 `signoff/mamvco.toml`, through the same models and netlists as the other
 benches.
 
@@ -82,7 +83,10 @@ make test     # the core's layout, unit tests, then signoff run on every configu
 `make layout` writes the core's GDS alone, and `make picture` remakes the
 layout picture in `doc/`. `make flow` runs the gm/ID flow and the loop bench
 at the three corners and prints the predicted margins beside the measured
-ones, and `make model` runs the model there. `make curves` remakes the
+ones, and `make model` runs the model there. `make band-table` runs the
+model and writes `logic/band_table.txt`, the model's frequency of every
+band code at every 0.1 V of control at the three corners, which the band
+logic's bench reads. `make curves` remakes the
 datasheet's plots from the last `make test`. `make crossings` runs the long
 transients (tune, startup, supply) once at every crossing, and is not part
 of CI. `make bands` runs every narrow band at every 0.1 V of control at the
@@ -109,7 +113,7 @@ is the one list of what is not met yet.
 | `layout/` | the core's layout script and the picture script |
 | `benches/` | ngspice benches and their measurements in Python |
 | `flow/` | the gm/ID flow of the OTA |
-| `model/` | the model of frequency, swing error and jitter |
+| `model/` | the model of frequency, swing error and jitter, and the band table's generator |
 | `signoff/` | sign-off configurations (`mamvco.toml` at the corners of the specification, `crossings.toml` at the corner crossings, `core.toml` for the drawn core alone), the specification's limits, the pending list |
 | `signoff/long/` | the long transients at the crossings and the sweep of every band, run by `make crossings` and `make bands` and not in CI |
 | `tests/` | unit tests, their cases, planted faults |
