@@ -928,6 +928,66 @@ swing bench's 20 samples, 9.9 to 13.0 mV. The offset sigma of 2.9 to
 near 40 dB it is why the 10 mV stretch bound is missed. The period jitter
 of 1.24 to 1.43 ps meets the stretch row's 2 ps.
 
+The model also sweeps the V-to-I in every band code, with the band pins
+driven from kit buffers at DC levels, and gives each code's frequency
+against control from 0.4 to 1.4 V in 0.1 V steps. Where a narrow band's tail
+current lies beyond the wide mode's, the band's lowest and highest currents
+get delay-cell chains of their own. The model runs the whole circuit in code
+8 at 0.9 V from its operating point and compares its frequency with the
+model's (model_band_agreement). Each run folder holds the band table as
+``model_bands.csv``, and ``make band-table`` gathers the three corners into
+``logic/band_table.txt`` for the band logic's bench. The next table gives
+the band figures from ``signoff sim signoff/mamvco.toml model`` at tt and at
+ff_hot, run apart from the run of section 5 on the present V-to-I. At
+ss_cold the model gives no figure, because the operating points of its bias
+sweep in code 0 fall back to a transient operating point, which it refuses,
+and the band table is not written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model, codes 1 to 15)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Band 1 at 0.9 V (GHz)
+     - 0.376
+     - no figure
+     - 0.400
+   * - Band 8 at 0.9 V (GHz)
+     - 0.663
+     - no figure
+     - 0.701
+   * - Band 15 at 0.9 V (GHz)
+     - 1.131
+     - no figure
+     - 1.204
+   * - Transistors in band 8 at 0.9 V, 100 ns from the operating point (GHz)
+     - 0.667
+     - no figure
+     - 0.707
+   * - Model against transistors in band 8 at 0.9 V (%)
+     - -0.63
+     - no figure
+     - -0.88
+   * - f(0.4 V) / f(0.9 V)
+     - 0.769 to 0.779
+     - no figure
+     - 0.774 to 0.780
+   * - f(1.4 V) / f(0.9 V)
+     - 1.209 to 1.217
+     - no figure
+     - 1.207 to 1.217
+   * - Relative Kvco (per V)
+     - 0.431 to 0.448
+     - no figure
+     - 0.429 to 0.444
+   * - Step between adjacent bands at 0.9 V
+     - 1.077 to 1.093
+     - no figure
+     - 1.078 to 1.091
+
 .. figure:: frequency.png
 
    Frequency against control from the model at the three corners, with the
@@ -1002,9 +1062,11 @@ tests in ``tests/``). The benches are listed in the next table.
      - pm_deg (predicted), crossover_mhz, a0_db, beta1, beta2,
        pair_headroom_mv and the other headrooms
    * - ``model``
-     - V-to-I sweep, delay-cell chains, OTA gain and offset copies,
-       delay-cell ``.noise``, whole VCO from enable at 0.9 V
-     - f_mid_error_pct, f_mid_ghz, f_low_ghz, f_high_ghz, a0_db,
+     - V-to-I sweep in every band code, delay-cell chains, OTA gain and
+       offset copies, delay-cell ``.noise``, whole VCO from enable at 0.9 V
+       and in code 8 at 0.9 V from its operating point
+     - f_mid_error_pct, f_mid_ghz, f_low_ghz, f_high_ghz, band_error_pct,
+       band1_f_mid_ghz, band8_f_mid_ghz, band15_f_mid_ghz, a0_db,
        offset_sigma_mv, swing_error_mv, jitter_ps
    * - ``core_level``
      - extracted core alone with the ring as load, both control ends, with
