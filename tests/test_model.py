@@ -692,3 +692,19 @@ def test_band_run_cut_short_fails(tmp_path):
 def test_band_run_bad_output_fails(name):
     with pytest.raises(MeasureError):
         bench.settled_run(case(name), 1.1e-10, 0.9)
+
+
+def test_report_bands_hand_worked(capsys):
+    # Code 1 runs 200, 250 and 300 MHz at 0.4, 0.9 and 1.4 V: 0.8 and 1.2 of
+    # mid control and (300 - 200) / 250 = 0.4 per volt. Code 2 is 1.08 times
+    # code 1, and code 3 reaches 400 uA at 1.4 V, beyond the chains.
+    chains = power_chains([15, 30, 60, 120])
+    tails = np.linspace(20, 30, 11)
+    sweeps = {1: band_sweep(CONTROLS, tails), 2: band_sweep(CONTROLS, 1.08 * tails),
+              3: band_sweep(CONTROLS, list(tails[:-1]) + [400])}
+    bench.report_bands(bench.band_curves(sweeps, CONTROLS, chains), CONTROLS, 0.9, chains)
+    output = capsys.readouterr().out
+    assert ("code 1: tail 20.00 to 30.00 uA, f(low)/f(mid) 0.800, f(high)/f(mid) 1.200, relative Kvco "
+            "0.400 /V, step to code 2 1.0800") in output
+    assert "code 3: refused at 1.40 V (400.00 uA), the chains hold 15.00 to 120.00 uA" in output
+    assert "code  3" in output and output.splitlines()[3].split()[-1] == "-"
