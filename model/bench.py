@@ -135,6 +135,7 @@ class Setup:
                 raise MeasureError(f"no file {path}")
         self.mid = (self.low + self.high) / 2
         self.points = int(round((self.high - self.low) / SWEEP_STEP)) + 1
+        self.sweep = [self.low + k * SWEEP_STEP for k in range(self.points)]
         steps = int(round((self.high - self.low) / TABLE_STEP)) + 1
         self.controls = [self.low + k * TABLE_STEP for k in range(steps)]
 
@@ -191,12 +192,11 @@ def run_bias(setup, runner):
     The wide mode is swept in SWEEP_STEP for the chains and the narrow bands
     in TABLE_STEP. A dead bias in the wide mode ends the bench; in a narrow
     band it refuses that band's figures alone."""
-    sweeps = [(code, SWEEP_STEP if code == 0 else TABLE_STEP, f"bias_{code:02d}.txt") for code in CODES]
-    runner.run("bias", decks.bias(setup.header, setup.netlist, setup.vdd, setup.low, setup.high, sweeps))
+    sweeps = [(code, setup.sweep if code == 0 else setup.controls, f"bias_{code:02d}.txt") for code in CODES]
+    runner.run("bias", decks.bias(setup.header, setup.netlist, setup.vdd, sweeps))
     found = {}
-    for code, step, output in sweeps:
-        points = setup.points if code == 0 else len(setup.controls)
-        found[code] = read_sweep(runner.path(output), points)
+    for code, controls, output in sweeps:
+        found[code] = read_sweep(runner.path(output), len(controls))
     for control, tail in zip(found[0]["control"], found[0]["tail"]):
         if tail * 1e6 < TAIL_MIN_UA:
             raise MeasureError(f"tail {tail * 1e6:.2f} uA at {control:.2f} V, bias dead")

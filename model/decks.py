@@ -80,18 +80,30 @@ def number(value):
 # Bias sweep
 # ------------------------------------------------------------------------------
 
-def bias(header, netlist, vdd, low, high, sweeps):
+BIAS_NODES = ["i(esense)", "v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vlow)", "v(vref)", "v(xdut.xring.s2p)"]
+
+
+def bias(header, netlist, vdd, sweeps):
     """vtoi with its gate loads and the closed loop, as in mamvco, over control.
 
-    sweeps holds a (code, step, output) for each band code to be swept."""
+    sweeps holds a (code, controls, output) for each band code. Each control
+    is an operating point of its own rather than a point of a DC sweep. Every
+    sweep point falls back to stepping anyway, and in code 7 at ss_cold the
+    sweep's stepping from the point before failed into a transient operating
+    point for minutes a point, where the same points converge alone in
+    seconds. The table is echoed to six digits, a part in a million of the
+    tail current."""
     runs = []
-    for code, step, output in sweeps:
-        runs += [
-            *band_levels(code, vdd),
-            f"dc vctrl {number(low)} {number(high)} {number(step)}",
-            f"wrdata {output} i(esense) v(xdut.vbn) v(xdut.vbp) v(xdut.vlow) v(vref) v(xdut.xring.s2p)",
-            "destroy all",
-        ]
+    for code, controls, output in sweeps:
+        runs += [*band_levels(code, vdd), f'echo "v-sweep {" ".join(BIAS_NODES)}" > {output}']
+        for value in controls:
+            runs += [
+                f"alter vctrl = {number(value)}",
+                "op",
+                *[f"let level{k} = {node}" for k, node in enumerate(BIAS_NODES)],
+                f'echo "{number(value)} {" ".join(f"$&level{k}" for k in range(len(BIAS_NODES)))}" >> {output}',
+                "destroy all",
+            ]
     return "\n".join([
         "* model bias - tail current and loop levels against control, each band code",
         *include(header, netlist),

@@ -520,16 +520,20 @@ def test_band_drive_through_kit_buffers():
     assert lines[7].split() == ["xband0", "band0_in", "0", "0", "aux", "aux", "band0", "sky130_fd_sc_hd__buf_2"]
 
 
-def test_bias_deck_sweeps_each_code_in_turn():
-    text = decks.bias("header.spice", "cells.spice", 1.8, 0.4, 1.4, [(0, 0.05, "bias_00.txt"),
-                                                                  (9, 0.1, "bias_09.txt")])
+def test_bias_deck_takes_each_code_and_control_in_turn():
+    text = decks.bias("header.spice", "cells.spice", 1.8, [(0, [0.4, 0.45], "bias_00.txt"),
+                                                         (9, [0.4, 0.5, 0.6], "bias_09.txt")])
     lines = text.splitlines()
     assert "xdut     vdd 0 vctrl vref en band3 band2 band1 band0 out  mamvco" in lines
     ninth = lines.index("alter vband3 = 1.8")
-    assert lines[ninth:ninth + 6] == ["alter vband3 = 1.8", "alter vband2 = 0", "alter vband1 = 0",
-                                      "alter vband0 = 1.8", "dc vctrl 0.4 1.4 0.1", lines[ninth + 5]]
-    assert lines[ninth + 5].startswith("wrdata bias_09.txt ")
-    assert lines.index("dc vctrl 0.4 1.4 0.05") < ninth
+    assert lines[ninth:ninth + 5] == ["alter vband3 = 1.8", "alter vband2 = 0", "alter vband1 = 0",
+                                      "alter vband0 = 1.8", 'echo "v-sweep ' + " ".join(decks.BIAS_NODES)
+                                      + '" > bias_09.txt']
+    assert lines.count("op") == 5
+    assert lines[ninth + 5:ninth + 7] == ["alter vctrl = 0.4", "op"]
+    assert "let level2 = v(xdut.vbp)" in lines
+    assert 'echo "0.5 $&level0 $&level1 $&level2 $&level3 $&level4 $&level5" >> bias_09.txt' in lines
+    assert lines.index('echo "0.45 $&level0 $&level1 $&level2 $&level3 $&level4 $&level5" >> bias_00.txt') < ninth
 
 
 def test_whole_band_deck_starts_the_ring_apart():
