@@ -660,20 +660,22 @@ consecutive 50 ns windows differed by 1.95 %, and the first check refused
 the run. The run now must change by less than 0.5 % between the two halves
 of its last 50 ns, which it does by 0.19 %.
 
-8.6 An operating point at every sweep point
--------------------------------------------
+8.6 An operating point at every control
+---------------------------------------
 
-The model sweeps the V-to-I's current against control in every band code,
-16 DC sweeps in one deck. Every point of these sweeps falls back to gmin
+The model takes the V-to-I's current against control in every band code,
+186 points in one deck. As DC sweeps, every point fell back to gmin
 stepping, even a point of a sweep of a source that nothing depends on, so
-each point costs a whole operating point and the sweeps are the model's
-longest run. In a trial on ``vtoi`` alone,
+each point cost a whole operating point. In a trial on ``vtoi`` alone,
 removing the summing mirror (xm1, xcd, xm2, xco) was the only change that let
-the points converge from their neighbours. Twenty fixed gmin steps halved the
-time at tt, but at ss_cold they failed into a transient operating point,
-which the model refuses, where the default dynamic stepping converged, so
-the deck keeps the default. The narrow bands are swept at the band table's
-0.1 V steps, and only the wide mode at the chains' 0.05 V.
+the points converge from their neighbours. Twenty fixed gmin steps halved
+the time at tt, but at ss_cold they failed into a transient operating point,
+which the model refuses. With the default stepping, the sweep of code 7 at
+ss_cold still failed into a transient operating point and took 16 minutes, while the same eleven points as operating points of
+their own converged in 23 s. The deck therefore runs one operating point at
+each control, with the default stepping, and echoes its levels to six
+digits. The narrow bands take the band table's 0.1 V steps, and only the
+wide mode the chains' 0.05 V.
 
 8.7 Narrow bands beyond the wide mode's currents
 ------------------------------------------------
