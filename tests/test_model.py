@@ -569,8 +569,9 @@ CONTROLS = [0.4 + 0.1 * k for k in range(11)]
 def test_read_sweep_of_a_band():
     sweep = bench.read_sweep(case("model_bias.txt"), 11)
     assert sweep["control"][5] == pytest.approx(0.9)
-    assert sweep["tail"][5] == pytest.approx(54.860586722e-6)
-    assert sweep["vbp"][0] == pytest.approx(1.0723572781)
+    assert sweep["tail"][5] == pytest.approx(44.2156e-6)
+    assert sweep["vbp"][0] == pytest.approx(0.957559)
+    assert sweep["balanced"][-1] == pytest.approx(1.62702)
 
 
 @pytest.mark.parametrize("name", ["model_bias_garbled.txt", "model_bias_missing_column.txt",
