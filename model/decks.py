@@ -87,12 +87,10 @@ def bias(header, netlist, vdd, sweeps):
     """vtoi with its gate loads and the closed loop, as in mamvco, over control.
 
     sweeps holds a (code, controls, output) for each band code. Each control
-    is an operating point of its own rather than a point of a DC sweep. Every
-    sweep point falls back to stepping anyway, and in code 7 at ss_cold the
-    sweep's stepping from the point before failed into a transient operating
-    point for minutes a point, where the same points converge alone in
-    seconds. The table is echoed to six digits, a part in a million of the
-    tail current."""
+    is an operating point of its own, because a DC sweep of code 7 at ss_cold
+    fell into a transient operating point that took minutes a point, where
+    the same points converge alone in seconds. The levels are echoed to six
+    digits."""
     runs = []
     for code, controls, output in sweeps:
         runs += [*band_levels(code, vdd), f'echo "v-sweep {" ".join(BIAS_NODES)}" > {output}']
