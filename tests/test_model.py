@@ -520,16 +520,20 @@ def test_band_drive_through_kit_buffers():
     assert lines[7].split() == ["xband0", "band0_in", "0", "0", "aux", "aux", "band0", "sky130_fd_sc_hd__buf_2"]
 
 
-def test_bias_deck_sweeps_each_code_in_turn():
-    text = decks.bias("header.spice", "cells.spice", 1.8, 0.4, 1.4, [(0, 0.05, "bias_00.txt"),
-                                                                  (9, 0.1, "bias_09.txt")])
+def test_bias_deck_takes_each_code_and_control_in_turn():
+    text = decks.bias("header.spice", "cells.spice", 1.8, [(0, [0.4, 0.45], "bias_00.txt"),
+                                                         (9, [0.4, 0.5, 0.6], "bias_09.txt")])
     lines = text.splitlines()
     assert "xdut     vdd 0 vctrl vref en band3 band2 band1 band0 out  mamvco" in lines
     ninth = lines.index("alter vband3 = 1.8")
-    assert lines[ninth:ninth + 6] == ["alter vband3 = 1.8", "alter vband2 = 0", "alter vband1 = 0",
-                                      "alter vband0 = 1.8", "dc vctrl 0.4 1.4 0.1", lines[ninth + 5]]
-    assert lines[ninth + 5].startswith("wrdata bias_09.txt ")
-    assert lines.index("dc vctrl 0.4 1.4 0.05") < ninth
+    assert lines[ninth:ninth + 5] == ["alter vband3 = 1.8", "alter vband2 = 0", "alter vband1 = 0",
+                                      "alter vband0 = 1.8", 'echo "v-sweep ' + " ".join(decks.BIAS_NODES)
+                                      + '" > bias_09.txt']
+    assert lines.count("op") == 5
+    assert lines[ninth + 5:ninth + 7] == ["alter vctrl = 0.4", "op"]
+    assert "let level2 = v(xdut.vbp)" in lines
+    assert 'echo "0.5 $&level0 $&level1 $&level2 $&level3 $&level4 $&level5" >> bias_09.txt' in lines
+    assert lines.index('echo "0.45 $&level0 $&level1 $&level2 $&level3 $&level4 $&level5" >> bias_00.txt') < ninth
 
 
 def test_whole_band_deck_starts_the_ring_apart():
@@ -565,8 +569,9 @@ CONTROLS = [0.4 + 0.1 * k for k in range(11)]
 def test_read_sweep_of_a_band():
     sweep = bench.read_sweep(case("model_bias.txt"), 11)
     assert sweep["control"][5] == pytest.approx(0.9)
-    assert sweep["tail"][5] == pytest.approx(54.860586722e-6)
-    assert sweep["vbp"][0] == pytest.approx(1.0723572781)
+    assert sweep["tail"][5] == pytest.approx(44.2156e-6)
+    assert sweep["vbp"][0] == pytest.approx(0.957559)
+    assert sweep["balanced"][-1] == pytest.approx(1.62702)
 
 
 @pytest.mark.parametrize("name", ["model_bias_garbled.txt", "model_bias_missing_column.txt",
@@ -634,15 +639,17 @@ def test_mid_frequency_refuses_dead_or_far_currents(tmp_path, tails):
 
 
 def test_band_points_extend_the_chains_at_both_ends():
-    points = [{"tail": tail * 1e-6} for tail in (20, 40, 60, 80, 100)]
+    # 14 uA is more than twice below the wide chains' 30 uA and 201 uA more
+    # than twice above their 100 uA, so 16 and 130 uA are the ends chosen.
+    points = [{"tail": tail * 1e-6} for tail in (30, 40, 60, 80, 100)]
     sweeps = {
-        0: band_sweep(CONTROLS, [20, 25, 30, 40, 50, 60, 70, 80, 90, 100, 100]),
-        1: band_sweep(CONTROLS, [15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25]),
-        2: band_sweep(CONTROLS, [5, 19.8, 20, 30, 40, 50, 60, 70, 80, 90, 101]),
-        9: band_sweep(CONTROLS, [40, 50, 60, 70, 80, 90, 100, 110, 120, 130, 200]),
+        0: band_sweep(CONTROLS, [30, 35, 40, 45, 50, 60, 70, 80, 90, 100, 100]),
+        1: band_sweep(CONTROLS, [16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26]),
+        2: band_sweep(CONTROLS, [5, 14, 29.8, 30, 40, 50, 60, 70, 80, 90, 101]),
+        9: band_sweep(CONTROLS, [40, 50, 60, 70, 80, 90, 100, 110, 120, 130, 201]),
     }
     extra = bench.band_points(sweeps, points)
-    assert [(point["code"], round(point["tail"] * 1e6, 6)) for point in extra] == [(1, 15), (9, 130)]
+    assert [(point["code"], round(point["tail"] * 1e6, 6)) for point in extra] == [(1, 16), (9, 130)]
     assert extra[0]["control"] == pytest.approx(0.4)
     assert extra[1]["nbias"] == pytest.approx(0.73)
     assert extra[1]["pbias"] == pytest.approx(0.97)
@@ -690,3 +697,19 @@ def test_band_run_cut_short_fails(tmp_path):
 def test_band_run_bad_output_fails(name):
     with pytest.raises(MeasureError):
         bench.settled_run(case(name), 1.1e-10, 0.9)
+
+
+def test_report_bands_hand_worked(capsys):
+    # Code 1 runs 200, 250 and 300 MHz at 0.4, 0.9 and 1.4 V: 0.8 and 1.2 of
+    # mid control and (300 - 200) / 250 = 0.4 per volt. Code 2 is 1.08 times
+    # code 1, and code 3 reaches 400 uA at 1.4 V, beyond the chains.
+    chains = power_chains([15, 30, 60, 120])
+    tails = np.linspace(20, 30, 11)
+    sweeps = {1: band_sweep(CONTROLS, tails), 2: band_sweep(CONTROLS, 1.08 * tails),
+              3: band_sweep(CONTROLS, list(tails[:-1]) + [400])}
+    bench.report_bands(bench.band_curves(sweeps, CONTROLS, chains), CONTROLS, 0.9, chains)
+    output = capsys.readouterr().out
+    assert ("code 1: tail 20.00 to 30.00 uA, f(low)/f(mid) 0.800, f(high)/f(mid) 1.200, relative Kvco "
+            "0.400 /V, step to code 2 1.0800") in output
+    assert "code 3: refused at 1.40 V (400.00 uA), the chains hold 15.00 to 120.00 uA" in output
+    assert "code  3" in output and output.splitlines()[3].split()[-1] == "-"
