@@ -308,6 +308,11 @@ xfn    cgf    wide   vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15      
 xfp    cgf    wide   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * narrow off
+* gcm and snt have no DC path of their own in code 0, and without these
+* pull-downs the whole circuit's operating point fell back to a transient
+* one at ss_cold.
+xo12   gcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xo13   snt    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xnb    narb   nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xpb    narb   nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
 xo9    pg1    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
