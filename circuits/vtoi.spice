@@ -299,7 +299,12 @@ xkp14  ck14   t14    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15      
 * wide path off
 * The floor copy and the low-end path are turned off at gates, not by
 * switches in series, so that code 0 keeps its currents exactly.
+* vcn sits near 1 V, where an NMOS pass alone is nearly off at ss_cold and
+* left vcw to leakage, so the floor copy's cascode gate takes a full
+* transmission gate.
+xwi    wide                 vss vss vdd vdd wideb  sky130_fd_sc_hd__inv_1
 xfw    vcw    wide   vcn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xfv    vcw    wideb  vcn    vdd sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35        ad=0.24   as=0.24   pd=2.26   ps=2.26
 xfz    vcw    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xlz    vsh    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 

@@ -1068,6 +1068,26 @@ tests in ``tests/``). The benches are listed in the next table.
      - f_mid_error_pct, f_mid_ghz, f_low_ghz, f_high_ghz, band_error_pct,
        band1_f_mid_ghz, band8_f_mid_ghz, band15_f_mid_ghz, a0_db,
        offset_sigma_mv, swing_error_mv, jitter_ps
+   * - ``bands``
+     - whole VCO in one band code a run, band pins through kit buffers,
+       each point from its own operating point: the code at 0.9 V, its
+       upper neighbour at 0.9 V, the code at 0.4 and 1.4 V
+     - f_low_ghz, f_mid_ghz, f_high_ghz, below_ratio, above_ratio,
+       kvco_per_v, step_ratio, power_mw
+   * - ``band_switch``
+     - whole VCO at 0.9 V from band 7, one code up and back down
+     - settle_pct
+   * - ``band_temp``
+     - command bench, whole VCO in codes 1, 8 and 15 at 0.9 V at -40, 27
+       and 100 C, tt
+     - drift_pct
+   * - ``loop_narrow``
+     - as ``loop``, in band 1 at 0.4 V and band 15 at 1.4 V
+     - pm_deg, crossover_mhz, a0_db, replica_gain_db, tail_ua
+   * - ``band_sweep``
+     - whole VCO in one band code at every 0.1 V control step, from
+       operating points (``make bands``, not in CI)
+     - the frequency table of each code
    * - ``core_level``
      - extracted core alone with the ring as load, both control ends, with
        mismatch (``signoff/core.toml``)
@@ -1133,3 +1153,49 @@ replica_level runs the extracted core with the ring as its load and the
 tail and floor biases from bench currents: 14 and 141 uA, the lowest and
 highest tail currents of the whole circuit at the control ends over the
 three corners, and 3.8 uA of floor current.
+
+12. Switched band
+=================
+
+12.1 Operation
+--------------
+
+The band pins select the wide mode (code 0000) or one of fifteen narrow
+bands for a locked PLL. In a narrow band the V-to-I turns its wide
+transconductor, its low-end path and the PTAT floor's copy off at their
+gates, and the tail current becomes I = m_k (I0 + I_n). I_n comes from a
+native NMOS (nfet_03v3_nvt) whose source follows ``vctrl`` into a
+res_high_po resistor, linear from 0.4 to 1.4 V at every corner because the
+native device's VGS stays between 0 and 0.4 V. I0 is a CTAT current, the VGS
+of an NMOS in weak inversion forced across a resistor of the same kind, less
+a small PTAT copy, set so that 0.9 V sits at the centre of every band. A pair
+of NMOS devices in weak inversion then scales the sum by exp(-dV/(n Ut)),
+with a CTAT gate offset of about 10 mV at tt, a gain that rises with
+temperature and cancels most of the ring's own fall at a fixed tail current
+without changing the band's shape. The band mirror's output is split into
+a base group and fourteen groups that grow by 10 % of the total each, and a
+thermometer decoder of kit cells turns the groups on at their cascode gates,
+so that no switch carries the tail current. Three quarters of the OTA's
+fixed share from the floor reference are turned off in the narrow bands,
+which keeps the loop's margin at band 1 and 0.4 V.
+
+The decoder's outputs are given in the next table, where t(j) turns on the
+group added at code j + 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Signal
+     - Function of band3 to band0
+   * - wide
+     - en and code 0
+   * - nar
+     - en and a code from 1 to 15 (base group, I0, native transconductor)
+   * - t(1) to t(7)
+     - code above j, band3 or the low three bits above j
+   * - t(8) to t(14)
+     - code above j, band3 and the low three bits above j - 8 (t(8): any
+       low bit)
+
+BAND_RESULTS

@@ -810,3 +810,28 @@ with the extracted core): f_mid 0.794 GHz, band_low 0.332 GHz, band_high
 1.469 GHz, supply shift 2.49 to 2.94 %, phase margin 69.6 and 93.0 deg. The
 swing bench's mismatch samples draw differently once ``vtoi`` holds more
 devices, so its range moved from -8.3 to 11.9 mV to -8.2 to 9.0 mV at tt.
+
+9.9 Loop margin in band 1 at ff_hot
+-----------------------------------
+
+Band 1 at 0.4 V runs the ring at 21.6 uA at ff_hot, below the wide mode's
+lowest current there, because the union row holds band 1 at 0.9 V under
+0.5 GHz. With the OTA's full fixed share the loop crossed over at 17.7 MHz
+with a phase margin of 51.5 degrees (loop_narrow bench). Halving the share
+gave 53.9 degrees at 12.8 MHz, and turning it off gave 59.9 degrees at
+3.4 MHz, too slow a loop for a band change. Three quarters of the share
+are now switched off in codes 1 to 15, which gives 56.1 degrees at 9.2 MHz
+at ff_hot and 65.5 and 77.2 degrees at tt and ss_cold. Code 0 keeps the
+whole share.
+
+9.10 Operating point lost in code 0 at ss_cold
+----------------------------------------------
+
+With the narrow bands off, ``gcm`` and the native device's source had no DC
+path but through gates and open switches. The whole circuit's operating
+point at ss_cold then failed gmin and source stepping at every control and
+fell back to a transient operating point, which the model's bias deck
+refuses and which left the bands bench minutes on one point. Pull-downs on
+both nodes in code 0 let the operating point converge at once, and the tail
+current at 0.4 V moved from 13.70 to 14.23 uA, the value of a converged
+operating point.
