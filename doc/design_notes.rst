@@ -827,11 +827,19 @@ whole share.
 9.10 Operating point lost in code 0 at ss_cold
 ----------------------------------------------
 
-With the narrow bands off, ``gcm`` and the native device's source had no DC
-path but through gates and open switches. The whole circuit's operating
-point at ss_cold then failed gmin and source stepping at every control and
-fell back to a transient operating point, which the model's bias deck
-refuses and which left the bands bench minutes on one point. Pull-downs on
-both nodes in code 0 let the operating point converge at once, and the tail
-current at 0.4 V moved from 13.70 to 14.23 uA, the value of a converged
-operating point.
+In code 0 the whole circuit's operating point at ss_cold failed gmin and
+source stepping at every control and fell back to a transient operating
+point, which the model's bias deck refuses and which took the swing bench
+about 11 minutes a mismatch sample. Two causes were found. The floor copy's
+cascode gate ``vcw`` was passed from ``vcn``, near 1 V, by an NMOS whose
+gate-source voltage of 0.74 V at 1.71 V and -40 C left it nearly off, so
+``vcw`` hung on leakage. Shorting that pass device restored convergence in a
+trial, and it is now a transmission gate with an lvt PMOS. With the narrow
+bands off, ``gcm`` and the native device's source had no DC path but through
+gates and open switches, and both now have pull-downs in code 0. The
+operating points now converge by gmin stepping, and the tail current at
+0.4 V reads 14.23 uA instead of the 13.70 uA of the transient fallback.
+Sample 19 of the swing bench at ss_cold still lost its operating point at
+1.4 V, until the band groups' sources, ``vgc``, ``pcx`` and ``sp2``, which
+hung on leakage in code 0, were pulled to VDD as well. All 20 samples there
+now finish in under 200 s together.
