@@ -1198,4 +1198,38 @@ group added at code j + 1.
      - code above j, band3 and the low three bits above j - 8 (t(8): any
        low bit)
 
-BAND_RESULTS
+12.2 Band rows
+--------------
+
+The band rows are given in the next table, from the ``.ci/run`` of this
+revision (``signoff run signoff/mamvco.toml``, schematic ``vtoi``, delay
+cells and buffer with the extracted core), except model_band_agreement,
+which is the model's. Ranges run over codes 1 to 15 (band_step 1 to 14),
+both loop ends and both step directions. band_drift runs at tt alone.
+
+BAND_ROWS
+
+band_above misses at ss_cold, by up to 0.6 %, and stands on the pending
+list with its attempts (design notes 9.3 to 9.7).
+
+12.3 Every code
+---------------
+
+The next table gives each code's frequency at 0.4, 0.9 and 1.4 V of control
+from the same run, code 0 from the tune bench and codes 1 to 15 from the
+bands bench.
+
+CODE_TABLE
+
+.. figure:: bands.png
+
+   Frequency against control of every narrow band at tt, every 0.1 V
+   (``make bands``, band_sweep bench, schematic vtoi with the extracted core,
+   at revision e2f2789, whose narrow path is the present one).
+
+12.4 Simulation time
+--------------------
+
+The band's devices slow every whole-circuit run (design notes 9.11).
+``.ci/run`` took CI_SECONDS s in a fresh clone on 8 cores at this revision,
+against 1135 s before the band was added.

@@ -333,7 +333,9 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        separate runs; drift on codes 1, 8 and 15 only; full sweeps in
        ``make bands``.
      - CI wall time and each bench's time, printed by ``.ci/run``.
-     - Covered. The bench times are in section 10 of the datasheet.
+     - Covered. ``.ci/run`` took CI_SECONDS s at this revision against
+       1135 s before the band, above the 10 minutes allowed (section 12.4
+       of the datasheet).
    * - 25
      - serious
      - A supply sensitivity of 0.5 %/% gives 2.4 ps of period jitter for
@@ -374,12 +376,13 @@ bench and the drawn delay cell, which are not built yet, and stay open.
      - I0 weighted from the PTAT core and a CTAT current for a flat
        frequency.
      - band_temp bench, row band_drift (CI).
-     - Open. The fix in the plan breaks the band rows: with I0 and the
-       transconductor on one resistor type the band's shape fixes the
-       mid-control current's temperature coefficient to that of 1/R, and
-       every resistor of the kit rises with temperature (design notes 9.1).
-       The drift row is missed, with its attempts in design notes 9.2 to
-       9.5, and is on the pending list.
+     - Covered, with a changed fix. I0 weighted for a flat frequency
+       breaks the band rows, because with I0 and the transconductor on one
+       resistor type the band's shape fixes the mid-control current's
+       temperature coefficient to that of 1/R, and every resistor of the
+       kit rises with temperature (design notes 9.1). A weak-inversion gain
+       stage common to I0 and the native current now sets that coefficient
+       (design notes 9.7), and band_drift reads DRIFT_FIG at tt.
 
 4. Checked and found sound
 ==========================

@@ -26,21 +26,28 @@ pins, `band_cal`, is not built yet.
                                      vbp <-------------+ (ring and replica loads; Cc from vbp to vlow)
 ```
 
-The main results are given in the next table. The wide-mode figures are from
-`signoff run signoff/mamvco.toml` (`make test`) at the revision of the
-datasheet's tables, on the whole circuit with the core extracted from its
-layout and `vtoi`, the delay cells and the buffer as schematics. Code 0 was
-run again at tt after the band was added (`signoff sim signoff/mamvco.toml
-tune supply loop swing --corner tt`) and reads the same. The band figures
-are from `signoff sim signoff/mamvco.toml bands band_switch loop_narrow
-band_temp` on the same netlists. Section 5 of the datasheet gives every row.
+The main results are given in the next table. Every figure comes from the
+`.ci/run` of this revision in a fresh clone (`signoff run
+signoff/mamvco.toml`), on the whole circuit with the core extracted from its
+layout and `vtoi`, the delay cells and the buffer as schematics, except
+model_agreement, jitter and model_band_agreement, which are the model's
+(the jitter an estimate from the delay cell's `.noise`). Ranges run over
+the control ends, the codes, the mismatch samples or the temperatures that
+a row takes. Section 5 of the datasheet gives every row of the wide mode and
+section 12 the band's.
 
-BAND_TABLE
+RESULTS_TABLE
+
+Rows still missed stand in `signoff/pending` with their best figures:
+band_above at ss_cold (by up to 0.6 %), duty_mismatch (the specification's
+duty limits under mismatch) and the stretch bound of 10 mV on the swing
+error. The band logic's rows wait for `band_cal`.
 
 ## 1 Blocks
 
 Each block is one hand-written SPICE subcircuit under `circuits/`:
-`delay_cell`, `ring`, `vtoi` (V-to-I with the PTAT floor), `replica`, `ota`,
+`delay_cell`, `ring`, `vtoi` (V-to-I with the PTAT floor and the band
+mirror), `replica`, `ota`,
 `core` (the OTA with the replica, Cc and its nulling resistor, the drawn
 part), `buffer` and the top level `mamvco`. The block diagram, the ports and
 the pins are in sections 2 and 3 of the datasheet.
@@ -51,11 +58,13 @@ The datasheet, `doc/datasheet.rst`, gives the pins, the operating
 conditions, the electrical characteristics at the corners of the
 specification and at their crossings, the headroom of the critical devices,
 the loop's predicted and measured phase margins, the model's figures and the
-layout, each figure with the run that made it. Every row of the
-specification is met at every corner with the core extracted from its
-layout, except the stretch bound of 10 mV on the swing error. The project's
-own row duty_mismatch, the specification's duty limits under mismatch, is
-missed and stands on the pending list with its reason.
+layout, the switched band with a table of every code at the three corners,
+each figure with the run that made it. Every row of the specification is
+met at every corner with the core extracted from its layout, except the
+stretch bound of 10 mV on the swing error. The project's own rows
+duty_mismatch, the specification's duty limits under mismatch, and
+band_above at ss_cold are missed and stand on the pending list with their
+reasons.
 
 ## 3 Design flow and model
 
@@ -87,7 +96,7 @@ ones, and `make model` runs the model there. `make band-table` runs the
 model and writes `logic/band_table.txt`, the model's frequency of every
 band code at every 0.1 V of control at the three corners, which the band
 logic's bench reads. `make curves` remakes the
-datasheet's plots from the last `make test`. `make crossings` runs the long
+datasheet's plots from the last `make test` and `make bands`. `make crossings` runs the long
 transients (tune, startup, supply) once at every crossing, and is not part
 of CI. `make bands` runs every narrow band at every 0.1 V of control at the
 corners and the crossings and prints a table of frequency against control
@@ -97,8 +106,8 @@ for each of them. It takes hours and is not part of CI either.
 the unit tests, then the three configurations side by side, the crossings at
 a lower priority, and then prints the flow's predicted loop margins beside
 the measured ones (`make report`). In a fresh clone `.ci/run`, which
-installs the Python packages and then calls `make test`, took 1135 s on 8
-cores at the revision of the datasheet's tables. It needs `signoff`, the
+installs the Python packages and then calls `make test`, took CI_SECONDS s on
+8 cores at this revision, against 1135 s before the band benches. It needs `signoff`, the
 project's sign-off tool, installed on the machine, together with ngspice,
 Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line
 of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
