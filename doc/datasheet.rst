@@ -1201,13 +1201,77 @@ group added at code j + 1.
 12.2 Band rows
 --------------
 
-The band rows are given in the next table, from the ``.ci/run`` of this
-revision (``signoff run signoff/mamvco.toml``, schematic ``vtoi``, delay
-cells and buffer with the extracted core), except model_band_agreement,
-which is the model's. Ranges run over codes 1 to 15 (band_step 1 to 14),
+The band rows are given in the next table, from ``.ci/run`` in a fresh
+clone at revision f1ecc35 (``signoff run signoff/mamvco.toml``, schematic
+``vtoi``, delay cells and buffer with the extracted core), except
+model_band_agreement, which is the model's. The model's run at ss_cold ran
+out of time there. The later revision changes ``vtoi`` in code 0 only. Ranges run over codes 1 to 15 (band_step 1 to 14),
 both loop ends and both step directions. band_drift runs at tt alone.
 
-BAND_ROWS
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below)
+     - at most 0.80
+     - 0.771 to 0.780
+     - 0.772 to 0.787
+     - 0.782 to 0.789
+   * - f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above)
+     - at least 1.20
+     - 1.209 to 1.216
+     - 1.194 to 1.208
+     - 1.201 to 1.209
+   * - Relative Kvco, codes 1 to 15 (band_kvco)
+     - at most 0.45 /V
+     - 0.429 to 0.445 /V
+     - 0.408 to 0.437 /V
+     - 0.412 to 0.428 /V
+   * - Step between bands at 0.9 V (band_step)
+     - 1.06 to 1.10
+     - 1.077 to 1.093
+     - 1.076 to 1.093
+     - 1.078 to 1.090
+   * - Band 1 at 0.9 V (band_union_low)
+     - at most 0.5 GHz
+     - 0.380 GHz
+     - 0.345 GHz
+     - 0.456 GHz
+   * - Band 15 at 0.9 V (band_union_high)
+     - at least 1.0 GHz
+     - 1.144 GHz
+     - 1.030 GHz
+     - 1.375 GHz
+   * - Power in band 15 at 1.4 V (band_power)
+     - at most 3 mW, tt
+     - 2.33 mW
+     - -
+     - -
+   * - Error 200 ns after a band step (band_settle)
+     - at most 1 %
+     - 0.006 %
+     - 0.004 %
+     - 0.010 %
+   * - Drift, -40 to 100 C, codes 1, 8, 15 (band_drift)
+     - at most 10 %, tt
+     - 7.5 %
+     - -
+     - -
+   * - Loop margin, band 1 and 15 (loop_pm_narrow)
+     - at least 55 deg
+     - 65.5 to 92.4 deg
+     - 77.2 to 98.3 deg
+     - 56.1 to 84.9 deg
+   * - Model against transistors, band 8 (model_band_agreement)
+     - at most 5 %
+     - 0.69 %
+     - timed out
+     - 0.90 %
 
 band_above misses at ss_cold, by up to 0.6 %, and stands on the pending
 list with its attempts (design notes 9.3 to 9.7).
@@ -1217,9 +1281,182 @@ list with its attempts (design notes 9.3 to 9.7).
 
 The next table gives each code's frequency at 0.4, 0.9 and 1.4 V of control
 from the same run, code 0 from the tune bench and codes 1 to 15 from the
-bands bench.
+bands bench. Code 0 at ff_hot carries the leakage of design notes 9.10.
 
-CODE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10 10 10
+
+   * - Code
+     - tt, 0.4 V (GHz)
+     - tt, 0.9 V (GHz)
+     - tt, 1.4 V (GHz)
+     - ss_cold, 0.4 V (GHz)
+     - ss_cold, 0.9 V (GHz)
+     - ss_cold, 1.4 V (GHz)
+     - ff_hot, 0.4 V (GHz)
+     - ff_hot, 0.9 V (GHz)
+     - ff_hot, 1.4 V (GHz)
+   * - 0
+     - 0.332
+     - 0.794
+     - 1.469
+     - 0.279
+     - 0.664
+     - 1.297
+     - 0.464
+     - 1.000
+     - 1.735
+   * - 1
+     - 0.293
+     - 0.380
+     - 0.462
+     - 0.266
+     - 0.345
+     - 0.417
+     - 0.358
+     - 0.456
+     - 0.548
+   * - 2
+     - 0.317
+     - 0.410
+     - 0.498
+     - 0.288
+     - 0.373
+     - 0.450
+     - 0.387
+     - 0.492
+     - 0.592
+   * - 3
+     - 0.348
+     - 0.448
+     - 0.544
+     - 0.316
+     - 0.408
+     - 0.491
+     - 0.423
+     - 0.537
+     - 0.645
+   * - 4
+     - 0.379
+     - 0.488
+     - 0.591
+     - 0.345
+     - 0.444
+     - 0.533
+     - 0.460
+     - 0.583
+     - 0.700
+   * - 5
+     - 0.412
+     - 0.530
+     - 0.641
+     - 0.375
+     - 0.482
+     - 0.578
+     - 0.499
+     - 0.632
+     - 0.759
+   * - 6
+     - 0.447
+     - 0.574
+     - 0.694
+     - 0.407
+     - 0.521
+     - 0.625
+     - 0.539
+     - 0.684
+     - 0.822
+   * - 7
+     - 0.484
+     - 0.620
+     - 0.750
+     - 0.440
+     - 0.563
+     - 0.675
+     - 0.582
+     - 0.739
+     - 0.889
+   * - 8
+     - 0.522
+     - 0.669
+     - 0.809
+     - 0.475
+     - 0.607
+     - 0.727
+     - 0.628
+     - 0.797
+     - 0.960
+   * - 9
+     - 0.562
+     - 0.720
+     - 0.871
+     - 0.512
+     - 0.653
+     - 0.782
+     - 0.676
+     - 0.859
+     - 1.036
+   * - 10
+     - 0.609
+     - 0.780
+     - 0.943
+     - 0.554
+     - 0.707
+     - 0.846
+     - 0.732
+     - 0.931
+     - 1.123
+   * - 11
+     - 0.658
+     - 0.843
+     - 1.020
+     - 0.599
+     - 0.763
+     - 0.913
+     - 0.790
+     - 1.007
+     - 1.216
+   * - 12
+     - 0.710
+     - 0.910
+     - 1.101
+     - 0.646
+     - 0.823
+     - 0.983
+     - 0.853
+     - 1.088
+     - 1.315
+   * - 13
+     - 0.764
+     - 0.980
+     - 1.187
+     - 0.696
+     - 0.885
+     - 1.058
+     - 0.920
+     - 1.174
+     - 1.420
+   * - 14
+     - 0.826
+     - 1.059
+     - 1.284
+     - 0.752
+     - 0.956
+     - 1.142
+     - 0.995
+     - 1.271
+     - 1.537
+   * - 15
+     - 0.891
+     - 1.144
+     - 1.387
+     - 0.810
+     - 1.030
+     - 1.230
+     - 1.075
+     - 1.375
+     - 1.662
 
 .. figure:: bands.png
 
@@ -1231,5 +1468,8 @@ CODE_TABLE
 --------------------
 
 The band's devices slow every whole-circuit run (design notes 9.11).
-``.ci/run`` took CI_SECONDS s in a fresh clone on 8 cores at this revision,
-against 1135 s before the band was added.
+``.ci/run`` took 1135 s in a fresh clone on 8 cores before the band was
+added. At revision f1ecc35 it had not finished after 65 minutes: the rail
+bench (three whole circuits for 400 ns) and the model at ss_cold ran out of
+their time, and both now have more. The band benches alone took about
+20 minutes of that run's wall time.

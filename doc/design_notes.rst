@@ -842,7 +842,14 @@ operating points now converge by gmin stepping, and the tail current at
 Sample 19 of the swing bench at ss_cold still lost its operating point at
 1.4 V, until the band groups' sources, ``vgc``, ``pcx`` and ``sp2``, which
 hung on leakage in code 0, were pulled to VDD as well. All 20 samples there
-now finish in under 200 s together.
+then finished in under 200 s together. Pulled to VDD, however, the groups'
+sources put the full supply across the idle lvt cascodes, whose leakage
+reached ``vbn``. bias_off read 1.70 uA at ff_hot with the enable low, and
+code 0 at 0.4 V ran 3 % fast at ff_hot (``.ci/run`` at f1ecc35). The
+groups' sources are now pulled to ground in code 0 and left open otherwise,
+the other pull-ups act in code 0 only, and bias_off reads 0.71 uA at ff_hot
+with the 20 swing samples at ss_cold still converging (``signoff sim`` at
+f86026b).
 
 9.11 Simulation time of the whole circuit
 -----------------------------------------
@@ -851,9 +858,9 @@ The band added 120 devices to ``vtoi`` and 25 kit cells of 148 transistors
 for the decoder, so ``vtoi`` grew from 48 to 316 MOSFETs and the whole
 circuit from about 180 to about 450. Every whole-circuit transient slows by
 about as much, in code 0 too, because the idle band devices are still
-evaluated at each time step. ``.ci/run`` took CI_SECONDS s at this revision
-against 1135 s before the band, beyond the 10 minutes that the band benches
-were allowed. A band mirror made of four cascaded mirrors with one switched
+evaluated at each time step. ``.ci/run`` at f1ecc35 had not finished after
+65 minutes, against 1135 s before the band, and the rail bench and the
+model at ss_cold ran out of their time there. A band mirror made of four cascaded mirrors with one switched
 ratio each (1.1, 1.21, 1.46 and 2.14), driven by the band pins without a
 decoder, would give the same geometric steps with about a fifth of the
 devices, and is the next step.

@@ -333,9 +333,10 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        separate runs; drift on codes 1, 8 and 15 only; full sweeps in
        ``make bands``.
      - CI wall time and each bench's time, printed by ``.ci/run``.
-     - Covered. ``.ci/run`` took CI_SECONDS s at this revision against
-       1135 s before the band, above the 10 minutes allowed (section 12.4
-       of the datasheet).
+     - Open. The band runs start from operating points and run side by
+       side, but the band's devices slow every whole-circuit run, and
+       ``.ci/run`` had not finished after 65 minutes (design notes 9.11,
+       datasheet section 12.4).
    * - 25
      - serious
      - A supply sensitivity of 0.5 %/% gives 2.4 ps of period jitter for
@@ -382,7 +383,7 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        temperature coefficient to that of 1/R, and every resistor of the
        kit rises with temperature (design notes 9.1). A weak-inversion gain
        stage common to I0 and the native current now sets that coefficient
-       (design notes 9.7), and band_drift reads DRIFT_FIG at tt.
+       (design notes 9.7), and band_drift reads 7.5 % at tt (``.ci/run`` at f1ecc35).
 
 4. Checked and found sound
 ==========================
