@@ -30,6 +30,15 @@ def supplies():
     ]
 
 
+def divider():
+    """The kit's divide-by-two on out plus wiring, the load of every bench."""
+    return [
+        "* divide-by-two flip-flop plus wiring",
+        "xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1",
+        "cload    out 0  10f",
+    ]
+
+
 def sense(vbn, tail):
     """Copy of one delay-cell tail on vbn, its drain following a ring tail.
 
@@ -311,9 +320,7 @@ def whole(header, netlist, vctrl, enable, edge, stop, step, output):
         "xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2",
         "xdut     vdd 0 vctrl vref en 0 0 0 0 out  mamvco",
         "",
-        "* divide-by-two flip-flop plus wiring",
-        "xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1",
-        "cload    out 0  10f",
+        *divider(),
         "",
         *control([
             "save v(out) v(en) v(xdut.outp) v(xdut.outn)",
@@ -334,20 +341,13 @@ def whole_band(header, netlist, code, vctrl, start, stop, step, output):
         f"* model whole band - whole circuit in band code {code} from its operating point",
         *include(header, netlist),
         "",
-        "vvco     vdd      0  {vdd}",
-        "vaux     aux      0  {vdd}",
+        *supplies(),
         f"vdrive   drive    0  {number(vctrl)}",
         "rctrl    drive    vctrl  10k",
-        "vrefsrc  refsrc   0  {vdd - vswing}",
-        "rref     refsrc   vref   5k",
-        "venable  enable   0  {vdd}",
-        "xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2",
         *band_drive(code),
         "xdut     vdd 0 vctrl vref en band3 band2 band1 band0 out  mamvco",
         "",
-        "* divide-by-two flip-flop plus wiring",
-        "xdivide  out qn 0 0 aux aux q qn  sky130_fd_sc_hd__dfxbp_1",
-        "cload    out 0  10f",
+        *divider(),
         "",
         f".ic v(xdut.outp)={number(high)} v(xdut.outn)={number(low)}",
         "",
