@@ -183,9 +183,9 @@ xrc    gcm    scb    vss        sky130_fd_pr__res_high_po   w=0.35  l=190
 xcw    scb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcz    dcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 * The xcm and xct loop has a gain of about 200 with poles at dcm and gcm, and
-* a control step set it ringing for microseconds. 0.5 pF on dcm makes that
-* pole dominant and puts the loop's crossover near 15 MHz, well below the
-* pole at gcm.
+* a control step set it ringing for over 300 ns. 0.5 pF on dcm makes that
+* pole dominant, which by hand puts the crossover near 15 MHz, well below
+* the pole at gcm.
 xcq    dcm    vss              sky130_fd_pr__cap_mim_m3_1  w=16    l=16
 
 * offset current I0, PTAT part
@@ -214,9 +214,9 @@ xp1c   pg1    vgc    sn1    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5       
 * carries exp(-dV/(n Ut)) of the input, a gain that does not depend on the
 * current and rises with temperature. It lifts the mid-control tail current
 * about 15 % from -40 to 100 C, which cancels most of the ring's own fall at
-* a fixed current and leaves the band's shape alone. xw2c holds the drain of
-* xw2 near that of xw1, because barrier lowering in weak inversion would
-* otherwise set the gain.
+* a fixed current and leaves the band's shape alone. Both are L 2 um and
+* xw2c holds the drain of xw2 within about 0.15 V of that of xw1, because
+* barrier lowering in weak inversion would otherwise set the gain.
 xp2    sp2    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.6  l=1     nf=2  ad=1.68   as=3.36   pd=13.18  ps=26.36
 xp2c   nd     vgc    sp2    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
 xpx    pcx    pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
