@@ -1273,7 +1273,7 @@ both loop ends and both step directions. band_drift runs at tt alone.
      - timed out
      - 0.90 %
 
-band_above misses at ss_cold, by up to 0.6 %, and stands on the pending
+band_above misses at ss_cold, by up to 0.5 %, and stands on the pending
 list with its attempts (design notes 9.3 to 9.7).
 
 12.3 Every code

@@ -66,7 +66,7 @@ the band's.
 | Model against transistors, band 8 (model_band_agreement) | at most 5 % | 0.69 % | timed out | 0.90 % |
 
 Rows still missed stand in `signoff/pending` with their best figures:
-band_above at ss_cold (by up to 0.6 %), duty_mismatch (the specification's
+band_above at ss_cold (by up to 0.5 %), duty_mismatch (the specification's
 duty limits under mismatch) and the stretch bound of 10 mV on the swing
 error. The band logic's rows wait for `band_cal`.
 
