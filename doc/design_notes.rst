@@ -847,9 +847,10 @@ sources put the full supply across the idle lvt cascodes, whose leakage
 reached ``vbn``. bias_off read 1.70 uA at ff_hot with the enable low, and
 code 0 at 0.4 V ran 3 % fast at ff_hot (``.ci/run`` at f1ecc35). The
 groups' sources are now pulled to ground in code 0 and left open otherwise,
-the other pull-ups act in code 0 only, and bias_off reads 0.71 uA at ff_hot
-with the 20 swing samples at ss_cold still converging (``signoff sim`` at
-f86026b).
+the other pull-ups act in code 0 only. bias_off then reads 0.71 uA at
+ff_hot, the 20 swing samples at ss_cold still converge, and tune at ff_hot
+reads band_low 0.451 GHz and band_high 1.726 GHz again, as before the band
+(``signoff sim`` at f86026b).
 
 9.11 Simulation time of the whole circuit
 -----------------------------------------
