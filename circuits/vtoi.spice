@@ -123,37 +123,45 @@ xo7    vfloor enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15      
 xo8    vcn    enb    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
-* Band decoder
+* Band pins
 * ------------------------------------------------------------------------------
 
-* low bits compared with 1 to 7
-xu1    band2  band1  band0  vss vss vdd vdd u1     sky130_fd_sc_hd__or3_1
-xu2    band2  band1         vss vss vdd vdd u2     sky130_fd_sc_hd__or2_1
-xu3    band1  band0  band2  vss vss vdd vdd u3     sky130_fd_sc_hd__a21o_1
-xu5    band1  band0  band2  vss vss vdd vdd u5     sky130_fd_sc_hd__o21a_1
-xu6    band2  band1         vss vss vdd vdd u6     sky130_fd_sc_hd__and2_1
-xu7    band2  band1  band0  vss vss vdd vdd u7     sky130_fd_sc_hd__and3_1
-
 * mode
-xany   band3  u1            vss vss vdd vdd any    sky130_fd_sc_hd__or2_1
-xnar   en     any           vss vss vdd vdd nar    sky130_fd_sc_hd__and2_1
-xwide  any    en            vss vss vdd vdd wide   sky130_fd_sc_hd__and2b_1
+* The four bits switch the band mirror's stages directly, so only the mode
+* needs gates: wide in code 0, nar in codes 1 to 15, both low when disabled.
+* Static CMOS at minimum size; the four-high PMOS stack of the NOR is 1 um
+* wide, because only a change of mode waits on it.
+xa1    anyb   band3  a1     vdd sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xa2    a1     band2  a2     vdd sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xa3    a2     band1  a3     vdd sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xa4    a3     band0  vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xa5    anyb   band3  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xa6    anyb   band2  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xa7    anyb   band1  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xa8    anyb   band0  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xa9    any    anyb   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xa10   any    anyb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+* nar = en and any, wide = en and not any, each a NOR of the complements
+xm3    m3     enb    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xm4    nar    anyb   m3     vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xm5    nar    enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xm6    nar    anyb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xm7    m7     enb    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xm8    wide   any    m7     vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xm9    wide   enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xm10   wide   any    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xwp    wideb  wide   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xwn    wideb  wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 
-* thermometer, t(j) high for codes above j
-xt1    band3  u2            vss vss vdd vdd t1     sky130_fd_sc_hd__or2_1
-xt2    band3  u3            vss vss vdd vdd t2     sky130_fd_sc_hd__or2_1
-xt3    band3  band2         vss vss vdd vdd t3     sky130_fd_sc_hd__or2_1
-xt4    band3  u5            vss vss vdd vdd t4     sky130_fd_sc_hd__or2_1
-xt5    band3  u6            vss vss vdd vdd t5     sky130_fd_sc_hd__or2_1
-xt6    band3  u7            vss vss vdd vdd t6     sky130_fd_sc_hd__or2_1
-xt7    band3                vss vss vdd vdd t7     sky130_fd_sc_hd__buf_1
-xt8    band3  u1            vss vss vdd vdd t8     sky130_fd_sc_hd__and2_1
-xt9    band3  u2            vss vss vdd vdd t9     sky130_fd_sc_hd__and2_1
-xt10   band3  u3            vss vss vdd vdd t10    sky130_fd_sc_hd__and2_1
-xt11   band3  band2         vss vss vdd vdd t11    sky130_fd_sc_hd__and2_1
-xt12   band3  u5            vss vss vdd vdd t12    sky130_fd_sc_hd__and2_1
-xt13   band3  u6            vss vss vdd vdd t13    sky130_fd_sc_hd__and2_1
-xt14   band3  u7            vss vss vdd vdd t14    sky130_fd_sc_hd__and2_1
+* bit complements
+xi0p   b0b    band0  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xi0n   b0b    band0  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xi1p   b1b    band1  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xi1n   b1b    band1  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xi3p   b3b    band3  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xi3n   b3b    band3  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xi2p   b2b    band2  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
+xi2n   b2b    band2  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Narrow bands
@@ -179,7 +187,7 @@ xcb    dcm    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1         
 xcm    dcm    gcm    vss    vss sky130_fd_pr__nfet_01v8     w=16    l=1     nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
 xct    pg1    dcm    gcm    vss sky130_fd_pr__nfet_01v8     w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcx    pcx    dcm    gcm    vss sky130_fd_pr__nfet_01v8     w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xrc    gcm    scb    vss        sky130_fd_pr__res_high_po   w=0.35  l=190
+xrc    gcm    scb    vss        sky130_fd_pr__res_high_po   w=0.35  l=184
 xcw    scb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcz    dcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 * The xcm and xct loop has a gain of about 200 with poles at dcm and gcm, and
@@ -204,97 +212,86 @@ xgs    vgc    nref   sgs    vss sky130_fd_pr__nfet_01v8     w=0.5   l=0.5       
 xgw    sgs    nar    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * input mirror
-* xp1 carries I0 plus the native current, about 6 uA at mid control.
-xp1    sn1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.6  l=1     nf=2  ad=1.68   as=3.36   pd=13.18  ps=26.36
-xp1c   pg1    vgc    sn1    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
+* xp1 carries I0 plus the native current, about 5 uA at mid control. The
+* mirror is built of one unit device, since the kit's models change bins
+* with width: xp4 of 4.70 um beside xp3 of 5.06 um fingers copied 21 % more
+* per um than xp3.
+xp1    sn1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58  mult=9 m=9
+xp1c   pg1    vgc    sn1    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  mult=9 m=9
 
 * temperature gain
 * xw1 and xw2 run in weak inversion. xpy drives the current of xcx through
-* xrx, so the gate of xw1 sits about 10 mV above that of xw2 at tt and xw2
+* xrx, so the gate of xw1 sits about 11 mV above that of xw2 at tt and xw2
 * carries exp(-dV/(n Ut)) of the input, a gain that does not depend on the
 * current and rises with temperature. It lifts the mid-control tail current
-* about 15 % from -40 to 100 C, which cancels most of the ring's own fall at
+* about 17 % from -40 to 100 C, which cancels most of the ring's own fall at
 * a fixed current and leaves the band's shape alone. Both are L 2 um and
 * xw2c holds the drain of xw2 within about 0.15 V of that of xw1, because
 * barrier lowering in weak inversion would otherwise set the gain.
-xp2    sp2    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.6  l=1     nf=2  ad=1.68   as=3.36   pd=13.18  ps=26.36
-xp2c   nd     vgc    sp2    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpx    pcx    pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpy    ga     pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
-xrx    ga     nd     vss        sky130_fd_pr__res_high_po   w=0.35  l=21
-xw1    nd     ga     vss    vss sky130_fd_pr__nfet_01v8     w=80    l=2     nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
-xw2    dw2    nd     vss    vss sky130_fd_pr__nfet_01v8     w=80    l=2     nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
-xw2c   pg3    vcn    dw2    vss sky130_fd_pr__nfet_01v8     w=16    l=1     nf=2  ad=2.32   as=4.64   pd=18.58  ps=37.16
+xp2    sp2    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58  mult=9 m=9
+xp2c   nd     vgc    sp2    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  mult=9 m=9
+xpx    pcx    pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xpy    ga     pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xrx    ga     nd     vss        sky130_fd_pr__res_high_po   w=0.35  l=26
+xw1    nd     ga     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=19 m=19
+xw2    dw2    nd     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=19 m=19
+xw2c   pg3    vcn    dw2    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.244  as=0.244  pd=2.26  ps=2.26  mult=19 m=19
+
+* band ratios
+* The band is 1.1 to the power of the code, from four cascaded ratios that
+* the band pins set directly: 1.1 at the gain stage's input (band0), 1.21 at
+* its output (band1), 1.4641 at the output mirror (band2) and 2.1436 at its
+* diode (band3). Each ratio is a count of unit devices, with the cascodes
+* also counted in units, so that both halves of every mirror see the same
+* drain voltage. The three ratios after the gain stage are exact to 0.7 %
+* at every corner. The gain stage gives 0.8 to 1.3 % less gain when its
+* input rises by a tenth, so band0 adds one unit to xp2's nine, 1.111, and
+* gives 1.095 to 1.102 at 0.9 V over the three corners.
+* band0: one unit beside xp2's nine
+xp2e   sp2e   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58
+xp2f   nd     g0     sp2e   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* band1: 23 units against 19, 1.2105
+xw3    dw3    nd     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=4 m=4
+xw3c   pg3    g1     dw3    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.244  as=0.244  pd=2.26  ps=2.26  mult=4 m=4
 
 * band mirror
-* The 40 um base group gives band 1 a tail of about 22 uA at tt.
-xp3    sn3    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.6   l=1     nf=2  ad=1.1    as=2.2    pd=9.18   ps=18.36
-xp3c   pg3    vcp    sn3    vdd sky130_fd_pr__pfet_01v8_lvt w=7.6   l=0.5   nf=2  ad=1.1    as=2.2    pd=9.18   ps=18.36
+* Standard-threshold units, whose VSG of 0.7 to 1 V keeps the diode's
+* cascode saturated with the mirror 0.3 V under VDD. With lvt units and vcp
+* the diode's cascode went into triode at ff_hot (VSG 0.29 V against 0.75 V
+* across the mirror) and the output copied 12 % too much. The cascodes sit
+* on vgc, as the input mirror's do. The diode is 30 units with band3 low and
+* 14 with it high, 2.1429; the output's 158 units over the diode's 30 copy
+* 5.27 times pg3, which gives band 1 a tail of about 24 uA at tt.
+xp3    sn3    pg3    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=14 m=14
+xp3c   pg3    vgc    sn3    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  mult=14 m=14
+xp4    sn4    pgd    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=16 m=16
+xp4c   pg3    vgc    sn4    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  mult=16 m=16
 
-* band fingers
-* Each group's cascode gate goes to vcp when it is on and to VDD when it is
-* off, so no switch carries the tail current. The groups grow by 10 % of
-* the total each, which steps the frequency by about 8 %.
-xk0    sk0    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=40.0  l=1     nf=10 ad=5.8    as=5.8    pd=45.8   ps=45.8
-xkc0   vbn    ck0    sk0    vdd sky130_fd_pr__pfet_01v8_lvt w=80.0  l=1     nf=20 ad=11.6   as=11.6   pd=91.6   ps=91.6
-xkn0   ck0    nar    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp0   ck0    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk1    sk1    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.0   l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xkc1   vbn    ck1    sk1    vdd sky130_fd_pr__pfet_01v8_lvt w=8.0   l=1     nf=2  ad=1.16   as=1.16   pd=9.16   ps=9.16
-xkn1   ck1    t1     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp1   ck1    t1     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk2    sk2    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.4   l=1     nf=2  ad=0.638  as=0.638  pd=5.56   ps=5.56
-xkc2   vbn    ck2    sk2    vdd sky130_fd_pr__pfet_01v8_lvt w=8.8   l=1     nf=4  ad=1.276  as=1.276  pd=11.12  ps=11.12
-xkn2   ck2    t2     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp2   ck2    t2     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk3    sk3    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4.84  l=1     nf=2  ad=0.702  as=0.702  pd=6.0    ps=6.0
-xkc3   vbn    ck3    sk3    vdd sky130_fd_pr__pfet_01v8_lvt w=9.68  l=1     nf=4  ad=1.404  as=1.404  pd=12.0   ps=12.0
-xkn3   ck3    t3     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp3   ck3    t3     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk4    sk4    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.32  l=1     nf=2  ad=0.771  as=0.771  pd=6.48   ps=6.48
-xkc4   vbn    ck4    sk4    vdd sky130_fd_pr__pfet_01v8_lvt w=10.64 l=1     nf=4  ad=1.543  as=1.543  pd=12.96  ps=12.96
-xkn4   ck4    t4     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp4   ck4    t4     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk5    sk5    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=5.86  l=1     nf=2  ad=0.85   as=0.85   pd=7.02   ps=7.02
-xkc5   vbn    ck5    sk5    vdd sky130_fd_pr__pfet_01v8_lvt w=11.72 l=1     nf=4  ad=1.699  as=1.699  pd=14.04  ps=14.04
-xkn5   ck5    t5     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp5   ck5    t5     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk6    sk6    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.44  l=1     nf=2  ad=0.934  as=0.934  pd=7.6    ps=7.6
-xkc6   vbn    ck6    sk6    vdd sky130_fd_pr__pfet_01v8_lvt w=12.88 l=1     nf=4  ad=1.868  as=1.868  pd=15.2   ps=15.2
-xkn6   ck6    t6     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp6   ck6    t6     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk7    sk7    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.09  l=1     nf=2  ad=1.028  as=1.028  pd=8.25   ps=8.25
-xkc7   vbn    ck7    sk7    vdd sky130_fd_pr__pfet_01v8_lvt w=14.18 l=1     nf=4  ad=2.056  as=2.056  pd=16.5   ps=16.5
-xkn7   ck7    t7     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp7   ck7    t7     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk8    sk8    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=7.79  l=1     nf=2  ad=1.13   as=1.13   pd=8.95   ps=8.95
-xkc8   vbn    ck8    sk8    vdd sky130_fd_pr__pfet_01v8_lvt w=15.58 l=1     nf=4  ad=2.259  as=2.259  pd=17.9   ps=17.9
-xkn8   ck8    t8     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp8   ck8    t8     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk9    sk9    pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=8.57  l=1     nf=3  ad=1.243  as=1.243  pd=10.31  ps=10.31
-xkc9   vbn    ck9    sk9    vdd sky130_fd_pr__pfet_01v8_lvt w=17.14 l=1     nf=6  ad=2.485  as=2.485  pd=20.62  ps=20.62
-xkn9   ck9    t9     vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp9   ck9    t9     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk10   sk10   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=9.43  l=1     nf=3  ad=1.367  as=1.367  pd=11.17  ps=11.17
-xkc10  vbn    ck10   sk10   vdd sky130_fd_pr__pfet_01v8_lvt w=18.86 l=1     nf=6  ad=2.735  as=2.735  pd=22.34  ps=22.34
-xkn10  ck10   t10    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp10  ck10   t10    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk11   sk11   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=10.37 l=1     nf=3  ad=1.504  as=1.504  pd=12.11  ps=12.11
-xkc11  vbn    ck11   sk11   vdd sky130_fd_pr__pfet_01v8_lvt w=20.74 l=1     nf=6  ad=3.007  as=3.007  pd=24.22  ps=24.22
-xkn11  ck11   t11    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp11  ck11   t11    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk12   sk12   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=11.41 l=1     nf=3  ad=1.654  as=1.654  pd=13.15  ps=13.15
-xkc12  vbn    ck12   sk12   vdd sky130_fd_pr__pfet_01v8_lvt w=22.82 l=1     nf=6  ad=3.309  as=3.309  pd=26.3   ps=26.3
-xkn12  ck12   t12    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp12  ck12   t12    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk13   sk13   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=12.55 l=1     nf=4  ad=1.82   as=1.82   pd=14.87  ps=14.87
-xkc13  vbn    ck13   sk13   vdd sky130_fd_pr__pfet_01v8_lvt w=25.1  l=1     nf=8  ad=3.639  as=3.639  pd=29.74  ps=29.74
-xkn13  ck13   t13    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp13  ck13   t13    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xk14   sk14   pg3    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=13.81 l=1     nf=4  ad=2.002  as=2.002  pd=16.13  ps=16.13
-xkc14  vbn    ck14   sk14   vdd sky130_fd_pr__pfet_01v8_lvt w=27.62 l=1     nf=8  ad=4.005  as=4.005  pd=32.26  ps=32.26
-xkn14  ck14   t14    vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkp14  ck14   t14    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+* band outputs
+* band2 adds 73 units to 158, 1.4620. The idle group's gate is at VDD, so a
+* standard-threshold device, not an lvt cascode, blocks it, and its leakage
+* stays out of vbn at ff_hot.
+xk0    sk0    pg3    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=158 m=158
+xkc0   vbn    vgc    sk0    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  mult=158 m=158
+xk1    sk1    pgo    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=73 m=73
+xkc1   vbn    vgc    sk1    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  mult=73 m=73
+
+* stage switches
+* Gates of switched units pass pg3 through a transmission gate, since pg3
+* sits near 0.6 V at ss_cold and 1.0 V at ff_hot, and go to VDD when idle;
+* no switch carries current. vcn and vgc sit near 1.0 V and 0.8 V at
+* ss_cold, where an NMOS pass is nearly off, so the cascode gates' switches
+* are PMOS.
+xtn3   pgd    b3b    pg3    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xtp3   pgd    band3  pg3    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xtu3   pgd    b3b    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xtn2   pgo    band2  pg3    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xtp2   pgo    b2b    pg3    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xtu2   pgo    band2  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xsp1   g1     b1b    vcn    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xsd1   g1     b1b    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xsp0   g0     b0b    vgc    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xsu0   g0     band0  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 
 * wide path off
 * The floor copy and the low-end path are turned off at gates, not by
@@ -302,7 +299,6 @@ xkp14  ck14   t14    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15      
 * vcn sits near 1 V, where an NMOS pass alone is nearly off at ss_cold and
 * left vcw to leakage, so the floor copy's cascode gate takes a full
 * transmission gate.
-xwi    wide                 vss vss vdd vdd wideb  sky130_fd_sc_hd__inv_1
 xfw    vcw    wide   vcn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xfv    vcw    wideb  vcn    vdd sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35        ad=0.24   as=0.24   pd=2.26   ps=2.26
 xfz    vcw    nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
@@ -318,28 +314,19 @@ xfp    cgf    wide   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15      
 * one at ss_cold.
 xo12   gcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xo13   snt    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-* In code 0 the band groups' sources are pulled to ground and vgc, pcx and sp2
-* to VDD. Left to leakage, one mismatch sample of the swing bench at ss_cold
-* lost its operating point at 1.4 V. Pulled to VDD, the groups' sources drove
-* the idle cascodes' leakage into vbn at ff_hot.
+* In code 0 the output groups' sources and dw3 are pulled to ground and vgc,
+* pcx, sp2 and sp2e to VDD. Left to leakage, one mismatch sample of the swing
+* bench at ss_cold lost its operating point at 1.4 V. Pulled to VDD, the
+* groups' sources drove the idle cascodes' leakage into vbn at ff_hot.
 xkz0   sk0    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkz1   sk1    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz2   sk2    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz3   sk3    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz4   sk4    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz5   sk5    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz6   sk6    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz7   sk7    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz8   sk8    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz9   sk9    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz10  sk10   wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz11  sk11   wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz12  sk12   wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz13  sk13   wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xkz14  sk14   wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkz2   sn3    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xkz3   sn4    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xo14   vgc    wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xo15   pcx    wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xo16   sp2    wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xo17   sp2e   wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xo18   dw3    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xnb    narb   nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xpb    narb   nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
 xo9    pg1    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
