@@ -212,10 +212,8 @@ xgs    vgc    nref   sgs    vss sky130_fd_pr__nfet_01v8     w=0.5   l=0.5       
 xgw    sgs    nar    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * input mirror
-* xp1 carries I0 plus the native current, about 5 uA at mid control. The
-* mirror is built of one unit device, since the kit's models change bins
-* with width: xp4 of 4.70 um beside xp3 of 5.06 um fingers copied 21 % more
-* per um than xp3.
+* xp1 carries I0 plus the native current, about 5 uA at mid control. Like
+* every mirror of the band, it is built of one unit device (band ratios).
 xp1    sn1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58  mult=9 m=9
 xp1c   pg1    vgc    sn1    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  mult=9 m=9
 
@@ -241,9 +239,10 @@ xw2c   pg3    vcn    dw2    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.
 * The band is 1.1 to the power of the code, from four cascaded ratios that
 * the band pins set directly: 1.1 at the gain stage's input (band0), 1.21 at
 * its output (band1), 1.4641 at the output mirror (band2) and 2.1436 at its
-* diode (band3). Each ratio is a count of unit devices, with the cascodes
-* also counted in units, so that both halves of every mirror see the same
-* drain voltage. The three ratios after the gain stage are exact to 0.7 %
+* diode (band3). Each ratio is a count of unit devices, because the kit's
+* models change bins with width and two widths copied up to 21 % off their
+* ratio; the cascodes are counted in units too, so that both halves of
+* every mirror see the same drain voltage. The three ratios after the gain stage are exact to 0.7 %
 * at every corner. The gain stage gives 0.8 to 1.3 % less gain when its
 * input rises by a tenth, so band0 adds one unit to xp2's nine, 1.111, and
 * gives 1.095 to 1.102 at 0.9 V over the three corners.

@@ -860,8 +860,72 @@ for the decoder, so ``vtoi`` grew from 48 to 316 MOSFETs and the whole
 circuit from about 180 to about 450. Every whole-circuit transient slows by
 about as much, in code 0 too, because the idle band devices are still
 evaluated at each time step. ``.ci/run`` at f1ecc35 had not finished after
-65 minutes, against 1135 s before the band, and the rail bench and the
-model at ss_cold ran out of their time there. A band mirror made of four cascaded mirrors with one switched
-ratio each (1.1, 1.21, 1.46 and 2.14), driven by the band pins without a
-decoder, would give the same geometric steps with about a fifth of the
-devices, and is the next step.
+65 minutes, against 1135 s before the band, and the one at baececa took
+4963 s. A 0.6 us cut of the tune deck at tt took 178 s with that ``vtoi``,
+103 to 110 s with the decoder cut to its mode gates and the band mirror to
+its base group, and 78 s with the narrow bands removed. The band mirror is
+now four cascaded ratios set by the band pins directly, with no decoder
+(9.12), and ``vtoi`` holds 140 MOSFETs.
+
+9.12 Band mirror of cascaded ratios
+-----------------------------------
+
+The band is 1.1 to the power of the code, so each band pin scales the
+current by a fixed ratio: band0 by 1.1 at the gain stage's input, band1 by
+1.21 at its output, band2 by 1.4641 at the band mirror's output and band3
+by 2.1436 at that mirror's diode. The first circuit drew each ratio as two
+devices of different widths. In a trial deck of ``vtoi`` alone at 0.9 V the
+current steps between codes read 1.062 to 1.099 at tt where 1.1 was drawn,
+and ``xp4`` (one finger of 4.70 um) copied 21 % more per um than ``xp3``
+(5.06 um fingers) beside it: the kit's models change bins at W of 1, 3, 5
+and 7 um, and ngspice picks the bin by the whole width, not the finger's,
+so an nf above 1 that leaves the finger outside its bin's range fails the
+model's parameter check. Every ratio is now a count of one unit device, and
+the cascodes are counted in units of their own.
+
+With lvt units on ``vcp`` cascodes, the band mirror's diode-side cascode
+sat in triode at ff_hot: ``pg3`` was 1.60 V, 8 mV below the cascode's
+source, since the lvt diode's VSG of 0.29 V there is far below the 0.75 V
+that ``vcp`` leaves across the mirror. The output then copied 12 % more
+than its width ratio, and the band3 ratio read 1.985 at ff_hot. The band
+mirror is now standard-threshold units on the ``vgc`` cascodes, which leave
+0.22 to 0.53 V across the mirror while its VSG is 0.7 to 1 V; the diode's
+cascode holds 0.36 to 0.92 V across it over the three corners, and the
+sources of the two halves sit within 6 mV. The three ratios after the gain
+stage then read within 0.7 % of their counts at tt, ss_cold and ff_hot.
+
+The gain stage gives 0.8 to 1.3 % less gain when its input rises by a
+tenth, so the band0 ratio of one unit beside ten read 1.085 to 1.093. It is
+now one unit beside nine (1.111), which reads 1.095 to 1.102 at 0.9 V and
+1.090 to 1.105 over the control range. The current steps at 0.9 V now read
+1.095 to 1.104 at the three corners.
+
+The switched diode units and the idle output units have their gates taken
+to VDD through a transmission gate from ``pg3``, so an idle unit is a
+standard-threshold device held off, whose leakage at ff_hot stays out of
+``pg3`` and ``vbn``; no switch carries current.
+
+9.13 Retrim of the narrow bands after the cascaded mirror
+---------------------------------------------------------
+
+The new mirror moved three figures (``signoff sim`` bench by bench on the
+working circuit before f7df307, schematic ``vtoi`` with the extracted
+core):
+
+- The relative Kvco of band 1 read 0.452 at tt and 0.453 at ss_cold. The
+  odd codes read about 0.005 higher than the even ones, since band0's ratio
+  grows by 0.6 % from 0.4 to 1.4 V. I0's resistor was shortened from 190 to
+  184 um, which lowers the relative slope by about 2 %.
+- band_drift read 10.4 % at tt in band 1 (code 8 7.4 %, code 15 4.5 %).
+  The old mirror's idle lvt cascodes leaked into ``vbn`` at 100 C and
+  raised band 1's tail there; the idle units of the new one do not. The
+  gain stage's offset resistor went from 21 to 26 um (about 11 mV at tt),
+  which gives 7.8, 4.8 and 1.9 % for codes 1, 8 and 15. It also lowers the
+  gain, and band 1 at 0.9 V reads 0.402 GHz at tt against 0.419 GHz
+  before the retrim.
+- bias_off read 0.94 uA at ff_hot, from the input mirror's lvt units,
+  3.3 um wide, that leak into ``nd`` with their gates at VDD. They are now
+  1.5 um wide, the width of the first circuit, and bias_off reads 0.89 uA.
+
+band_above, which missed at ss_cold with the finger groups (1.194), now
+reads 1.203 to 1.215 there.
