@@ -53,7 +53,9 @@ save v(vdd) v(out_vdd) v(q_vdd) v(xvdd.outp) v(xvdd.outn)
 + v(out_max) v(q_max) v(xmax.outp) v(xmax.outn)
 + v(out_zero) v(q_zero) v(xzero.outp) v(xzero.outn)
 * edges are counted from 245 to 395 ns, after the start-up
-tran 10p 400n
+* A 20 ps step reads the ring 0.2 to 0.4 % slower at 1.5 to 2 GHz than a
+* 10 ps one, and counts the same edges.
+tran 20p 400n
 wrdata rail.txt v(vdd) v(out_vdd) v(q_vdd) v(xvdd.outp) v(xvdd.outn)
 + v(out_max) v(q_max) v(xmax.outp) v(xmax.outn)
 + v(out_zero) v(q_zero) v(xzero.outp) v(xzero.outn)

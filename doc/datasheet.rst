@@ -69,8 +69,9 @@ listed in the next table.
      - code 0: degenerated transconductor with a follower path for the low
        end, PTAT floor with static start-up, lvt mirror into the ``vbn``
        diode of one tail's geometry; codes 1 to 15: native transconductor,
-       offset current I0 and the band mirror's thermometer groups, with the
-       band decoder in kit cells; ``vfloor``, enable inverter
+       offset current I0, a weak-inversion gain stage and a band mirror of
+       unit devices, whose four ratios the band pins switch; ``vfloor``,
+       enable inverter
    * - ``replica``
      - vdd vss vbp vbn vlow
      - one half of a delay cell with its input at VDD
@@ -1170,33 +1171,52 @@ native device's VGS stays between 0 and 0.4 V. I0 is a CTAT current, the VGS
 of an NMOS in weak inversion forced across a resistor of the same kind, less
 a small PTAT copy, set so that 0.9 V sits at the centre of every band. A pair
 of NMOS devices in weak inversion then scales the sum by exp(-dV/(n Ut)),
-with a CTAT gate offset of about 10 mV at tt, a gain that rises with
+with a CTAT gate offset of about 11 mV at tt, a gain that rises with
 temperature and cancels most of the ring's own fall at a fixed tail current
-without changing the band's shape. The band mirror's output is split into
-a base group and fourteen groups that grow by 10 % of the total each, and a
-thermometer decoder of kit cells turns the groups on at their cascode gates,
-so that no switch carries the tail current. Three quarters of the OTA's
-fixed share from the floor reference are turned off in the narrow bands,
-which keeps the loop's margin at band 1 and 0.4 V.
+without changing the band's shape. Each band pin then scales the current
+by one fixed ratio, so that band k carries 1.1 to the power of k: band0 at
+the gain stage's input, band1 at its output, band2 at the band mirror's
+output and band3 at that mirror's diode. Each ratio is a count of one unit
+device, and a unit is switched at its gate or its cascode's gate, so that
+no switch carries the tail current. Three quarters of the OTA's fixed
+share from the floor reference are turned off in the narrow bands, which
+keeps the loop's margin at band 1 and 0.4 V.
 
-The decoder's outputs are given in the next table, where t(j) turns on the
-group added at code j + 1.
+The pins and their ratios are given in the next table. Two static CMOS
+gates in ``vtoi`` decode the mode: ``wide`` is en and code 0, ``nar`` is en
+and any code from 1 to 15 (I0, the native transconductor, the gain stage
+and the band mirror's base units). The gain stage gives 0.8 to 1.3 % less
+gain when its input rises by a tenth, which band0's count of ten against
+nine makes up (design notes 9.12).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 12 24 34 30
 
-   * - Signal
-     - Function of band3 to band0
-   * - wide
-     - en and code 0
-   * - nar
-     - en and a code from 1 to 15 (base group, I0, native transconductor)
-   * - t(1) to t(7)
-     - code above j, band3 or the low three bits above j
-   * - t(8) to t(14)
-     - code above j, band3 and the low three bits above j - 8 (t(8): any
-       low bit)
+   * - Pin
+     - Ratio
+     - Place
+     - Units
+   * - band0
+     - 1.111 drawn, 1.095 to 1.102 measured at 0.9 V
+     - gain stage's input copy
+     - 10 against 9
+   * - band1
+     - 1.2105
+     - gain stage's output pair
+     - 23 against 19
+   * - band2
+     - 1.4620
+     - band mirror's output
+     - 231 against 158
+   * - band3
+     - 2.1429
+     - band mirror's diode
+     - diode of 14 against 30
+
+The measured ratios come from an operating point of ``vtoi`` alone at
+0.9 V at tt, ss_cold and ff_hot, a trial deck that is not committed; the
+three ratios after the gain stage read within 0.7 % of their counts there.
 
 12.2 Band rows
 --------------

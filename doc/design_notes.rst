@@ -929,3 +929,40 @@ core):
 
 band_above, which missed at ss_cold with the finger groups (1.194), now
 reads 1.203 to 1.215 there.
+
+Code 0 at tt with the cascaded mirror (``signoff sim signoff/mamvco.toml
+tune supply loop swing --corner tt`` on the circuit of f7df307, schematic
+``vtoi`` with the extracted core) reads f_mid 0.794 GHz, band_low
+0.332 GHz, band_high 1.469 GHz, supply shift 2.49 to 2.94 % and phase
+margin 69.1 and 92.4 deg, against 0.794, 0.332 and 1.469 GHz, 2.49 to
+2.94 % and 69.6 and 93.0 deg before the band (9.8). The 0.5 deg of margin
+lost was not traced further. The swing error reads -6.0
+to 8.7 mV over the 20 samples, which draw differently again once ``vtoi``
+holds other devices.
+
+9.14 CI time and operating points after the cascaded mirror
+-----------------------------------------------------------
+
+``.ci/run`` in a fresh clone at f307b14 took 3453 s and failed. A 0.6 us
+cut of the tune deck at tt takes 116 s with the cascaded mirror, against
+178 s with the thermometer groups and 78 s before the band: every time step
+is held to the deck's 10 ps, so the run's cost follows the device count.
+Two mismatch samples of the swing bench (ff_cold sample 14 and
+ss_cold_rc_low sample 4) failed gmin and source stepping and fell back to a
+transient operating point, which on a running ring never settles; the first
+ran out of its 30 minutes. The faulted model (halved delay-cell tail) at
+ss_cold stopped on a time step too small in its chain deck, so the fault
+was not judged. Both were traced with the runs' own decks: the old
+``vtoi`` converged where the new one did not, and variants of the new one
+converged or not with no single node to blame. 1 TOhm from every node to
+ground (``rshunt``) made all 40 samples of those two crossings converge by
+stepping, and the chain deck finish.
+
+The crossings' rail runs were the last to end. The rail, duty, supply and
+start-up benches now step at 20 ps instead of 10 ps, after runs at tt with
+both (``signoff sim``, schematic ``vtoi`` with the extracted core): rail
+read the same edges and its order 33.8 % against 34.1 %, the ring 0.2 to
+0.4 % slower at 1.5 to 2 GHz; duty within 0.06 % over 10 samples; supply
+shift within 0.011 %; the settle error 0.011 and 0.021 % against 0.006 %.
+The tune and band benches keep 10 ps, since their figures are frequencies
+near their limits. A rail run at tt took 292 s at 20 ps.
