@@ -1482,7 +1482,7 @@ bands bench. Code 0 at ff_hot carries the leakage of design notes 9.10.
 
    Frequency against control of every narrow band at tt, every 0.1 V
    (``make bands``, band_sweep bench, schematic vtoi with the extracted core,
-   at revision e2f2789, whose narrow path is the present one).
+   at revision c6cc0af).
 
 12.4 Simulation time
 --------------------

@@ -964,5 +964,8 @@ both (``signoff sim``, schematic ``vtoi`` with the extracted core): rail
 read the same edges and its order 33.8 % against 34.1 %, the ring 0.2 to
 0.4 % slower at 1.5 to 2 GHz; duty within 0.06 % over 10 samples; supply
 shift within 0.011 %; the settle error 0.011 and 0.021 % against 0.006 %.
-The tune and band benches keep 10 ps, since their figures are frequencies
-near their limits. A rail run at tt took 292 s at 20 ps.
+The tune bench also steps at 20 ps: it reads 0.7936 GHz at 0.9 V and
+1.4653 GHz at 1.4 V at tt against 0.7942 and 1.4689 GHz, far inside its
+rows. The band benches keep 10 ps, since their ratios sit within 0.5 % of
+their limits and a 20 ps step lowers the frequency at 1.4 V more than at
+0.9 V. A rail run at tt took 292 s at 20 ps.
