@@ -1222,11 +1222,13 @@ three ratios after the gain stage read within 0.7 % of their counts there.
 --------------
 
 The band rows are given in the next table, from ``.ci/run`` in a fresh
-clone at revision f1ecc35 (``signoff run signoff/mamvco.toml``, schematic
+clone at revision 860b1b0 (``signoff run signoff/mamvco.toml``, schematic
 ``vtoi``, delay cells and buffer with the extracted core), except
-model_band_agreement, which is the model's. The model's run at ss_cold ran
-out of time there. The later revision changes ``vtoi`` in code 0 only. Ranges run over codes 1 to 15 (band_step 1 to 14),
-both loop ends and both step directions. band_drift runs at tt alone.
+model_band_agreement, which is the model's. Ranges run over codes 1 to 15
+(band_step 1 to 14), both loop ends and both step directions. band_drift
+runs at tt alone. The tail current stays inside 14 to 141 uA in every code:
+the same run reads 14.2 uA in band 1 at 0.4 V at ss_cold and 138.4 uA in
+band 15 at 1.4 V at ff_hot, the two ends.
 
 .. list-table::
    :header-rows: 1
@@ -1239,69 +1241,67 @@ both loop ends and both step directions. band_drift runs at tt alone.
      - ff_hot
    * - f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below)
      - at most 0.80
-     - 0.771 to 0.780
-     - 0.772 to 0.787
-     - 0.782 to 0.789
+     - 0.771 to 0.779
+     - 0.771 to 0.784
+     - 0.775 to 0.783
    * - f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above)
      - at least 1.20
-     - 1.209 to 1.216
-     - 1.194 to 1.208
-     - 1.201 to 1.209
+     - 1.213 to 1.218
+     - 1.203 to 1.215
+     - 1.209 to 1.217
    * - Relative Kvco, codes 1 to 15 (band_kvco)
      - at most 0.45 /V
-     - 0.429 to 0.445 /V
-     - 0.408 to 0.437 /V
-     - 0.412 to 0.428 /V
+     - 0.434 to 0.448 /V
+     - 0.418 to 0.443 /V
+     - 0.426 to 0.440 /V
    * - Step between bands at 0.9 V (band_step)
      - 1.06 to 1.10
-     - 1.077 to 1.093
-     - 1.076 to 1.093
-     - 1.078 to 1.090
+     - 1.076 to 1.082
+     - 1.074 to 1.084
+     - 1.078 to 1.086
    * - Band 1 at 0.9 V (band_union_low)
      - at most 0.5 GHz
-     - 0.380 GHz
-     - 0.345 GHz
-     - 0.456 GHz
+     - 0.402 GHz
+     - 0.362 GHz
+     - 0.468 GHz
    * - Band 15 at 0.9 V (band_union_high)
      - at least 1.0 GHz
-     - 1.144 GHz
-     - 1.030 GHz
-     - 1.375 GHz
+     - 1.172 GHz
+     - 1.050 GHz
+     - 1.397 GHz
    * - Power in band 15 at 1.4 V (band_power)
      - at most 3 mW, tt
-     - 2.33 mW
+     - 2.39 mW
      - -
      - -
    * - Error 200 ns after a band step (band_settle)
      - at most 1 %
-     - 0.006 %
-     - 0.004 %
-     - 0.010 %
+     - 0.019 %
+     - 0.150 %
+     - 0.012 %
    * - Drift, -40 to 100 C, codes 1, 8, 15 (band_drift)
      - at most 10 %, tt
-     - 7.5 %
+     - 7.8 %
      - -
      - -
    * - Loop margin, band 1 and 15 (loop_pm_narrow)
      - at least 55 deg
-     - 65.5 to 92.4 deg
-     - 77.2 to 98.3 deg
-     - 56.1 to 84.9 deg
+     - 66.8 to 92.7 deg
+     - 78.2 to 98.3 deg
+     - 56.4 to 85.2 deg
    * - Model against transistors, band 8 (model_band_agreement)
      - at most 5 %
      - 0.69 %
-     - timed out
+     - 0.64 %
      - 0.90 %
-
-band_above misses at ss_cold, by up to 0.5 %, and stands on the pending
-list with its attempts (design notes 9.3 to 9.7).
 
 12.3 Every code
 ---------------
 
 The next table gives each code's frequency at 0.4, 0.9 and 1.4 V of control
 from the same run, code 0 from the tune bench and codes 1 to 15 from the
-bands bench. Code 0 at ff_hot carries the leakage of design notes 9.10.
+bands bench (tune at a 20 ps step, which reads the top of the band about
+0.2 % low; design notes 9.14).
 
 .. list-table::
    :header-rows: 1
@@ -1320,163 +1320,163 @@ bands bench. Code 0 at ff_hot carries the leakage of design notes 9.10.
    * - 0
      - 0.332
      - 0.794
-     - 1.469
+     - 1.465
      - 0.279
-     - 0.664
-     - 1.297
-     - 0.464
-     - 1.000
-     - 1.735
+     - 0.663
+     - 1.295
+     - 0.451
+     - 0.988
+     - 1.720
    * - 1
-     - 0.293
-     - 0.380
-     - 0.462
-     - 0.266
-     - 0.345
-     - 0.417
-     - 0.358
-     - 0.456
-     - 0.548
-   * - 2
-     - 0.317
-     - 0.410
-     - 0.498
-     - 0.288
-     - 0.373
-     - 0.450
-     - 0.387
-     - 0.492
-     - 0.592
-   * - 3
-     - 0.348
-     - 0.448
-     - 0.544
-     - 0.316
-     - 0.408
-     - 0.491
-     - 0.423
-     - 0.537
-     - 0.645
-   * - 4
-     - 0.379
-     - 0.488
-     - 0.591
-     - 0.345
-     - 0.444
-     - 0.533
-     - 0.460
-     - 0.583
-     - 0.700
-   * - 5
-     - 0.412
-     - 0.530
-     - 0.641
-     - 0.375
-     - 0.482
-     - 0.578
-     - 0.499
-     - 0.632
-     - 0.759
-   * - 6
-     - 0.447
-     - 0.574
-     - 0.694
-     - 0.407
-     - 0.521
-     - 0.625
-     - 0.539
-     - 0.684
-     - 0.822
-   * - 7
-     - 0.484
-     - 0.620
-     - 0.750
+     - 0.310
+     - 0.402
+     - 0.490
+     - 0.279
+     - 0.362
      - 0.440
-     - 0.563
-     - 0.675
+     - 0.363
+     - 0.468
+     - 0.568
+   * - 2
+     - 0.336
+     - 0.434
+     - 0.528
+     - 0.303
+     - 0.391
+     - 0.473
+     - 0.396
+     - 0.508
+     - 0.614
+   * - 3
+     - 0.363
+     - 0.470
+     - 0.571
+     - 0.327
+     - 0.423
+     - 0.513
+     - 0.426
+     - 0.547
+     - 0.664
+   * - 4
+     - 0.393
+     - 0.506
+     - 0.614
+     - 0.354
+     - 0.455
+     - 0.551
+     - 0.463
+     - 0.592
+     - 0.716
+   * - 5
+     - 0.423
+     - 0.547
+     - 0.664
+     - 0.383
+     - 0.493
+     - 0.597
+     - 0.498
+     - 0.638
+     - 0.774
+   * - 6
+     - 0.458
+     - 0.589
+     - 0.715
+     - 0.414
+     - 0.531
+     - 0.641
+     - 0.542
+     - 0.692
+     - 0.837
+   * - 7
+     - 0.494
+     - 0.637
+     - 0.774
+     - 0.447
+     - 0.575
+     - 0.695
      - 0.582
-     - 0.739
-     - 0.889
+     - 0.746
+     - 0.905
    * - 8
-     - 0.522
-     - 0.669
-     - 0.809
-     - 0.475
-     - 0.607
-     - 0.727
-     - 0.628
-     - 0.797
-     - 0.960
+     - 0.535
+     - 0.686
+     - 0.833
+     - 0.483
+     - 0.619
+     - 0.746
+     - 0.633
+     - 0.808
+     - 0.979
    * - 9
-     - 0.562
-     - 0.720
-     - 0.871
-     - 0.512
-     - 0.653
-     - 0.782
-     - 0.676
-     - 0.859
-     - 1.036
-   * - 10
-     - 0.609
-     - 0.780
-     - 0.943
-     - 0.554
-     - 0.707
-     - 0.846
-     - 0.732
-     - 0.931
-     - 1.123
-   * - 11
-     - 0.658
-     - 0.843
-     - 1.020
-     - 0.599
-     - 0.763
-     - 0.913
-     - 0.790
-     - 1.007
-     - 1.216
-   * - 12
-     - 0.710
-     - 0.910
-     - 1.101
-     - 0.646
-     - 0.823
-     - 0.983
-     - 0.853
-     - 1.088
-     - 1.315
-   * - 13
-     - 0.764
-     - 0.980
-     - 1.187
-     - 0.696
-     - 0.885
-     - 1.058
-     - 0.920
-     - 1.174
-     - 1.420
-   * - 14
-     - 0.826
+     - 0.576
+     - 0.742
+     - 0.901
+     - 0.522
+     - 0.670
+     - 0.808
+     - 0.680
+     - 0.872
      - 1.059
-     - 1.284
-     - 0.752
-     - 0.956
-     - 1.142
-     - 0.995
-     - 1.271
-     - 1.537
+   * - 10
+     - 0.623
+     - 0.800
+     - 0.970
+     - 0.564
+     - 0.721
+     - 0.868
+     - 0.740
+     - 0.946
+     - 1.146
+   * - 11
+     - 0.671
+     - 0.864
+     - 1.050
+     - 0.608
+     - 0.779
+     - 0.939
+     - 0.794
+     - 1.020
+     - 1.240
+   * - 12
+     - 0.724
+     - 0.930
+     - 1.129
+     - 0.655
+     - 0.836
+     - 1.007
+     - 0.863
+     - 1.105
+     - 1.340
+   * - 13
+     - 0.780
+     - 1.005
+     - 1.223
+     - 0.707
+     - 0.904
+     - 1.089
+     - 0.927
+     - 1.192
+     - 1.451
+   * - 14
+     - 0.844
+     - 1.084
+     - 1.317
+     - 0.762
+     - 0.972
+     - 1.169
+     - 1.010
+     - 1.294
+     - 1.571
    * - 15
-     - 0.891
-     - 1.144
-     - 1.387
-     - 0.810
-     - 1.030
-     - 1.230
-     - 1.075
-     - 1.375
-     - 1.662
+     - 0.909
+     - 1.172
+     - 1.428
+     - 0.822
+     - 1.050
+     - 1.265
+     - 1.085
+     - 1.397
+     - 1.700
 
 .. figure:: bands.png
 
@@ -1484,12 +1484,109 @@ bands bench. Code 0 at ff_hot carries the leakage of design notes 9.10.
    (``make bands``, band_sweep bench, schematic vtoi with the extracted core,
    at revision c6cc0af).
 
-12.4 Simulation time
+12.4 Full sweep
+---------------
+
+``make bands`` ran every code at every 0.1 V of control at the three
+corners and the seven crossings (band_sweep bench, schematic ``vtoi`` with
+the extracted core, at revision c6cc0af). The next table gives the ranges
+over codes 1 to 15 (the step over 1 to 14) that the band rows judge at the
+corners. The crossings are not rows of CI, and three of them miss: the
+relative Kvco reaches 0.472 at fs, 0.465 at ss_hot and 0.452 at
+ff_hot_rc_high against 0.45, and band 15 at 0.9 V reads 0.999 GHz at
+ss_hot against 1.0 GHz. These misses stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 12 12
+
+   * - Corner
+     - f(0.4 V)/f(0.9 V)
+     - f(1.4 V)/f(0.9 V)
+     - Relative Kvco (/V)
+     - Step at 0.9 V
+     - Band 1 at 0.9 V (GHz)
+     - Band 15 at 0.9 V (GHz)
+   * - tt
+     - 0.771 to 0.779
+     - 1.213 to 1.218
+     - 0.434 to 0.448
+     - 1.076 to 1.082
+     - 0.402
+     - 1.172
+   * - ss_cold
+     - 0.771 to 0.784
+     - 1.203 to 1.215
+     - 0.418 to 0.443
+     - 1.074 to 1.084
+     - 0.362
+     - 1.050
+   * - ff_hot
+     - 0.775 to 0.783
+     - 1.209 to 1.217
+     - 0.426 to 0.440
+     - 1.078 to 1.086
+     - 0.468
+     - 1.397
+   * - ss_hot
+     - 0.761 to 0.771
+     - 1.220 to 1.226
+     - 0.449 to 0.465
+     - 1.079 to 1.085
+     - 0.328
+     - 0.999
+   * - ff_hot_low
+     - 0.773 to 0.782
+     - 1.209 to 1.215
+     - 0.427 to 0.440
+     - 1.078 to 1.085
+     - 0.455
+     - 1.362
+   * - ff_cold
+     - 0.775 to 0.782
+     - 1.212 to 1.221
+     - 0.430 to 0.444
+     - 1.074 to 1.081
+     - 0.479
+     - 1.367
+   * - ss_cold_rc_low
+     - 0.775 to 0.785
+     - 1.204 to 1.212
+     - 0.418 to 0.437
+     - 1.073 to 1.083
+     - 0.464
+     - 1.332
+   * - ff_hot_rc_high
+     - 0.767 to 0.782
+     - 1.209 to 1.219
+     - 0.428 to 0.452
+     - 1.077 to 1.088
+     - 0.367
+     - 1.098
+   * - sf
+     - 0.780 to 0.787
+     - 1.203 to 1.210
+     - 0.416 to 0.428
+     - 1.073 to 1.077
+     - 0.431
+     - 1.196
+   * - fs
+     - 0.758 to 0.775
+     - 1.218 to 1.230
+     - 0.444 to 0.472
+     - 1.080 to 1.087
+     - 0.374
+     - 1.150
+
+12.5 Simulation time
 --------------------
 
-The band's devices slow every whole-circuit run (design notes 9.11).
-``.ci/run`` took 1135 s in a fresh clone on 8 cores before the band was
-added. At revision f1ecc35 it had not finished after 65 minutes: the rail
-bench (three whole circuits for 400 ns) and the model at ss_cold ran out of
-their time, and both now have more. The band benches alone took about
-20 minutes of that run's wall time.
+The band's devices slow every whole-circuit run (design notes 9.11 and
+9.14). ``.ci/run`` took 1135 s in a fresh clone on 8 cores before the band
+was added, 3453 s at f307b14 with the cascaded mirror (two operating points
+fell back to transient ones there), and 2202 s at 860b1b0 with the rail,
+duty, supply, start-up and tune benches at a 20 ps step and node shunts in
+the crossings' configuration. That is about 8 minutes more than the band
+may add, and stands on the pending list. In that run the band benches took
+(summed over runs) bands 2524 s, band_switch 512 s, band_temp 153 s and
+loop_narrow 17 s, and the crossings' rail runs ended last.

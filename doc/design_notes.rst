@@ -956,7 +956,16 @@ was not judged. Both were traced with the runs' own decks: the old
 ``vtoi`` converged where the new one did not, and variants of the new one
 converged or not with no single node to blame. 1 TOhm from every node to
 ground (``rshunt``) made all 40 samples of those two crossings converge by
-stepping, and the chain deck finish.
+stepping, and the chain deck finish. With the shunts in both configurations
+(``.ci/run`` at b96199a, 2137 s), bias_start read 110 ns at ss_cold against
+100 ns: the tail current there fell 6 % below its final value 40 ns after
+enable and crept back over 70 ns, where the run without shunts settles in
+65 ns. The run starts from the disabled state, whose idle nodes leakage
+sets at -40 C, and resistors on every internal node of ``vtoi`` alone did
+not reproduce the slow start, nor did holding the narrow path's idle nodes
+in the disabled state remove it; its node was not found. The shunts are
+now in the crossings' configuration, where the two samples failed, and in
+the model's chain deck only.
 
 The crossings' rail runs were the last to end. The rail, duty, supply and
 start-up benches now step at 20 ps instead of 10 ps, after runs at tt with
@@ -968,4 +977,20 @@ The tune bench also steps at 20 ps: it reads 0.7936 GHz at 0.9 V and
 1.4653 GHz at 1.4 V at tt against 0.7942 and 1.4689 GHz, far inside its
 rows. The band benches keep 10 ps, since their ratios sit within 0.5 % of
 their limits and a 20 ps step lowers the frequency at 1.4 V more than at
-0.9 V. A rail run at tt took 292 s at 20 ps.
+0.9 V. A rail run at tt took 292 s at 20 ps. ``.ci/run`` in a fresh clone
+at 860b1b0 took 2202 s with only pending rows failing, about 8 minutes
+more than the band may add; the crossings' rail runs still end last, and
+the time stands on the pending list.
+
+9.15 Relative Kvco at the crossings
+-----------------------------------
+
+``make bands`` at c6cc0af reads the relative Kvco at 0.416 to 0.448 at the
+three corners but 0.444 to 0.472 at fs, 0.449 to 0.465 at ss_hot and up to
+0.452 at the ff, 100 C, high R and C crossing, against 0.45, and band 15
+at 0.9 V at 0.999 GHz at ss_hot against 1.0 GHz (datasheet section 12.4).
+With f(1.4 V)/f(0.9 V) held at 1.20 or more, the relative slope has a
+window of about 0.41 to 0.45, and over process skew and temperature it
+spreads by 0.056. Which part of the native current or of I0 sets the
+spread at fs and ss_hot was not traced. The crossings are not rows of CI;
+the misses stand on the pending list.

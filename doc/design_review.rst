@@ -310,8 +310,8 @@ bench and the drawn delay cell, which are not built yet, and stay open.
      - bands bench, rows band_below, band_above and band_kvco, every code
        at the three corners (CI); ``make bands`` at every control step and
        crossing.
-     - Covered. The figures at the three corners are in section 12 of the
-       datasheet, with the rows still missed on the pending list.
+     - Covered. The three rows are met in every code at the three corners
+       (datasheet section 12, ``.ci/run`` at 860b1b0).
    * - 23
      - serious
      - With three band bits a union row written at 1.4 V can be met while
@@ -322,9 +322,10 @@ bench and the drawn delay cell, which are not built yet, and stay open.
      - bands bench, rows band_union_low, band_union_high and band_step
        (CI); the logic bench and ``make calibrate`` once ``band_cal`` is
        built.
-     - Open. The union and step rows are run (datasheet section 12); the
-       logic bench and the calibration on the whole circuit are not built
-       yet.
+     - Open. The union and step rows are met (datasheet section 12), with
+       the fifteen bands stepped by four cascaded mirror ratios rather than
+       a thermometer (design notes 9.12); the logic bench and the
+       calibration on the whole circuit are not built yet.
    * - 24
      - serious
      - A bands deck stepping every code and control in one transient takes
@@ -334,9 +335,11 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        ``make bands``.
      - CI wall time and each bench's time, printed by ``.ci/run``.
      - Open. The band runs start from operating points and run side by
-       side, but the band's devices slow every whole-circuit run, and
-       ``.ci/run`` had not finished after 65 minutes (design notes 9.11,
-       datasheet section 12.4).
+       side, and the band mirror is now four cascaded ratios with no
+       decoder, but the band's devices still make every whole-circuit time
+       step about 1.5 times as costly: ``.ci/run`` took 2202 s at 860b1b0,
+       about 8 minutes over the budget (design notes 9.11 and 9.14,
+       datasheet section 12.5; on the pending list as ci_time).
    * - 25
      - serious
      - A supply sensitivity of 0.5 %/% gives 2.4 ps of period jitter for
@@ -383,7 +386,8 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        temperature coefficient to that of 1/R, and every resistor of the
        kit rises with temperature (design notes 9.1). A weak-inversion gain
        stage common to I0 and the native current now sets that coefficient
-       (design notes 9.7), and band_drift reads 7.5 % at tt (``.ci/run`` at f1ecc35).
+       (design notes 9.7), and band_drift reads 7.8 % at tt (``.ci/run`` at
+       860b1b0).
 
 4. Checked and found sound
 ==========================

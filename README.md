@@ -27,48 +27,47 @@ pins, `band_cal`, is not built yet.
 ```
 
 The main results are given in the next table. The figures come from
-`.ci/run` in a fresh clone at revision f1ecc35 (`signoff run
+`.ci/run` in a fresh clone at revision 860b1b0 (`signoff run
 signoff/mamvco.toml`), on the whole circuit with the core extracted from its
 layout and `vtoi`, the delay cells and the buffer as schematics, except
 model_agreement, jitter and model_band_agreement, which are the model's
 (the jitter an estimate from the delay cell's `.noise`). Ranges run over
 the control ends, the codes, the mismatch samples or the temperatures that
-a row takes. That run did not finish: the rail bench and the model at
-ss_cold ran out of time (section 4), and its code-0 figures at ff_hot carry
-up to 3 % of leakage from the idle band groups into `vbn`, mended in the
-next revision (design notes 9.10). Section 5 of the datasheet gives every
-row of the wide mode from the run before the band was added, and section 12
-the band's.
+a row takes. That run took 2202 s, about 8 minutes over the time the band
+may add to CI (`ci_time` on the pending list). Section 5 of the datasheet gives every row of
+the wide mode from the run before the band was added, and section 12 the
+band's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Frequency at 0.9 V, code 0 (function_tt) | 0.5 to 1.0 GHz, tt | 0.794 GHz | - | - |
-| Frequency at 0.4 V, code 0 (band_low) | at most 0.5 GHz | 0.332 GHz | 0.279 GHz | 0.464 GHz |
-| Frequency at 1.4 V, code 0 (band_high) | at least 1.0 GHz | 1.469 GHz | 1.297 GHz | 1.735 GHz |
-| Swing error, 20 samples (swing_error) | within 25 mV | -10.8 to 11.6 mV | -11.9 to 10.1 mV | -11.4 to 12.4 mV |
-| Loop phase margin (loop_pm) | at least 55 deg | 69.1 to 92.4 deg | 80.9 to 82.8 deg | 60.5 to 88.6 deg |
-| Supply shift (supply_shift) | at most 4 % | 2.49 to 2.94 % | 2.62 to 3.39 % | 2.51 to 2.85 % |
-| Error 200 ns after enable (settle) | at most 1 % | 0.006 to 0.007 % | 0.063 to 0.396 % | 0.007 to 0.025 % |
-| Duty cycle (duty) | 45 to 55 % | 49.7 to 49.9 % | 50.3 to 50.4 % | 49.4 to 49.6 % |
+| Frequency at 0.4 V, code 0 (band_low) | at most 0.5 GHz | 0.332 GHz | 0.279 GHz | 0.451 GHz |
+| Frequency at 1.4 V, code 0 (band_high) | at least 1.0 GHz | 1.465 GHz | 1.295 GHz | 1.720 GHz |
+| Swing error, 20 samples (swing_error) | within 25 mV | -6.0 to 8.7 mV | -7.4 to 6.7 mV | -6.5 to 9.8 mV |
+| Loop phase margin (loop_pm) | at least 55 deg | 69.1 to 92.4 deg | 81.0 to 82.8 deg | 59.6 to 88.6 deg |
+| Supply shift (supply_shift) | at most 4 % | 2.48 to 2.93 % | 2.61 to 3.39 % | 2.46 to 2.74 % |
+| Error 200 ns after enable (settle) | at most 1 % | 0.011 to 0.021 % | 0.086 to 0.355 % | 0.010 to 0.028 % |
+| Duty cycle (duty) | 45 to 55 % | 49.7 to 49.9 % | 50.2 to 50.3 % | 49.3 to 49.6 % |
 | Power at 1.0 GHz (power) | at most 7 mW, tt | 1.99 mW | - | - |
-| Model against transistors (model_agreement) | at most 5 % | 0.63 % | timed out | 0.85 % |
-| Period jitter, estimate (jitter, stretch) | at most 2 ps | 1.33 ps | timed out | 1.43 ps |
-| f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below) | at most 0.80 | 0.771 to 0.780 | 0.772 to 0.787 | 0.782 to 0.789 |
-| f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above) | at least 1.20 | 1.209 to 1.216 | 1.194 to 1.208 | 1.201 to 1.209 |
-| Relative Kvco, codes 1 to 15 (band_kvco) | at most 0.45 /V | 0.429 to 0.445 /V | 0.408 to 0.437 /V | 0.412 to 0.428 /V |
-| Step between bands at 0.9 V (band_step) | 1.06 to 1.10 | 1.077 to 1.093 | 1.076 to 1.093 | 1.078 to 1.090 |
-| Band 1 at 0.9 V (band_union_low) | at most 0.5 GHz | 0.380 GHz | 0.345 GHz | 0.456 GHz |
-| Band 15 at 0.9 V (band_union_high) | at least 1.0 GHz | 1.144 GHz | 1.030 GHz | 1.375 GHz |
-| Power in band 15 at 1.4 V (band_power) | at most 3 mW, tt | 2.33 mW | - | - |
-| Error 200 ns after a band step (band_settle) | at most 1 % | 0.006 % | 0.004 % | 0.010 % |
-| Drift, -40 to 100 C, codes 1, 8, 15 (band_drift) | at most 10 %, tt | 7.5 % | - | - |
-| Loop margin, band 1 and 15 (loop_pm_narrow) | at least 55 deg | 65.5 to 92.4 deg | 77.2 to 98.3 deg | 56.1 to 84.9 deg |
-| Model against transistors, band 8 (model_band_agreement) | at most 5 % | 0.69 % | timed out | 0.90 % |
+| Model against transistors (model_agreement) | at most 5 % | 0.63 % | 0.73 % | 0.85 % |
+| Period jitter, estimate (jitter, stretch) | at most 2 ps | 1.33 ps | 1.24 ps | 1.43 ps |
+| f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below) | at most 0.80 | 0.771 to 0.779 | 0.771 to 0.784 | 0.775 to 0.783 |
+| f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above) | at least 1.20 | 1.213 to 1.218 | 1.203 to 1.215 | 1.209 to 1.217 |
+| Relative Kvco, codes 1 to 15 (band_kvco) | at most 0.45 /V | 0.434 to 0.448 /V | 0.418 to 0.443 /V | 0.426 to 0.440 /V |
+| Step between bands at 0.9 V (band_step) | 1.06 to 1.10 | 1.076 to 1.082 | 1.074 to 1.084 | 1.078 to 1.086 |
+| Band 1 at 0.9 V (band_union_low) | at most 0.5 GHz | 0.402 GHz | 0.362 GHz | 0.468 GHz |
+| Band 15 at 0.9 V (band_union_high) | at least 1.0 GHz | 1.172 GHz | 1.050 GHz | 1.397 GHz |
+| Power in band 15 at 1.4 V (band_power) | at most 3 mW, tt | 2.39 mW | - | - |
+| Error 200 ns after a band step (band_settle) | at most 1 % | 0.019 % | 0.150 % | 0.012 % |
+| Drift, -40 to 100 C, codes 1, 8, 15 (band_drift) | at most 10 %, tt | 7.8 % | - | - |
+| Loop margin, band 1 and 15 (loop_pm_narrow) | at least 55 deg | 66.8 to 92.7 deg | 78.2 to 98.3 deg | 56.4 to 85.2 deg |
+| Model against transistors, band 8 (model_band_agreement) | at most 5 % | 0.69 % | 0.64 % | 0.90 % |
 
-Rows still missed stand in `signoff/pending` with their best figures:
-band_above at ss_cold (by up to 0.5 %), duty_mismatch (the specification's
-duty limits under mismatch) and the stretch bound of 10 mV on the swing
-error. The band logic's rows wait for `band_cal`.
+What is still missed stands in `signoff/pending` with its best figures:
+duty_mismatch (the specification's duty limits under mismatch), the
+stretch bound of 10 mV on the swing error at the crossings, and the band's
+relative Kvco and band 15 at some crossings of `make bands`, which are not
+rows of CI, and CI's time. The band logic's rows wait for `band_cal`.
 
 ## 1 Blocks
 
@@ -87,11 +86,12 @@ specification and at their crossings, the headroom of the critical devices,
 the loop's predicted and measured phase margins, the model's figures and the
 layout, the switched band with a table of every code at the three corners,
 each figure with the run that made it. Every row of the specification is
-met at every corner with the core extracted from its layout, except the
-stretch bound of 10 mV on the swing error. The project's own rows
-duty_mismatch, the specification's duty limits under mismatch, and
-band_above at ss_cold are missed and stand on the pending list with their
-reasons.
+met at every corner with the core extracted from its layout, and the
+stretch bound of 10 mV on the swing error everywhere but one crossing
+(10.9 mV). The project's
+own row duty_mismatch, the specification's duty limits under mismatch, is
+missed and stands on the pending list with its reasons, as do the band's
+misses at some crossings (datasheet section 12.4).
 
 ## 3 Design flow and model
 
@@ -127,7 +127,8 @@ datasheet's plots from the last `make test` and `make bands`. `make crossings` r
 transients (tune, startup, supply) once at every crossing, and is not part
 of CI. `make bands` runs every narrow band at every 0.1 V of control at the
 corners and the crossings and prints a table of frequency against control
-for each of them. It takes hours and is not part of CI either.
+for each of them. It took about 50 minutes on 8 cores at c6cc0af and is not part
+of CI either.
 
 `make test` is what `.ci/run` calls after installing what it needs. It runs
 the unit tests, then the three configurations side by side, the crossings at
