@@ -242,10 +242,11 @@ xw2c   pg3    vcn    dw2    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.
 * diode (band3). Each ratio is a count of unit devices, because the kit's
 * models change bins with width and two widths copied up to 21 % off their
 * ratio; the cascodes are counted in units too, so that both halves of
-* every mirror see the same drain voltage. The three ratios after the gain stage are exact to 0.7 %
-* at every corner. The gain stage gives 0.8 to 1.3 % less gain when its
-* input rises by a tenth, so band0 adds one unit to xp2's nine, 1.111, and
-* gives 1.095 to 1.102 at 0.9 V over the three corners.
+* every mirror see the same drain voltage. The three ratios after the gain
+* stage are exact to 0.7 % at every corner. The gain stage gives 0.8 to
+* 1.3 % less gain when its input rises by a tenth, so band0 adds one unit to
+* xp2's nine, 1.111, and gives 1.095 to 1.102 at 0.9 V over the three
+* corners.
 * band0: one unit beside xp2's nine
 xp2e   sp2e   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58
 xp2f   nd     g0     sp2e   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
@@ -313,7 +314,7 @@ xfp    cgf    wide   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15      
 * one at ss_cold.
 xo12   gcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xo13   snt    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-* In code 0 the output groups' sources and dw3 are pulled to ground and vgc,
+* In code 0 the band mirror's sources and dw3 are pulled to ground and vgc,
 * pcx, sp2 and sp2e to VDD. Left to leakage, one mismatch sample of the swing
 * bench at ss_cold lost its operating point at 1.4 V. Pulled to VDD, the
 * groups' sources drove the idle cascodes' leakage into vbn at ff_hot.

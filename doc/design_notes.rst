@@ -874,9 +874,9 @@ The band is 1.1 to the power of the code, so each band pin scales the
 current by a fixed ratio: band0 by 1.1 at the gain stage's input, band1 by
 1.21 at its output, band2 by 1.4641 at the band mirror's output and band3
 by 2.1436 at that mirror's diode. The first circuit drew each ratio as two
-devices of different widths. In a trial deck of ``vtoi`` alone at 0.9 V the
-current steps between codes read 1.062 to 1.099 at tt where 1.1 was drawn,
-and ``xp4`` (one finger of 4.70 um) copied 21 % more per um than ``xp3``
+devices of different widths. The bands bench at tt read frequency steps of
+1.062 to 1.099 between codes, and in a trial deck of ``vtoi`` alone at
+0.9 V ``xp4`` (one finger of 4.70 um) copied 21 % more per um than ``xp3``
 (5.06 um fingers) beside it: the kit's models change bins at W of 1, 3, 5
 and 7 um, and ngspice picks the bin by the whole width, not the finger's,
 so an nf above 1 that leaves the finger outside its bin's range fails the
@@ -924,8 +924,9 @@ core):
   gain, and band 1 at 0.9 V reads 0.402 GHz at tt against 0.419 GHz
   before the retrim.
 - bias_off read 0.94 uA at ff_hot, from the input mirror's lvt units,
-  3.3 um wide, that leak into ``nd`` with their gates at VDD. They are now
-  1.5 um wide, the width of the first circuit, and bias_off reads 0.89 uA.
+  3.3 um wide, that leak into ``nd`` with their gates at VDD. The units are
+  now 1.5 um wide, 13.5 um a mirror half against the 11.6 um of the
+  thermometer circuit, and bias_off reads 0.89 uA.
 
 band_above, which missed at ss_cold with the finger groups (1.194), now
 reads 1.203 to 1.215 there.
