@@ -76,7 +76,7 @@ set wr_vecnames
 * after it against its last 40 ns.
 save v(vdd) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
 * stop at tdown + thold
-tran 10p 560n
+tran 20p 560n
 wrdata band_switch.txt v(vdd) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
 .endc
 .end

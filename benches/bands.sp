@@ -65,12 +65,13 @@ set wr_singlescale
 set wr_vecnames
 * Each point starts from its own operating point with the ring's outputs
 * held apart, so the bias and the replica loop start settled and the ring
-* starts at once. A point is judged over its last 25 ns.
+* starts at once. A point is judged over its last 25 ns. A 20 ps step
+* reads the ratios within 0.1 % of a 10 ps one (design notes 9.16).
 foreach point 0 1 2 3
   alterparam point = $point
   reset
   save v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
-  tran 10p 40n
+  tran 20p 40n
   wrdata bands_{$point}.txt v(drive) v(vdd) i(vvco) v(out) i(vsense) v(band3) v(band2) v(band1) v(band0)
   destroy all
 end

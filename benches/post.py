@@ -14,6 +14,9 @@ from waves import (MeasureError, at_crossing, average, crossings, cycles, duty, 
                    step_ends, tian_gain, unity_crossing, worst)
 
 WINDOW          = 30e-9    # measured at the end of each control step
+POINT_RUN       = 60e-9    # tune and supply: one run a point, from its operating point
+TUNE_POINTS     = 11       # controls from vctrl_min to vctrl_max
+SUPPLY_POINTS   = 6        # three controls at vdd_min, then the same at vdd_max
 SETTLE_AT       = 200e-9   # after enable
 SETTLE_SPAN     = 20e-9    # periods that begin in this span after SETTLE_AT are judged
 FINAL_FROM      = 400e-9
@@ -38,7 +41,7 @@ SWING_BAND_GHZ   = (0.5, 1.0)
 # of a run of RAIL_RUN, so that an edge follows the window in each wave.
 # Logic levels switch at 30 and 70 % of VDD, the ring's differential at
 # plus and minus RING_BAND, so a wiggle that stays inside makes no edge.
-RAIL_RUN        = 400e-9
+RAIL_RUN        = 300e-9
 RAIL_WINDOW     = 150e-9
 RAIL_MARGIN     = 5e-9
 RAIL_LOW        = 0.3
@@ -102,10 +105,6 @@ def measure_step(wave, stop):
     return {**measure_levels(wave, stop), **measure_output(wave, stop)}
 
 
-def steps(wave):
-    return [measure_step(wave, stop) for stop in step_ends(wave["time"], wave["v(drive)"])]
-
-
 def check_bias(rows):
     for row in rows:
         if row["tail_ua"] < TAIL_MIN_UA:
@@ -146,16 +145,27 @@ def check_ring(rows, drop):
 # Benches
 # ------------------------------------------------------------------------------
 
+def point_runs(folder, bench, count):
+    """The runs of a bench's points in order, BENCH_0.txt on, each checked to
+    have run POINT_RUN whole."""
+    waves = []
+    for point in range(count):
+        wave = load(os.path.join(folder, f"{bench}_{point}.txt"))
+        stop = wave["time"][-1]
+        if stop < POINT_RUN * (1 - 1e-6):
+            raise MeasureError(f"{bench} point {point} ends at {stop * 1e9:.1f} ns, "
+                               f"short of {POINT_RUN * 1e9:.0f} ns")
+        waves.append(wave)
+    return waves
+
+
 def tune(folder):
     drop = swing_drop()
-    wave = load(os.path.join(folder, "tune.txt"))
-    ends = step_ends(wave["time"], wave["v(drive)"])
-    if len(ends) != 11:
-        raise MeasureError(f"{len(ends)} control steps, expected 11")
+    waves = point_runs(folder, "tune", TUNE_POINTS)
 
     # Levels come first, because a ring that has stopped still has levels and
     # they are what the ring_follows row judges.
-    levels = [measure_levels(wave, stop) for stop in ends]
+    levels = [measure_levels(wave, wave["time"][-1]) for wave in waves]
     check_bias(levels)
     for row in levels:
         say("ring_offset_mv", row["ring_offset_mv"])
@@ -165,7 +175,7 @@ def tune(folder):
         print(f"no figure: {error}")
         return
 
-    rows = [{**row, **measure_output(wave, stop)} for row, stop in zip(levels, ends)]
+    rows = [{**row, **measure_output(wave, wave["time"][-1])} for row, wave in zip(levels, waves)]
     for row in rows:
         print(f"step {row['control']:.2f} V: {row['ghz']:.4f} GHz, duty {row['duty']:.2f} %, "
               f"{row['mw']:.3f} mW, tail {row['tail_ua']:.1f} uA, ring low {row['ring_low']:.4f} V, "
@@ -214,10 +224,8 @@ def startup(folder):
 
 
 def supply(folder):
-    low = steps(load(os.path.join(folder, "supply_min.txt")))
-    high = steps(load(os.path.join(folder, "supply_max.txt")))
-    if len(low) != 3 or len(high) != 3:
-        raise MeasureError(f"{len(low)} and {len(high)} control steps, expected 3 each")
+    rows = [measure_step(wave, wave["time"][-1]) for wave in point_runs(folder, "supply", SUPPLY_POINTS)]
+    low, high = rows[:SUPPLY_POINTS // 2], rows[SUPPLY_POINTS // 2:]
     check_bias(low + high)
     for at_min, at_max in zip(low, high):
         shift = 100 * abs(at_max["ghz"] - at_min["ghz"]) / min(at_max["ghz"], at_min["ghz"])

@@ -49,14 +49,14 @@ set wr_vecnames
 set numdgt=15
 
 * low control end
-tran 20p 400n
+tran 50p 400n
 wrdata vtoi_settle_low.txt v(drive) i(vsense) i(vfixed)
 destroy all
 
 * high control end
 alterparam high = 1
 reset
-tran 20p 400n
+tran 50p 400n
 wrdata vtoi_settle_high.txt v(drive) i(vsense) i(vfixed)
 .endc
 .end

@@ -59,21 +59,21 @@ set wr_vecnames
 set numdgt=15
 
 * corner supply
-tran 20p 750n
+tran 100p 750n
 wrdata vtoi_staircase_vdd.txt v(drive) i(vsense)
 destroy all
 
 * lowest supply
 alterparam pick = 1
 reset
-tran 20p 750n
+tran 100p 750n
 wrdata vtoi_staircase_vdd_min.txt v(drive) i(vsense)
 destroy all
 
 * highest supply
 alterparam pick = 2
 reset
-tran 20p 750n
+tran 100p 750n
 wrdata vtoi_staircase_vdd_max.txt v(drive) i(vsense)
 .endc
 .end

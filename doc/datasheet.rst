@@ -1026,14 +1026,16 @@ tests in ``tests/``). The benches are listed in the next table.
      - Circuit
      - Figures
    * - ``tune``
-     - whole VCO, control stepped 0.4 to 1.4 V in 0.1 V steps
+     - whole VCO at 0.4 to 1.4 V in 0.1 V steps, each point from its own
+       operating point
      - f_low_ghz, f_mid_ghz, f_high_ghz, rising_steps, duty_pct, power_mw,
        ring_offset_mv, ring_swing_pct
    * - ``startup``
      - whole VCO from enable, at both control ends
      - settle_pct
    * - ``supply``
-     - whole VCO at 1.71 and 1.89 V, control 0.4, 0.9 and 1.4 V
+     - whole VCO at 1.71 and 1.89 V, control 0.4, 0.9 and 1.4 V, each
+       point from its own operating point
      - shift_pct
    * - ``rail``
      - three whole VCOs with the control held at VDD, 1.4 V and 0 V, each

@@ -995,3 +995,37 @@ window of about 0.41 to 0.45, and over process skew and temperature it
 spreads by 0.056. Which part of the native current or of I0 sets the
 spread at fs and ss_hot was not traced. The crossings are not rows of CI;
 the misses stand on the pending list.
+
+9.16 CI time cut by bench length and time step
+----------------------------------------------
+
+``.ci/run`` at 6647395 took 2065 s, over the 30 minutes. Each change below
+was run at tt with ``signoff sim`` (schematic ``vtoi`` with the extracted
+core) and compared with the 860b1b0 run at the same corner; the times are
+those of one run alone.
+
+* tune and supply start each control point from its own operating point
+  with the ring's outputs held apart, as bands and duty do, and run 60 ns
+  a point, judged over the last 30 ns as before. The start-up from enable
+  is the startup bench's. tune read every step as the stepped run did to
+  four digits (0.7936 GHz at 0.9 V, 1.4653 GHz at 1.4 V, duty 49.68 to
+  49.87 %, 1.990 mW) and took 99 s; the planted half tail still fails
+  ring_follows (255 to 310 mV). The supply shift reads 2.48 to 2.91 % at
+  tt and 2.61 to 3.35 % at ss_cold against 2.48 to 2.93 % and 2.61 to
+  3.39 %, where the stepped run was still settling at 0.4 V, in 49 s.
+* rail runs 300 ns and counts from 145 to 295 ns. By 145 ns every end at
+  every corner and crossing of the 860b1b0 run ran within 8 % of its final
+  frequency and the VDD and 1.4 V ends within 0.2 %; the counts over the
+  old window matched. It read the same edges and an order of 33.81 %
+  against 33.82 %, in 231 s against 292 s.
+* bands and band_switch step at 20 ps. At tt and ss_cold every ratio moved
+  by 0.001 at most, and the step lowers f(1.4 V) more than f(0.9 V), so it
+  reads band_above low: 1.2021 at ss_cold against 1.203, which errs on the
+  failing side. A bands run took 28 s against 56 s; band_settle read
+  0.037 % at tt.
+* vtoi_staircase steps at 100 ps and vtoi_settle at 50 ps. The levels are
+  held 60 ns a step and judged over the last 15 ns, and read the same to
+  six digits; bias_start read 77.43 ns at ss_cold against 77.41 ns. The
+  staircase took 16 s.
+* The model's whole-circuit runs step at 20 ps: model_agreement reads
+  0.56 % at tt against 0.63 %, since the transistors read 0.08 % slower.

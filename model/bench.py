@@ -68,7 +68,8 @@ BALANCE_MAX      = 1e-3      # V between the noise cell's outputs
 ENABLE_AT        = 3e-9
 ENABLE_EDGE      = 1e-9
 WHOLE_STOP       = 250e-9
-WHOLE_STEP       = 10e-12
+# A 20 ps step reads the ring 0.08 % slower at 0.8 GHz than a 10 ps one (tune).
+WHOLE_STEP       = 20e-12
 WINDOW           = 50e-9
 SETTLED_PCT      = 0.5       # largest change between the halves of the window
 BAND_STOP        = 100e-9

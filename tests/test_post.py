@@ -14,7 +14,7 @@ from waves import MeasureError
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 STEP = 5e-12
-HOLD = 40e-9
+HOLD = 60e-9
 VDD  = 1.8
 DROP = 0.4
 VLOW = VDD - DROP
@@ -34,13 +34,24 @@ def write(path, time, columns):
     np.savetxt(path, table, header=" ".join(names), comments="")
 
 
+def write_points(folder, time, columns, bench="tune", first=0):
+    """One run a step, as tune_0.txt on, each from its own zero to its own end;
+    its first sample, outside every window, is the step before's."""
+    points = int(round(time[-1] / HOLD))
+    for point in range(points):
+        held = (time > point * HOLD - STEP / 2) & (time < (point + 1) * HOLD + STEP / 2)
+        write(folder / f"{bench}_{first + point}.txt", time[held] - point * HOLD,
+              {name: values[held] for name, values in columns.items()})
+
+
 def stepped(steps, ratio=0.6, tail=80.0):
     """One run: each step holds (control, GHz, duty share, mW) for HOLD.
 
     ratio is the ring swing as a share of the replica's, for the whole run or
     step by step."""
-    time = np.arange(0, HOLD * len(steps), STEP)
-    index = np.minimum((time // HOLD).astype(int), len(steps) - 1)
+    time = np.arange(0, HOLD * len(steps) + STEP / 2, STEP)
+    # A step owns the sample at its end, not the one at its start.
+    index = np.clip(np.ceil(time / HOLD - 1e-9).astype(int) - 1, 0, len(steps) - 1)
     control = np.array([s[0] for s in steps])[index]
     ghz = np.array([s[1] for s in steps])[index]
     share = np.array([s[2] for s in steps])[index]
@@ -80,7 +91,7 @@ def figures(capsys):
 # ------------------------------------------------------------------------------
 
 def test_tune_known_answers(tmp_path, capsys):
-    write(tmp_path / "tune.txt", *stepped(TUNE))
+    write_points(tmp_path, *stepped(TUNE))
     post.tune(str(tmp_path))
     found = figures(capsys)
     assert found["f_low_ghz"][0] == pytest.approx(0.2, rel=1e-3)
@@ -102,7 +113,7 @@ def test_tune_known_answers(tmp_path, capsys):
 
 def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
     falling = [(c, 1.7 - g, d, p) for c, g, d, p in TUNE]
-    write(tmp_path / "tune.txt", *stepped(falling))
+    write_points(tmp_path, *stepped(falling))
     post.tune(str(tmp_path))
     found = figures(capsys)
     assert found["rising_steps"] == [0]
@@ -111,7 +122,7 @@ def test_tune_falling_band_counts_no_rise(tmp_path, capsys):
 
 def test_tune_short_ring_swing_gives_only_offsets(tmp_path, capsys):
     # ring low level 280 mV above the replica's, past half the 0.4 V drop
-    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=0.3))
+    write_points(tmp_path, *stepped(TUNE, ratio=0.3))
     post.tune(str(tmp_path))
     found = figures(capsys)
     assert found["ring_offset_mv"] == pytest.approx([280] * 11, abs=2)
@@ -121,7 +132,7 @@ def test_tune_short_ring_swing_gives_only_offsets(tmp_path, capsys):
 
 def test_tune_ring_below_replica_gives_only_offsets(tmp_path, capsys):
     # ring low level 80 mV below the replica's
-    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=1.2))
+    write_points(tmp_path, *stepped(TUNE, ratio=1.2))
     post.tune(str(tmp_path))
     found = figures(capsys)
     assert found["ring_offset_mv"] == pytest.approx([-80] * 11, abs=2)
@@ -132,7 +143,7 @@ def test_tune_ring_below_replica_gives_only_offsets(tmp_path, capsys):
 def test_tune_one_short_step_refuses_figures(tmp_path, capsys, step):
     ratio = [0.6] * 11
     ratio[step] = 0.3
-    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=ratio))
+    write_points(tmp_path, *stepped(TUNE, ratio=ratio))
     post.tune(str(tmp_path))
     found = figures(capsys)
     assert found["ring_offset_mv"][step] == pytest.approx(280, abs=2)
@@ -144,7 +155,7 @@ def test_tune_stopped_ring_keeps_its_offsets(tmp_path, capsys):
     # The ring stops at the top steps with a short swing, as with a halved
     # delay-cell tail, so the offsets are printed and nothing else.
     stopped = [(c, g if k < 8 else 0.0, d, p) for k, (c, g, d, p) in enumerate(TUNE)]
-    write(tmp_path / "tune.txt", *stepped(stopped, ratio=0.3))
+    write_points(tmp_path, *stepped(stopped, ratio=0.3))
     post.tune(str(tmp_path))
     found = figures(capsys)
     assert len(found["ring_offset_mv"]) == 11
@@ -156,10 +167,10 @@ def test_tune_stopped_ring_in_band_fails(tmp_path, capsys):
     # replica's low level, so no frequency can be measured there.
     stopped = [(c, g if k < 8 else 0.0, d, p) for k, (c, g, d, p) in enumerate(TUNE)]
     time, columns = stepped(stopped)
-    still = time >= 8 * HOLD
+    still = time > 8 * HOLD
     columns["v(xdut.outp)"][still] = VLOW + 0.1
     columns["v(xdut.outn)"][still] = VLOW + 0.1
-    write(tmp_path / "tune.txt", time, columns)
+    write_points(tmp_path, time, columns)
     with pytest.raises(MeasureError):
         post.tune(str(tmp_path))
     assert "f_high_ghz" not in figures(capsys)
@@ -167,7 +178,7 @@ def test_tune_stopped_ring_in_band_fails(tmp_path, capsys):
 
 def test_tune_ring_bound_follows_the_drop(tmp_path, capsys, monkeypatch):
     # 160 mV passes at a 0.4 V drop but not at 0.3 V, whose bound is 150 mV
-    write(tmp_path / "tune.txt", *stepped(TUNE))
+    write_points(tmp_path, *stepped(TUNE))
     monkeypatch.setenv("SIGNOFF_VSWING", "0.3")
     post.tune(str(tmp_path))
     assert "f_mid_ghz" not in figures(capsys)
@@ -179,7 +190,7 @@ def test_tune_ring_swing_in_band_only(tmp_path, capsys):
     ratio = [0.8] * 11
     ratio[0] = ratio[10] = 0.52
     ratio[4] = 0.55
-    write(tmp_path / "tune.txt", *stepped(TUNE, ratio=ratio))
+    write_points(tmp_path, *stepped(TUNE, ratio=ratio))
     post.tune(str(tmp_path))
     found = figures(capsys)
     assert found["ring_swing_pct"] == pytest.approx([80, 55, 80, 80], abs=0.5)
@@ -192,14 +203,14 @@ def test_tune_ring_swing_takes_the_smaller_output(tmp_path, capsys, short):
     time, columns = stepped(TUNE, ratio=0.8)
     centre = (columns[short].max() + columns[short].min()) / 2
     columns[short] = centre + (columns[short] - centre) * 0.2 / 0.32
-    write(tmp_path / "tune.txt", time, columns)
+    write_points(tmp_path, time, columns)
     post.tune(str(tmp_path))
     assert figures(capsys)["ring_swing_pct"] == pytest.approx([50] * 4, abs=0.5)
 
 
 def test_tune_no_step_in_band_gives_no_swing(tmp_path, capsys):
     fast = [(c, 1.2 + 0.1 * k, d, p) for k, (c, g, d, p) in enumerate(TUNE)]
-    write(tmp_path / "tune.txt", *stepped(fast))
+    write_points(tmp_path, *stepped(fast))
     with pytest.raises(MeasureError):
         post.tune(str(tmp_path))
     output = capsys.readouterr().out
@@ -209,7 +220,7 @@ def test_tune_no_step_in_band_gives_no_swing(tmp_path, capsys):
 
 @pytest.mark.parametrize("value", [None, "", "0.4 V", "-0.4"])
 def test_tune_needs_the_swing_drop(tmp_path, monkeypatch, value):
-    write(tmp_path / "tune.txt", *stepped(TUNE))
+    write_points(tmp_path, *stepped(TUNE))
     if value is None:
         monkeypatch.delenv("SIGNOFF_VSWING")
     else:
@@ -219,7 +230,7 @@ def test_tune_needs_the_swing_drop(tmp_path, monkeypatch, value):
 
 
 def test_tune_dead_bias_gives_no_figure(tmp_path, capsys):
-    write(tmp_path / "tune.txt", *stepped(TUNE, tail=2.0))
+    write_points(tmp_path, *stepped(TUNE, tail=2.0))
     with pytest.raises(MeasureError):
         post.tune(str(tmp_path))
     assert "f_mid_ghz" not in figures(capsys)
@@ -228,6 +239,24 @@ def test_tune_dead_bias_gives_no_figure(tmp_path, capsys):
 def test_tune_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.tune(str(tmp_path))
+
+
+def test_tune_missing_point_fails(tmp_path, capsys):
+    write_points(tmp_path, *stepped(TUNE))
+    os.remove(tmp_path / "tune_7.txt")
+    with pytest.raises(MeasureError):
+        post.tune(str(tmp_path))
+    assert figures(capsys) == {}
+
+
+def test_tune_point_cut_short_fails(tmp_path, capsys):
+    # The last point stops 10 ns early, as a run that ngspice gave up on.
+    time, columns = stepped(TUNE)
+    kept = time <= 11 * HOLD - 10e-9
+    write_points(tmp_path, time[kept], {name: values[kept] for name, values in columns.items()})
+    with pytest.raises(MeasureError, match="point 10 ends at 50.0 ns"):
+        post.tune(str(tmp_path))
+    assert figures(capsys) == {}
 
 
 def test_tune_exit_code_on_missing_run(tmp_path, monkeypatch):
@@ -245,13 +274,33 @@ def test_tune_exit_code_on_missing_run(tmp_path, monkeypatch):
 def test_supply_shift_known(tmp_path, capsys):
     low = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
     high = [(0.4, 0.21, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.44, 0.5, 3.0)]
-    write(tmp_path / "supply_min.txt", *stepped(low))
-    write(tmp_path / "supply_max.txt", *stepped(high))
+    write_points(tmp_path, *stepped(low), bench="supply")
+    write_points(tmp_path, *stepped(high), bench="supply", first=3)
     post.supply(str(tmp_path))
     shifts = figures(capsys)["shift_pct"]
     assert shifts[0] == pytest.approx(5.0, rel=1e-2)
     assert shifts[1] == pytest.approx(0.0, abs=0.05)
     assert shifts[2] == pytest.approx(100 * 0.06 / 1.44, rel=1e-2)
+
+
+def test_supply_shift_either_supply_faster(tmp_path, capsys):
+    # The shift is the same whichever supply runs faster.
+    low = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
+    high = [(0.4, 0.21, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.44, 0.5, 3.0)]
+    write_points(tmp_path, *stepped(high), bench="supply")
+    write_points(tmp_path, *stepped(low), bench="supply", first=3)
+    post.supply(str(tmp_path))
+    shifts = figures(capsys)["shift_pct"]
+    assert shifts[0] == pytest.approx(5.0, rel=1e-2)
+    assert shifts[2] == pytest.approx(100 * 0.06 / 1.44, rel=1e-2)
+
+
+def test_supply_missing_point_fails(tmp_path, capsys):
+    low = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
+    write_points(tmp_path, *stepped(low), bench="supply")
+    with pytest.raises(MeasureError):
+        post.supply(str(tmp_path))
+    assert figures(capsys) == {}
 
 
 # ------------------------------------------------------------------------------
