@@ -1013,11 +1013,12 @@ those of one run alone.
   ring_follows (255 to 310 mV). The supply shift reads 2.48 to 2.91 % at
   tt and 2.61 to 3.35 % at ss_cold against 2.48 to 2.93 % and 2.61 to
   3.39 %, where the stepped run was still settling at 0.4 V, in 49 s.
-* rail runs 300 ns and counts from 145 to 295 ns. By 145 ns every end at
-  every corner and crossing of the 860b1b0 run ran within 8 % of its final
-  frequency and the VDD and 1.4 V ends within 0.2 %; the counts over the
-  old window matched. It read the same edges and an order of 33.81 %
-  against 33.82 %, in 231 s against 292 s.
+* rail runs 300 ns and counts from 145 to 295 ns. In the 860b1b0 run, the
+  30 ns from 150 ns read the 0 V end within 7.8 % of its final frequency
+  at every corner and crossing (ss_hot the furthest) and the VDD and
+  1.4 V ends within 0.5 %; an edge count needs no settled frequency. It
+  read no missed edge and an order of 33.81 % against 33.82 %, in 231 s
+  against 292 s.
 * bands and band_switch step at 20 ps. At tt and ss_cold every ratio moved
   by 0.001 at most, and the step lowers f(1.4 V) more than f(0.9 V), so it
   reads band_above low: 1.2021 at ss_cold against 1.203, which errs on the
