@@ -1224,7 +1224,7 @@ three ratios after the gain stage read within 0.7 % of their counts there.
 --------------
 
 The band rows are given in the next table, from ``.ci/run`` in a fresh
-clone at revision 860b1b0 (``signoff run signoff/mamvco.toml``, schematic
+clone at revision 12bef56 (``signoff run signoff/mamvco.toml``, schematic
 ``vtoi``, delay cells and buffer with the extracted core), except
 model_band_agreement, which is the model's. Ranges run over codes 1 to 15
 (band_step 1 to 14), both loop ends and both step directions. band_drift
@@ -1244,23 +1244,23 @@ band 15 at 1.4 V at ff_hot, the two ends.
    * - f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below)
      - at most 0.80
      - 0.771 to 0.779
-     - 0.771 to 0.784
+     - 0.771 to 0.785
      - 0.775 to 0.783
    * - f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above)
      - at least 1.20
-     - 1.213 to 1.218
-     - 1.203 to 1.215
-     - 1.209 to 1.217
+     - 1.212 to 1.218
+     - 1.202 to 1.214
+     - 1.209 to 1.216
    * - Relative Kvco, codes 1 to 15 (band_kvco)
      - at most 0.45 /V
-     - 0.434 to 0.448 /V
-     - 0.418 to 0.443 /V
-     - 0.426 to 0.440 /V
+     - 0.433 to 0.448 /V
+     - 0.417 to 0.443 /V
+     - 0.426 to 0.438 /V
    * - Step between bands at 0.9 V (band_step)
      - 1.06 to 1.10
      - 1.076 to 1.082
      - 1.074 to 1.084
-     - 1.078 to 1.086
+     - 1.078 to 1.085
    * - Band 1 at 0.9 V (band_union_low)
      - at most 0.5 GHz
      - 0.402 GHz
@@ -1268,9 +1268,9 @@ band 15 at 1.4 V at ff_hot, the two ends.
      - 0.468 GHz
    * - Band 15 at 0.9 V (band_union_high)
      - at least 1.0 GHz
-     - 1.172 GHz
-     - 1.050 GHz
-     - 1.397 GHz
+     - 1.170 GHz
+     - 1.049 GHz
+     - 1.394 GHz
    * - Power in band 15 at 1.4 V (band_power)
      - at most 3 mW, tt
      - 2.39 mW
@@ -1278,9 +1278,9 @@ band 15 at 1.4 V at ff_hot, the two ends.
      - -
    * - Error 200 ns after a band step (band_settle)
      - at most 1 %
-     - 0.019 %
+     - 0.037 %
      - 0.150 %
-     - 0.012 %
+     - 0.020 %
    * - Drift, -40 to 100 C, codes 1, 8, 15 (band_drift)
      - at most 10 %, tt
      - 7.8 %
@@ -1293,17 +1293,17 @@ band 15 at 1.4 V at ff_hot, the two ends.
      - 56.4 to 85.2 deg
    * - Model against transistors, band 8 (model_band_agreement)
      - at most 5 %
-     - 0.69 %
-     - 0.64 %
-     - 0.90 %
+     - 0.63 %
+     - 0.59 %
+     - 0.83 %
 
 12.3 Every code
 ---------------
 
 The next table gives each code's frequency at 0.4, 0.9 and 1.4 V of control
 from the same run, code 0 from the tune bench and codes 1 to 15 from the
-bands bench (tune at a 20 ps step, which reads the top of the band about
-0.2 % low; design notes 9.14).
+bands bench, both at a 20 ps step, which reads the top of the band about
+0.2 % low (design notes 9.14 and 9.16).
 
 .. list-table::
    :header-rows: 1
@@ -1328,157 +1328,157 @@ bands bench (tune at a 20 ps step, which reads the top of the band about
      - 1.295
      - 0.451
      - 0.988
-     - 1.720
+     - 1.721
    * - 1
      - 0.310
      - 0.402
      - 0.490
      - 0.279
      - 0.362
-     - 0.440
+     - 0.439
      - 0.363
      - 0.468
      - 0.568
    * - 2
      - 0.336
      - 0.434
-     - 0.528
-     - 0.303
-     - 0.391
+     - 0.527
+     - 0.302
+     - 0.390
      - 0.473
      - 0.396
      - 0.508
      - 0.614
    * - 3
      - 0.363
-     - 0.470
+     - 0.469
      - 0.571
      - 0.327
      - 0.423
      - 0.513
      - 0.426
      - 0.547
-     - 0.664
+     - 0.663
    * - 4
-     - 0.393
-     - 0.506
-     - 0.614
+     - 0.392
+     - 0.505
+     - 0.613
      - 0.354
      - 0.455
-     - 0.551
+     - 0.550
      - 0.463
      - 0.592
      - 0.716
    * - 5
      - 0.423
-     - 0.547
+     - 0.546
      - 0.664
      - 0.383
      - 0.493
      - 0.597
      - 0.498
      - 0.638
-     - 0.774
+     - 0.773
    * - 6
      - 0.458
      - 0.589
-     - 0.715
+     - 0.714
      - 0.414
      - 0.531
      - 0.641
      - 0.542
      - 0.692
-     - 0.837
+     - 0.836
    * - 7
      - 0.494
-     - 0.637
-     - 0.774
+     - 0.636
+     - 0.773
      - 0.447
      - 0.575
-     - 0.695
+     - 0.694
      - 0.582
-     - 0.746
-     - 0.905
+     - 0.745
+     - 0.904
    * - 8
-     - 0.535
+     - 0.534
      - 0.686
-     - 0.833
+     - 0.832
      - 0.483
      - 0.619
      - 0.746
      - 0.633
      - 0.808
-     - 0.979
+     - 0.978
    * - 9
      - 0.576
-     - 0.742
-     - 0.901
+     - 0.741
+     - 0.900
      - 0.522
-     - 0.670
-     - 0.808
-     - 0.680
-     - 0.872
-     - 1.059
+     - 0.669
+     - 0.807
+     - 0.679
+     - 0.871
+     - 1.058
    * - 10
      - 0.623
-     - 0.800
-     - 0.970
-     - 0.564
-     - 0.721
-     - 0.868
-     - 0.740
-     - 0.946
-     - 1.146
+     - 0.799
+     - 0.969
+     - 0.563
+     - 0.720
+     - 0.867
+     - 0.739
+     - 0.945
+     - 1.145
    * - 11
      - 0.671
-     - 0.864
-     - 1.050
+     - 0.863
+     - 1.049
      - 0.608
-     - 0.779
-     - 0.939
+     - 0.778
+     - 0.938
      - 0.794
-     - 1.020
-     - 1.240
+     - 1.019
+     - 1.238
    * - 12
      - 0.724
-     - 0.930
-     - 1.129
+     - 0.929
+     - 1.127
      - 0.655
      - 0.836
-     - 1.007
-     - 0.863
-     - 1.105
-     - 1.340
+     - 1.005
+     - 0.862
+     - 1.103
+     - 1.338
    * - 13
      - 0.780
-     - 1.005
-     - 1.223
-     - 0.707
-     - 0.904
-     - 1.089
-     - 0.927
-     - 1.192
-     - 1.451
+     - 1.004
+     - 1.221
+     - 0.706
+     - 0.903
+     - 1.088
+     - 0.926
+     - 1.191
+     - 1.447
    * - 14
-     - 0.844
-     - 1.084
-     - 1.317
+     - 0.843
+     - 1.082
+     - 1.315
      - 0.762
-     - 0.972
-     - 1.169
-     - 1.010
-     - 1.294
-     - 1.571
+     - 0.971
+     - 1.167
+     - 1.009
+     - 1.292
+     - 1.567
    * - 15
-     - 0.909
-     - 1.172
-     - 1.428
-     - 0.822
-     - 1.050
-     - 1.265
-     - 1.085
-     - 1.397
-     - 1.700
+     - 0.908
+     - 1.170
+     - 1.424
+     - 0.821
+     - 1.049
+     - 1.263
+     - 1.084
+     - 1.394
+     - 1.694
 
 .. figure:: bands.png
 
@@ -1586,9 +1586,10 @@ ss_hot against 1.0 GHz. These misses stand on the pending list.
 The band's devices slow every whole-circuit run (design notes 9.11 and
 9.14). ``.ci/run`` took 1135 s in a fresh clone on 8 cores before the band
 was added, 3453 s at f307b14 with the cascaded mirror (two operating points
-fell back to transient ones there), and 2202 s at 860b1b0 with the rail,
-duty, supply, start-up and tune benches at a 20 ps step and node shunts in
-the crossings' configuration. That is about 8 minutes more than the band
-may add, and stands on the pending list. In that run the band benches took
-(summed over runs) bands 2524 s, band_switch 512 s, band_temp 153 s and
-loop_narrow 17 s, and the crossings' rail runs ended last.
+fell back to transient ones there), 2202 s at 860b1b0 with the rail, duty,
+supply, start-up and tune benches at a 20 ps step, and 1502 s at 12bef56,
+where tune and supply start each point from its operating point, rail runs
+300 ns and the band benches step at 20 ps (design notes 9.16). In that run
+the band benches took (summed over runs) bands 1538 s, band_switch 294 s,
+band_temp 157 s and loop_narrow 18 s, and the crossings' rail runs, at a
+lower priority than the corners, ended last.

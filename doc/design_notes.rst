@@ -1030,3 +1030,8 @@ those of one run alone.
   staircase took 16 s.
 * The model's whole-circuit runs step at 20 ps: model_agreement reads
   0.56 % at tt against 0.63 %, since the transistors read 0.08 % slower.
+
+``.ci/run`` in a fresh clone at 12bef56 took 1502 s with only pending rows
+failing, against 1135 s before the band; the bench times summed over runs
+were rail 8871 s (the crossings' runs at a lower priority), duty 2176 s,
+swing 1694 s, bands 1538 s, model 1127 s and tune 323 s.

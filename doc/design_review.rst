@@ -311,7 +311,7 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        at the three corners (CI); ``make bands`` at every control step and
        crossing.
      - Covered. The three rows are met in every code at the three corners
-       (datasheet section 12, ``.ci/run`` at 860b1b0).
+       (datasheet section 12, ``.ci/run`` at 12bef56).
    * - 23
      - serious
      - With three band bits a union row written at 1.4 V can be met while
@@ -334,12 +334,14 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        separate runs; drift on codes 1, 8 and 15 only; full sweeps in
        ``make bands``.
      - CI wall time and each bench's time, printed by ``.ci/run``.
-     - Open. The band runs start from operating points and run side by
-       side, and the band mirror is now four cascaded ratios with no
-       decoder, but the band's devices still make every whole-circuit time
-       step about 1.5 times as costly: ``.ci/run`` took 2202 s at 860b1b0,
-       about 8 minutes over the budget (design notes 9.11 and 9.14,
-       datasheet section 12.5; on the pending list as ci_time).
+     - Covered. The band runs start from operating points and run side by
+       side, and the band mirror is four cascaded ratios with no decoder.
+       The band's devices still make every whole-circuit time step about
+       1.5 times as costly, and ``.ci/run`` took 2202 s at 860b1b0; with
+       tune and supply run from operating points, rail shortened and the
+       band benches at a 20 ps step it took 1502 s at 12bef56, against
+       1135 s before the band (design notes 9.11, 9.14 and 9.16,
+       datasheet section 12.5).
    * - 25
      - serious
      - A supply sensitivity of 0.5 %/% gives 2.4 ps of period jitter for
@@ -387,7 +389,7 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        kit rises with temperature (design notes 9.1). A weak-inversion gain
        stage common to I0 and the native current now sets that coefficient
        (design notes 9.7), and band_drift reads 7.8 % at tt (``.ci/run`` at
-       860b1b0).
+       12bef56).
 
 4. Checked and found sound
 ==========================

@@ -27,47 +27,46 @@ pins, `band_cal`, is not built yet.
 ```
 
 The main results are given in the next table. The figures come from
-`.ci/run` in a fresh clone at revision 860b1b0 (`signoff run
+`.ci/run` in a fresh clone at revision 12bef56 (`signoff run
 signoff/mamvco.toml`), on the whole circuit with the core extracted from its
 layout and `vtoi`, the delay cells and the buffer as schematics, except
 model_agreement, jitter and model_band_agreement, which are the model's
 (the jitter an estimate from the delay cell's `.noise`). Ranges run over
 the control ends, the codes, the mismatch samples or the temperatures that
-a row takes. That run took 2202 s, about 8 minutes over the time the band
-may add to CI (`ci_time` on the pending list). Section 5 of the datasheet gives every row of
-the wide mode from the run before the band was added, and section 12 the
-band's.
+a row takes. That run took 1502 s on 8 cores. Section 5 of the datasheet
+gives every row of the wide mode from the run before the band was added,
+and section 12 the band's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Frequency at 0.9 V, code 0 (function_tt) | 0.5 to 1.0 GHz, tt | 0.794 GHz | - | - |
 | Frequency at 0.4 V, code 0 (band_low) | at most 0.5 GHz | 0.332 GHz | 0.279 GHz | 0.451 GHz |
-| Frequency at 1.4 V, code 0 (band_high) | at least 1.0 GHz | 1.465 GHz | 1.295 GHz | 1.720 GHz |
+| Frequency at 1.4 V, code 0 (band_high) | at least 1.0 GHz | 1.465 GHz | 1.295 GHz | 1.721 GHz |
 | Swing error, 20 samples (swing_error) | within 25 mV | -6.0 to 8.7 mV | -7.4 to 6.7 mV | -6.5 to 9.8 mV |
 | Loop phase margin (loop_pm) | at least 55 deg | 69.1 to 92.4 deg | 81.0 to 82.8 deg | 59.6 to 88.6 deg |
-| Supply shift (supply_shift) | at most 4 % | 2.48 to 2.93 % | 2.61 to 3.39 % | 2.46 to 2.74 % |
+| Supply shift (supply_shift) | at most 4 % | 2.48 to 2.91 % | 2.61 to 3.35 % | 2.45 to 2.73 % |
 | Error 200 ns after enable (settle) | at most 1 % | 0.011 to 0.021 % | 0.086 to 0.355 % | 0.010 to 0.028 % |
 | Duty cycle (duty) | 45 to 55 % | 49.7 to 49.9 % | 50.2 to 50.3 % | 49.3 to 49.6 % |
 | Power at 1.0 GHz (power) | at most 7 mW, tt | 1.99 mW | - | - |
-| Model against transistors (model_agreement) | at most 5 % | 0.63 % | 0.73 % | 0.85 % |
+| Model against transistors (model_agreement) | at most 5 % | 0.56 % | 0.67 % | 0.74 % |
 | Period jitter, estimate (jitter, stretch) | at most 2 ps | 1.33 ps | 1.24 ps | 1.43 ps |
-| f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below) | at most 0.80 | 0.771 to 0.779 | 0.771 to 0.784 | 0.775 to 0.783 |
-| f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above) | at least 1.20 | 1.213 to 1.218 | 1.203 to 1.215 | 1.209 to 1.217 |
-| Relative Kvco, codes 1 to 15 (band_kvco) | at most 0.45 /V | 0.434 to 0.448 /V | 0.418 to 0.443 /V | 0.426 to 0.440 /V |
-| Step between bands at 0.9 V (band_step) | 1.06 to 1.10 | 1.076 to 1.082 | 1.074 to 1.084 | 1.078 to 1.086 |
+| f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below) | at most 0.80 | 0.771 to 0.779 | 0.771 to 0.785 | 0.775 to 0.783 |
+| f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above) | at least 1.20 | 1.212 to 1.218 | 1.202 to 1.214 | 1.209 to 1.216 |
+| Relative Kvco, codes 1 to 15 (band_kvco) | at most 0.45 /V | 0.433 to 0.448 /V | 0.417 to 0.443 /V | 0.426 to 0.438 /V |
+| Step between bands at 0.9 V (band_step) | 1.06 to 1.10 | 1.076 to 1.082 | 1.074 to 1.084 | 1.078 to 1.085 |
 | Band 1 at 0.9 V (band_union_low) | at most 0.5 GHz | 0.402 GHz | 0.362 GHz | 0.468 GHz |
-| Band 15 at 0.9 V (band_union_high) | at least 1.0 GHz | 1.172 GHz | 1.050 GHz | 1.397 GHz |
+| Band 15 at 0.9 V (band_union_high) | at least 1.0 GHz | 1.170 GHz | 1.049 GHz | 1.394 GHz |
 | Power in band 15 at 1.4 V (band_power) | at most 3 mW, tt | 2.39 mW | - | - |
-| Error 200 ns after a band step (band_settle) | at most 1 % | 0.019 % | 0.150 % | 0.012 % |
+| Error 200 ns after a band step (band_settle) | at most 1 % | 0.037 % | 0.150 % | 0.020 % |
 | Drift, -40 to 100 C, codes 1, 8, 15 (band_drift) | at most 10 %, tt | 7.8 % | - | - |
 | Loop margin, band 1 and 15 (loop_pm_narrow) | at least 55 deg | 66.8 to 92.7 deg | 78.2 to 98.3 deg | 56.4 to 85.2 deg |
-| Model against transistors, band 8 (model_band_agreement) | at most 5 % | 0.69 % | 0.64 % | 0.90 % |
+| Model against transistors, band 8 (model_band_agreement) | at most 5 % | 0.63 % | 0.59 % | 0.83 % |
 
 What is still missed stands in `signoff/pending` with its best figures:
 duty_mismatch (the specification's duty limits under mismatch), the
 stretch bound of 10 mV on the swing error at the crossings, and the band's
 relative Kvco and band 15 at some crossings of `make bands`, which are not
-rows of CI, and CI's time. The band logic's rows wait for `band_cal`.
+rows of CI. The band logic's rows wait for `band_cal`.
 
 ## 1 Blocks
 
