@@ -55,9 +55,8 @@ save v(vdd) v(out_vdd) v(q_vdd) v(xvdd.outp) v(xvdd.outn)
 * Edges are counted from 145 to 295 ns. By then the bias has started
 * (bias_start), and from 150 ns the ring runs within 0.5 % of its final
 * frequency at VDD and 1.4 V and within 7.8 % at 0 V at every corner and
-* crossing (design notes 9.16). A
-* 20 ps step reads the ring 0.2 to 0.4 % slower at 1.5 to 2 GHz than a
-* 10 ps one, and counts the same edges.
+* crossing (design notes 9.16). A 20 ps step reads the ring 0.2 to 0.4 %
+* slower at 1.5 to 2 GHz than a 10 ps one, and counts the same edges.
 tran 20p 300n
 wrdata rail.txt v(vdd) v(out_vdd) v(q_vdd) v(xvdd.outp) v(xvdd.outn)
 + v(out_max) v(q_max) v(xmax.outp) v(xmax.outn)

@@ -48,9 +48,10 @@ set wr_vecnames
 * Each point starts from its own operating point with the ring's outputs
 * held apart, as in bands, so the bias and the replica loop start settled
 * and the ring starts at once; the start-up from enable is the startup
-* bench's. A point is judged over its last 30 ns. A 20 ps step reads
-* 0.7936 GHz at 0.9 V and 1.4653 GHz at 1.4 V at tt, against 0.7942 and
-* 1.4689 GHz with a 10 ps one, and the duty within 0.04 %.
+* bench's. A point is judged over its last 30 ns, and reads every step of
+* the earlier stepped run to four digits (design notes 9.16). In that run a
+* 20 ps step read 0.7936 GHz at 0.9 V and 1.4653 GHz at 1.4 V at tt,
+* against 0.7942 and 1.4689 GHz with a 10 ps one (design notes 9.14).
 foreach point 0 1 2 3 4 5 6 7 8 9 10
   alterparam point = $point
   reset

@@ -49,6 +49,8 @@ set wr_vecnames
 set numdgt=15
 
 * low control end
+* A 50 ps step reads the settling time within 0.02 ns of a 20 ps one
+* (design notes 9.16).
 tran 50p 400n
 wrdata vtoi_settle_low.txt v(drive) i(vsense) i(vfixed)
 destroy all
