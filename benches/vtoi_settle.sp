@@ -49,8 +49,8 @@ set wr_vecnames
 set numdgt=15
 
 * low control end
-* A 50 ps step reads the settling time within 0.02 ns of a 20 ps one
-* (design notes 9.16).
+* A 50 ps step reads the tail's settling time within 0.04 ns of a 20 ps
+* one and the floor's within 0.9 ns (design notes 9.16).
 tran 50p 400n
 wrdata vtoi_settle_low.txt v(drive) i(vsense) i(vfixed)
 destroy all

@@ -60,7 +60,7 @@ set numdgt=15
 
 * corner supply
 * Each level is settled and read over its last 15 ns; a 100 ps step reads
-* the levels as a 20 ps one did to six digits (design notes 9.16).
+* the levels as a 20 ps one did to five digits (design notes 9.16).
 tran 100p 750n
 wrdata vtoi_staircase_vdd.txt v(drive) i(vsense)
 destroy all

@@ -1026,8 +1026,9 @@ those of one run alone.
   0.037 % at tt.
 * vtoi_staircase steps at 100 ps and vtoi_settle at 50 ps. The levels are
   held 60 ns a step and judged over the last 15 ns, and read the same to
-  six digits; bias_start read 77.43 ns at ss_cold against 77.41 ns. The
-  staircase took 16 s.
+  five digits; bias_start read 77.43 ns at ss_cold against 77.41 ns, the
+  tail's settling times moved by 0.04 ns at most and the floor's, which
+  no row judges, by up to 0.8 ns at tt. The staircase took 16 s.
 * The model's whole-circuit runs step at 20 ps: model_agreement reads
   0.56 % at tt against 0.63 %, since the transistors read 0.08 % slower.
 
