@@ -1002,7 +1002,7 @@ the misses stand on the pending list.
 ``.ci/run`` at 6647395 took 2065 s, over the 30 minutes. Each change below
 was run at tt with ``signoff sim`` (schematic ``vtoi`` with the extracted
 core) and compared with the 860b1b0 run at the same corner; the times are
-those of one run alone.
+those of one run on a core of its own, with at most eight runs at once.
 
 * tune and supply start each control point from its own operating point
   with the ring's outputs held apart, as bands and duty do, and run 60 ns
@@ -1012,7 +1012,8 @@ those of one run alone.
   49.87 %, 1.990 mW) and took 99 s; the planted half tail still fails
   ring_follows (255 to 310 mV). The supply shift reads 2.48 to 2.91 % at
   tt and 2.61 to 3.35 % at ss_cold against 2.48 to 2.93 % and 2.61 to
-  3.39 %, where the stepped run was still settling at 0.4 V, in 49 s.
+  3.39 % in the stepped run, which read 0.4 V within 300 ns of enable,
+  and took 49 s.
 * rail runs 300 ns and counts from 145 to 295 ns. In the 860b1b0 run, the
   30 ns from 150 ns read the 0 V end within 7.8 % of its final frequency
   at every corner and crossing (ss_hot the furthest) and the VDD and
@@ -1022,8 +1023,8 @@ those of one run alone.
 * bands and band_switch step at 20 ps. At tt and ss_cold every ratio moved
   by 0.001 at most, and the step lowers f(1.4 V) more than f(0.9 V), so it
   reads band_above low: 1.2021 at ss_cold against 1.203, which errs on the
-  failing side. A bands run took 28 s against 56 s; band_settle read
-  0.037 % at tt.
+  failing side. A bands run took 28 s, where those of the 860b1b0 CI run
+  took 56 s each; band_settle read 0.037 % at tt.
 * vtoi_staircase steps at 100 ps and vtoi_settle at 50 ps. The levels are
   held 60 ns a step and judged over the last 15 ns, and read the same to
   five digits; bias_start read 77.43 ns at ss_cold against 77.41 ns, the
