@@ -1023,8 +1023,9 @@ those of one run on a core of its own, with at most eight runs at once.
 * bands and band_switch step at 20 ps. At tt and ss_cold every ratio moved
   by 0.001 at most, and the step lowers f(1.4 V) more than f(0.9 V), so it
   reads band_above low: 1.2021 at ss_cold against 1.203, which errs on the
-  failing side. A bands run took 28 s, where those of the 860b1b0 CI run
-  took 56 s each; band_settle read 0.037 % at tt.
+  failing side. A bands run took 28 s on a core of its own, and 34 s in
+  the CI run at 12bef56 against 56 s at 860b1b0; band_settle read 0.037 %
+  at tt.
 * vtoi_staircase steps at 100 ps and vtoi_settle at 50 ps. The levels are
   held 60 ns a step and judged over the last 15 ns, and read the same to
   five digits; bias_start read 77.43 ns at ss_cold against 77.41 ns, the
