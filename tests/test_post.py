@@ -271,11 +271,15 @@ def test_tune_exit_code_on_missing_run(tmp_path, monkeypatch):
 # supply
 # ------------------------------------------------------------------------------
 
-def test_supply_shift_known(tmp_path, capsys):
-    low = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
-    high = [(0.4, 0.21, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.44, 0.5, 3.0)]
-    write_points(tmp_path, *stepped(low), bench="supply")
-    write_points(tmp_path, *stepped(high), bench="supply", first=3)
+SUPPLY_LOW  = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
+SUPPLY_HIGH = [(0.4, 0.21, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.44, 0.5, 3.0)]
+
+
+@pytest.mark.parametrize("first, second", [(SUPPLY_LOW, SUPPLY_HIGH), (SUPPLY_HIGH, SUPPLY_LOW)])
+def test_supply_shift_known(tmp_path, capsys, first, second):
+    # The shift is the same whichever supply runs faster.
+    write_points(tmp_path, *stepped(first), bench="supply")
+    write_points(tmp_path, *stepped(second), bench="supply", first=3)
     post.supply(str(tmp_path))
     shifts = figures(capsys)["shift_pct"]
     assert shifts[0] == pytest.approx(5.0, rel=1e-2)
@@ -283,21 +287,8 @@ def test_supply_shift_known(tmp_path, capsys):
     assert shifts[2] == pytest.approx(100 * 0.06 / 1.44, rel=1e-2)
 
 
-def test_supply_shift_either_supply_faster(tmp_path, capsys):
-    # The shift is the same whichever supply runs faster.
-    low = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
-    high = [(0.4, 0.21, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.44, 0.5, 3.0)]
-    write_points(tmp_path, *stepped(high), bench="supply")
-    write_points(tmp_path, *stepped(low), bench="supply", first=3)
-    post.supply(str(tmp_path))
-    shifts = figures(capsys)["shift_pct"]
-    assert shifts[0] == pytest.approx(5.0, rel=1e-2)
-    assert shifts[2] == pytest.approx(100 * 0.06 / 1.44, rel=1e-2)
-
-
 def test_supply_missing_point_fails(tmp_path, capsys):
-    low = [(0.4, 0.20, 0.5, 1.0), (0.9, 0.70, 0.5, 2.0), (1.4, 1.50, 0.5, 3.0)]
-    write_points(tmp_path, *stepped(low), bench="supply")
+    write_points(tmp_path, *stepped(SUPPLY_LOW), bench="supply")
     with pytest.raises(MeasureError):
         post.supply(str(tmp_path))
     assert figures(capsys) == {}
