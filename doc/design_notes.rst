@@ -1037,4 +1037,6 @@ those of one run on a core of its own, with at most eight runs at once.
 ``.ci/run`` in a fresh clone at 12bef56 took 1502 s with only pending rows
 failing, against 1135 s before the band; the bench times summed over runs
 were rail 8871 s (the crossings' runs at a lower priority), duty 2176 s,
-swing 1694 s, bands 1538 s, model 1127 s and tune 323 s.
+swing 1694 s, bands 1538 s, model 1127 s and tune 323 s. A second fresh
+clone at be273cd, whose changes since were comments, tests and documents,
+took 1564 s with the same rows failing.
