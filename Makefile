@@ -102,7 +102,7 @@ report:
 
 crossings: layout
 	@mkdir -p build
-	signoff sim signoff/long/crossings_long.toml tune startup supply --corner $(CROSSINGS) \
+	signoff sim signoff/long/crossings_long.toml tune startup supply band_start band_switch --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
 

@@ -5,24 +5,25 @@
 * ------------------------------------------------------------------------------
 * Schedule
 * ------------------------------------------------------------------------------
-* Code 7 to 8 turns every band pin over at once.
-.param code   = 7
-.param above  = {code + 1}
-.param tup    = 20n
-.param thold  = 270n
-.param tdown  = {tup + thold}
-.param tedge  = 1n
-.param vmid   = {(vctrl_min + vctrl_max) / 2}
+* Code 7 to 8 turns every band pin over at once. Code 0 steps into band 8,
+* the calibration's first trial, and back into the wide mode.
+.param code    = 7
+.param target  = {code == 0 ? 8 : code + 1}
+.param tup     = 20n
+.param thold   = 270n
+.param tdown   = {tup + thold}
+.param tedge   = 1n
+.param vmid    = {(vctrl_min + vctrl_max) / 2}
 
-* bits of the code and of its neighbour
-.param bit0   = {code - 2 * floor(code / 2)}
-.param bit1   = {floor(code / 2) - 2 * floor(code / 4)}
-.param bit2   = {floor(code / 4) - 2 * floor(code / 8)}
-.param bit3   = {floor(code / 8) - 2 * floor(code / 16)}
-.param next0  = {above - 2 * floor(above / 2)}
-.param next1  = {floor(above / 2) - 2 * floor(above / 4)}
-.param next2  = {floor(above / 4) - 2 * floor(above / 8)}
-.param next3  = {floor(above / 8) - 2 * floor(above / 16)}
+* bits of the code and of its target
+.param bit0    = {code - 2 * floor(code / 2)}
+.param bit1    = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2    = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3    = {floor(code / 8) - 2 * floor(code / 16)}
+.param target0 = {target - 2 * floor(target / 2)}
+.param target1 = {floor(target / 2) - 2 * floor(target / 4)}
+.param target2 = {floor(target / 4) - 2 * floor(target / 8)}
+.param target3 = {floor(target / 8) - 2 * floor(target / 16)}
 
 * ------------------------------------------------------------------------------
 * Supplies and drives
@@ -39,15 +40,15 @@ rref     refsrc   vref   5k
 venable  enable   0  {vdd}
 xenable  enable   0 0 aux aux en  sky130_fd_sc_hd__buf_2
 
-* band pins from kit buffers, one code up at tup and back at tdown
-vbit3    bin3     0  pwl(0 {vdd*bit3} {tup} {vdd*bit3} {tup+tedge} {vdd*next3}
-+                        {tdown} {vdd*next3} {tdown+tedge} {vdd*bit3})
-vbit2    bin2     0  pwl(0 {vdd*bit2} {tup} {vdd*bit2} {tup+tedge} {vdd*next2}
-+                        {tdown} {vdd*next2} {tdown+tedge} {vdd*bit2})
-vbit1    bin1     0  pwl(0 {vdd*bit1} {tup} {vdd*bit1} {tup+tedge} {vdd*next1}
-+                        {tdown} {vdd*next1} {tdown+tedge} {vdd*bit1})
-vbit0    bin0     0  pwl(0 {vdd*bit0} {tup} {vdd*bit0} {tup+tedge} {vdd*next0}
-+                        {tdown} {vdd*next0} {tdown+tedge} {vdd*bit0})
+* band pins from kit buffers, the target code at tup and back at tdown
+vbit3    bin3     0  pwl(0 {vdd*bit3} {tup} {vdd*bit3} {tup+tedge} {vdd*target3}
++                        {tdown} {vdd*target3} {tdown+tedge} {vdd*bit3})
+vbit2    bin2     0  pwl(0 {vdd*bit2} {tup} {vdd*bit2} {tup+tedge} {vdd*target2}
++                        {tdown} {vdd*target2} {tdown+tedge} {vdd*bit2})
+vbit1    bin1     0  pwl(0 {vdd*bit1} {tup} {vdd*bit1} {tup+tedge} {vdd*target1}
++                        {tdown} {vdd*target1} {tdown+tedge} {vdd*bit1})
+vbit0    bin0     0  pwl(0 {vdd*bit0} {tup} {vdd*bit0} {tup+tedge} {vdd*target0}
++                        {tdown} {vdd*target0} {tdown+tedge} {vdd*bit0})
 xband3   bin3     0 0 aux aux band3  sky130_fd_sc_hd__buf_2
 xband2   bin2     0 0 aux aux band2  sky130_fd_sc_hd__buf_2
 xband1   bin1     0 0 aux aux band1  sky130_fd_sc_hd__buf_2

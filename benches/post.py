@@ -201,24 +201,38 @@ def tune(folder):
 
 def settle_error(wave, moment, final_from, final_to):
     """Worst period error from SETTLE_AT after moment against the mean frequency
-    over [final_from, final_to], in %, and that frequency."""
+    over [final_from, final_to], in %, and that frequency.
+
+    Where no period begins in the span judged, the period that holds its start
+    is judged, and an output with no edge on one side of it reads -100 %."""
     time, level = wave["time"], average(wave["time"], wave["v(vdd)"], 0, wave["time"][-1]) / 2
     final = frequency(time, wave["v(out)"], level, final_from, final_to)
-    judged = periods(time, wave["v(out)"], level, moment + SETTLE_AT, moment + SETTLE_AT + SETTLE_SPAN)
-    if not judged:
-        raise MeasureError("no whole period after the settling time")
-    return worst([100 * (1 / length - final) / final for _, length in judged]), final
+    judged = moment + SETTLE_AT
+    lengths = [length for _, length in periods(time, wave["v(out)"], level, judged, judged + SETTLE_SPAN)]
+    if not lengths:
+        rises = crossings(time, wave["v(out)"], level, "rise")
+        before, after = rises[rises <= judged], rises[rises > judged]
+        if len(before) == 0 or len(after) == 0:
+            return -100.0, final
+        lengths = [after[0] - before[-1]]
+    return worst([100 * (1 / length - final) / final for length in lengths]), final
+
+
+def enable_settle(wave):
+    """Frequency error SETTLE_AT after the one enable edge against the frequency
+    over [FINAL_FROM, FINAL_TO] after it, in %, once the tail is seen alive."""
+    enable = crossings(wave["time"], wave["v(drive)"], 0.5 * wave["v(vdd)"][-1], "rise")
+    if len(enable) != 1:
+        raise MeasureError(f"{len(enable)} enable edges")
+    stop = wave["time"][-1]
+    check_bias([{"tail_ua": tail_ua(wave, stop - WINDOW, stop), "control": float("nan")}])
+    error, _ = settle_error(wave, enable[0], enable[0] + FINAL_FROM, enable[0] + FINAL_TO)
+    return error
 
 
 def startup(folder):
     for end in ("low", "high"):
-        wave = load(os.path.join(folder, f"startup_{end}.txt"))
-        enable = crossings(wave["time"], wave["v(drive)"], 0.5 * wave["v(vdd)"][-1], "rise")
-        if len(enable) != 1:
-            raise MeasureError(f"{len(enable)} enable edges")
-        stop = wave["time"][-1]
-        check_bias([{"tail_ua": tail_ua(wave, stop - WINDOW, stop), "control": float("nan")}])
-        error, _ = settle_error(wave, enable[0], enable[0] + FINAL_FROM, enable[0] + FINAL_TO)
+        error = enable_settle(load(os.path.join(folder, f"startup_{end}.txt")))
         print(f"{end} control end: error {error:.3f} % at {SETTLE_AT * 1e9:.0f} ns")
         say("settle_pct", abs(error))
 
@@ -558,6 +572,7 @@ BAND_WINDOW    = 25e-9    # at the end of each point
 SWITCH_GAP     = 5e-9
 SWITCH_FINAL   = 40e-9
 SWITCH_COLUMNS = ["time", "v(vdd)", "v(out)", "i(vsense)"] + BAND_PINS
+START_COLUMNS  = ["time", "v(drive)", "v(vdd)", "v(out)", "i(vsense)"] + BAND_PINS
 
 NARROW_ENDS    = {"low": 1, "high": 15}    # loop_narrow's codes at each control end
 SWEEP_POINTS   = 11
@@ -684,9 +699,10 @@ def band_switch(folder):
     if len(steps) != 2:
         raise MeasureError(f"{len(steps)} code steps, expected one up and one down")
     (_, start, top), (_, back_from, back_to) = steps
-    if top != start + 1 or back_from != top or back_to != start or top not in NARROW_CODES:
-        raise MeasureError(f"codes {start} to {top}, then {back_from} to {back_to}; "
-                           f"expected one narrow band up and back")
+    stepped = start == 0 or top == start + 1
+    if top not in NARROW_CODES or not stepped or back_from != top or back_to != start:
+        raise MeasureError(f"codes {start} to {top}, then {back_from} to {back_to}; expected one "
+                           f"narrow band up, or from code 0 into a narrow band, and back")
 
     stops = [steps[1][0], float(time[-1])]
     errors = []
@@ -701,6 +717,18 @@ def band_switch(folder):
               f"{SETTLE_AT * 1e9:.0f} ns, final {final / 1e9:.4f} GHz, tail {tail:.1f} uA")
         errors.append(error)
     say("settle_pct", max(abs(error) for error in errors))
+
+
+def band_start(folder):
+    """Settling from enable with the band pins holding a narrow code all along."""
+    wave = read_table(os.path.join(folder, "band_start.txt"), START_COLUMNS)
+    time = wave["time"]
+    code = pin_code(wave, time[0], time[-1])
+    if code not in NARROW_CODES:
+        raise MeasureError(f"code {code} on the band pins, not a narrow band")
+    error = enable_settle(wave)
+    print(f"code {code}: error {error:.3f} % at {SETTLE_AT * 1e9:.0f} ns")
+    say("settle_pct", abs(error))
 
 
 def band_sweep(folder):
@@ -754,7 +782,8 @@ def drift_pct(frequencies):
 BENCHES = {"tune": tune, "startup": startup, "supply": supply, "rail": rail, "duty": duty_cycle,
            "core_level": core_level, "loop": loop, "swing": swing, "vtoi_settle": vtoi_settle,
            "vtoi_staircase": vtoi_staircase, "vtoi_off": vtoi_off, "bands": bands,
-           "band_switch": band_switch, "loop_narrow": loop_narrow, "band_sweep": band_sweep}
+           "band_switch": band_switch, "band_start": band_start, "loop_narrow": loop_narrow,
+           "band_sweep": band_sweep}
 
 
 def main(argv):

@@ -176,7 +176,7 @@ xnt    sn1    vctrl  snt    vss sky130_fd_pr__nfet_03v3_nvt w=3     l=0.9       
 * 227 kOhm at tt. L of 0.9 um, the longest the native models take, keeps the
 * slope from falling at ff_hot.
 xrn    snt    snb    vss        sky130_fd_pr__res_high_po   w=0.35  l=249
-xns    snb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xns    snb    en     vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * offset current I0, CTAT part
 * xcb feeds xcm an eighth of the core current, so xcm sits in weak inversion
@@ -188,8 +188,8 @@ xcm    dcm    gcm    vss    vss sky130_fd_pr__nfet_01v8     w=16    l=1     nf=4
 xct    pg1    dcm    gcm    vss sky130_fd_pr__nfet_01v8     w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcx    pcx    dcm    gcm    vss sky130_fd_pr__nfet_01v8     w=1     l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
 xrc    gcm    scb    vss        sky130_fd_pr__res_high_po   w=0.35  l=184
-xcw    scb    nar    vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xcz    dcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xcw    scb    en     vss    vss sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcz    dcm    enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 * The xcm and xct loop has a gain of about 200 with poles at dcm and gcm, and
 * a control step set it ringing for over 300 ns. 0.5 pF on dcm makes that
 * pole dominant, which by hand puts the crossover near 15 MHz, well below
@@ -201,15 +201,25 @@ xcq    dcm    vss              sky130_fd_pr__cap_mim_m3_1  w=16    l=16
 * from ss_cold to ff_hot. The native device's source sits closer to vctrl at
 * ff_hot, so I0 must fall there to keep the band centred on 0.9 V.
 xpt    pg1    pref   spt    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=4           ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpts   spt    narb   vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpts   spt    enb    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * cascode bias of the band mirror
 * xga runs at a higher current density than xp1c, so sn1 sits about the
 * difference of their overdrives, 0.3 V, below VDD. vcp would put sn1 lower
-* at ff_hot, where the native device needs it most.
-xga    vgc    vgc    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4           ad=0.12   as=0.12   pd=1.42   ps=1.42
-xgs    vgc    nref   sgs    vss sky130_fd_pr__nfet_01v8     w=0.5   l=0.5         ad=0.145  as=0.145  pd=1.58   ps=1.58
-xgw    sgs    nar    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+* at ff_hot, where the native device needs it most. Eight units carry 5 uA,
+* so vgc recovers in tens of ns from the charge that the band cascodes draw
+* when a band is entered; one unit took about 300 ns.
+xga    vgc    vgc    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4           ad=0.12   as=0.12   pd=1.42   ps=1.42  mult=8 m=8
+xgs    vgc    nref   sgs    vss sky130_fd_pr__nfet_01v8     w=0.5   l=0.5         ad=0.145  as=0.145  pd=1.58   ps=1.58  mult=8 m=8
+xgw    sgs    en     vss    vss sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* cascode bias of the gain stage
+* A copy of the floor's vcn branch at a quarter of its current, with xv2's
+* length set so that vcg sits within 8 mV of vcn at the three corners. On
+* vcn itself, the gain stage's cascodes, which run in code 0 as well, slowed
+* the floor's settling from enable at ss_cold past the 100 ns of bias_start.
+xv1    vcg    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1           ad=0.29   as=0.29   pd=2.58   ps=2.58
+xv2    vcg    vcg    vss    vss sky130_fd_pr__nfet_01v8     w=0.5   l=6           ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * input mirror
 * xp1 carries I0 plus the native current, about 5 uA at mid control. Like
@@ -218,22 +228,36 @@ xp1    sn1    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.
 xp1c   pg1    vgc    sn1    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  mult=9 m=9
 
 * temperature gain
-* xw1 and xw2 run in weak inversion. xpy drives the current of xcx through
-* xrx, so the gate of xw1 sits about 11 mV above that of xw2 at tt and xw2
-* carries exp(-dV/(n Ut)) of the input, a gain that does not depend on the
-* current and rises with temperature. It lifts the mid-control tail current
-* about 17 % from -40 to 100 C, which cancels most of the ring's own fall at
-* a fixed current and leaves the band's shape alone. Both are L 2 um and
-* xw2c holds the drain of xw2 within about 0.15 V of that of xw1, because
-* barrier lowering in weak inversion would otherwise set the gain.
+* xw1 and xw2 run in weak inversion. Three times the current of xcx flows
+* from nd through three parallel xrx into xny, so the gate of xw2 sits about
+* 13 mV below that of xw1 at tt and xw2 carries exp(-dV/(n Ut)) of the
+* input, a gain that does not depend on the current and rises with
+* temperature. It lifts the mid-control tail current about 17 % from -40 to
+* 100 C, which cancels most of the ring's own fall at a fixed current and
+* leaves the band's shape alone. Both are L 2 um and xw2c holds the drain of
+* xw2 within about 0.15 V of that of xw1, because barrier lowering in weak
+* inversion would otherwise set the gain.
+* xw1 is a plain diode and the offset sits on the output side, because
+* with xw1's gate behind the resistor the diode had a second pole and rang
+* for about 100 ns after any step. xpz returns four shares, so xw1 still
+* carries the input plus one. xnx and xny are cascoded alike, since xny's
+* drain on ga, 0.1 V below the diode's, read the offset 2 % low; xrx at
+* 26.2 um then gives the former offset within 0.2 %.
 xp2    sp2    pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58  mult=9 m=9
 xp2c   nd     vgc    sp2    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  mult=9 m=9
 xpx    pcx    pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
-xpy    ga     pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
-xrx    ga     nd     vss        sky130_fd_pr__res_high_po   w=0.35  l=26
-xw1    nd     ga     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=19 m=19
-xw2    dw2    nd     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=19 m=19
-xw2c   pg3    vcn    dw2    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.244  as=0.244  pd=2.26  ps=2.26  mult=19 m=19
+xpy    nx     pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  mult=3 m=3
+xpz    nd     pcx    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  mult=4 m=4
+xnxc   nx     vcg    snx    vss sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xnx    snx    nx     vss    vss sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  mult=3 m=3
+xny    sny    nx     vss    vss sky130_fd_pr__nfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  mult=3 m=3
+xnyc   ga     vcg    sny    vss sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xrx1   nd     ga     vss        sky130_fd_pr__res_high_po   w=0.35  l=26.2
+xrx2   nd     ga     vss        sky130_fd_pr__res_high_po   w=0.35  l=26.2
+xrx3   nd     ga     vss        sky130_fd_pr__res_high_po   w=0.35  l=26.2
+xw1    nd     nd     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=19 m=19
+xw2    dw2    ga     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=19 m=19
+xw2c   pg3    vcg    dw2    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.244  as=0.244  pd=2.26  ps=2.26  mult=19 m=19
 
 * band ratios
 * The band is 1.1 to the power of the code, from four cascaded ratios that
@@ -251,7 +275,7 @@ xw2c   pg3    vcn    dw2    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.
 xp2e   sp2e   pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58
 xp2f   nd     g0     sp2e   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
 * band1: 23 units against 19, 1.2105
-xw3    dw3    nd     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=4 m=4
+xw3    dw3    ga     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=4 m=4
 xw3c   pg3    g1     dw3    vss sky130_fd_pr__nfet_01v8     w=0.842 l=1    ad=0.244  as=0.244  pd=2.26  ps=2.26  mult=4 m=4
 
 * band mirror
@@ -279,18 +303,19 @@ xkc1   vbn    vgc    sk1    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1    ad=0.
 * stage switches
 * Gates of switched units pass pg3 through a transmission gate, since pg3
 * sits near 0.6 V at ss_cold and 1.0 V at ff_hot, and go to VDD when idle;
-* no switch carries current. vcn and vgc sit near 1.0 V and 0.8 V at
-* ss_cold, where an NMOS pass is nearly off, so the cascode gates' switches
-* are PMOS.
+* no switch carries current. vcg and vgc sit near 1.0 V and 0.8 V at
+* ss_cold, where both an NMOS and a standard-threshold PMOS pass are nearly
+* off, so the cascode gates' switches are lvt PMOS. With standard ones, g0
+* crept onto vgc for over 100 ns after band0 rose at ss_cold.
 xtn3   pgd    b3b    pg3    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xtp3   pgd    band3  pg3    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xtu3   pgd    b3b    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xtn2   pgo    band2  pg3    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xtp2   pgo    b2b    pg3    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xtu2   pgo    band2  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
-xsp1   g1     b1b    vcn    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xsp1   g1     b1b    vcg    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xsd1   g1     b1b    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
-xsp0   g0     b0b    vgc    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xsp0   g0     b0b    vgc    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xsu0   g0     band0  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 
 * wide path off
@@ -309,29 +334,94 @@ xfn    cgf    wide   vcp    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15      
 xfp    cgf    wide   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * narrow off
-* gcm and snt have no DC path of their own in code 0, and without these
-* pull-downs the whole circuit's operating point fell back to a transient
-* one at ss_cold.
-xo12   gcm    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xo13   snt    narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-* In code 0 the band mirror's sources and dw3 are pulled to ground and vgc,
-* pcx, sp2 and sp2e to VDD. Left to leakage, one mismatch sample of the swing
-* bench at ss_cold lost its operating point at 1.4 V. Pulled to VDD, the
-* groups' sources drove the idle cascodes' leakage into vbn at ff_hot.
+* The narrow path up to the gain stage runs whenever the block is enabled,
+* in code 0 too, so that a change from code 0 into a band moves only pg3
+* and vbn. Only its output is held off in code 0: pg3 at VDD, the band
+* mirror's sources and dw3 at ground. xw2's current then flows from xo10.
+* Disabled, gcm, snt, dcm and nd go to ground and vgc, pcx and pg1 to VDD,
+* since left to leakage they cost the whole circuit its operating point at
+* ss_cold.
+xo12   gcm    enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xo13   snt    enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+* Left to leakage in code 0, one mismatch sample of the swing bench at
+* ss_cold lost its operating point at 1.4 V. Pulled to VDD, the groups'
+* sources drove the idle cascodes' leakage into vbn at ff_hot.
 xkz0   sk0    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkz1   sk1    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkz2   sn3    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xkz3   sn4    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xo14   vgc    wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xo15   pcx    wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
-xo16   sp2    wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xo14   vgc    en     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xo15   pcx    en     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xo17   sp2e   wideb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xo18   dw3    wide   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xnb    narb   nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
 xpb    narb   nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26   ps=2.26
-xo9    pg1    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo9    pg1    en     vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo10   pg3    nar    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.35        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xo11   nd     narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+xo11   nd     enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* ------------------------------------------------------------------------------
+* Band entry and start
+* ------------------------------------------------------------------------------
+
+* band diode floor
+* pg3 leaves VDD when a band is entered and would fall with xw2's current
+* alone, 2.7 uA for band 1 at ss_cold into about 1 pF. Until two units of
+* the diode carry the 65 nA of xqp5, kp stays low and xqp3 pulls pg3 down,
+* which leaves the diode at about a third of band 1's current and below
+* that of every other band. A sink behind an inverter in xqp3's place
+* oscillated with the vbn floor while the gain stage was still off.
+xqp2   kp     pg3    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=2 m=2
+xqp5   kp     nref   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=4    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqp3   fp     kp     pg3    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqp4   fp     nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+
+* tail diode floor
+* Likewise lifts vbn until a 1 um copy of xd1 carries the 0.26 uA of xqv5,
+* about a third of band 1's tail.
+xqv2   kv     vbn    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xqv5   kv     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqv3   fv     kv     vbn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqv4   fv     narb   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+
+* start pulses
+* The floor's kick, buffered so that its own rise is not slowed, pulls vgc,
+* pcx and pg1 down and lifts dcm and vcg while the core starts. Each diode
+* then settles from its conducting side, where from the rail it slewed on
+* microamperes for hundreds of ns. Long devices keep their leakage out of
+* bias_off at ff_hot.
+xkb1   kickb  kick   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+xkb2   kickb  kick   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+xkb3   start  kickb  vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+xkb4   start  kickb  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqk1   vgc    start  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqk2   pcx    start  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqk3   pg1    start  vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqk4   vdd    start  dcm    vss sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqk5   vdd    start  vcg    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+
+* I0 loop start
+* xcb alone took dcm up in 500 ns through xcq. kd is high while xcm carries
+* under about 0.4 of xcb's current, and xqd5 charges dcm meanwhile. The copy
+* on gcm is a quarter of xcm, and the loop's step response kept its shape.
+xqd1   kd     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqd2   kd     gcm    vss    vss sky130_fd_pr__nfet_01v8     w=4     l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xqd3   kdb    kd     vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqd4   kdb    kd     vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqd5   dcm    kdb    vdd    vdd sky130_fd_pr__pfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xqd6   kd     enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+
+* gain stage start
+* nd rose on xp2's few microamperes over 1.6 pF of xw1 gate. xqn3 lifts it
+* while five units of xw1 carry less than one unit of xp2, about 40 % of the
+* final current. The copy's drain is cascoded so that kn's swing does not
+* reach nd, where 1 mV is about 3 % of the tail.
+xqn1   kn     pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58
+xqn2   cn     nd     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=5 m=5
+xqn6   kn     vcg    cn     vss sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xqn3   fn     kn     nd     vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqn4   fn     enb    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqn5   kn     enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 
 * estimated wire load
 cw1    vbn    vss    20f

@@ -1078,7 +1078,12 @@ tests in ``tests/``). The benches are listed in the next table.
      - f_low_ghz, f_mid_ghz, f_high_ghz, below_ratio, above_ratio,
        kvco_per_v, step_ratio, power_mw
    * - ``band_switch``
-     - whole VCO at 0.9 V from band 7, one code up and back down
+     - whole VCO at 0.9 V from band 7 one code up and back down, and from
+       code 0 into band 8 and back
+     - settle_pct
+   * - ``band_start``
+     - whole VCO from enable with band 1 held at 0.4 V and band 15 at
+       1.4 V
      - settle_pct
    * - ``band_temp``
      - command bench, whole VCO in codes 1, 8 and 15 at 0.9 V at -40, 27
@@ -1173,7 +1178,7 @@ native device's VGS stays between 0 and 0.4 V. I0 is a CTAT current, the VGS
 of an NMOS in weak inversion forced across a resistor of the same kind, less
 a small PTAT copy, set so that 0.9 V sits at the centre of every band. A pair
 of NMOS devices in weak inversion then scales the sum by exp(-dV/(n Ut)),
-with a CTAT gate offset of about 11 mV at tt, a gain that rises with
+with a CTAT gate offset of about 13 mV at tt, a gain that rises with
 temperature and cancels most of the ring's own fall at a fixed tail current
 without changing the band's shape. Each band pin then scales the current
 by one fixed ratio, so that band k carries 1.1 to the power of k: band0 at
@@ -1186,8 +1191,7 @@ keeps the loop's margin at band 1 and 0.4 V.
 
 The pins and their ratios are given in the next table. Two static CMOS
 gates in ``vtoi`` decode the mode: ``wide`` is en and code 0, ``nar`` is en
-and any code from 1 to 15 (I0, the native transconductor, the gain stage
-and the band mirror's base units). The gain stage gives 0.8 to 1.3 % less
+and any code from 1 to 15 (the band mirror and its output). The gain stage gives 0.8 to 1.3 % less
 gain when its input rises by a tenth, which band0's count of ten against
 nine makes up (design notes 9.12).
 
@@ -1219,6 +1223,22 @@ nine makes up (design notes 9.12).
 The measured ratios come from an operating point of ``vtoi`` alone at
 0.9 V at tt, ss_cold and ff_hot, a trial deck that is not committed; the
 three ratios after the gain stage read within 0.7 % of their counts there.
+
+I0, the native transconductor and the gain stage run whenever ``en`` is
+high, in code 0 as well, where only the band mirror is held off. In code 0
+``vtoi`` alone draws 33 to 81 uA more for it at the three corners and both
+control ends (trial decks of ``vtoi`` with its gate loads). A change from code 0 into a band therefore moves
+only the band mirror's diode and ``vbn``, and floors in ``vtoi`` pull both
+to about a third of band 1's current as the band is entered. From enable
+the floor reference's start-up pulse also sets the narrow path's diodes near
+their operating points, and two comparators charge the I0 loop and the gain
+stage's input until each conducts. A PLL may therefore change the band at
+any time, from code 0 as well, and its frequency is within 1 % of the new
+band's 200 ns later (band_settle). With a narrow code held while ``en``
+rises, the frequency is within 1 % after 200 ns at ff_hot but not at tt and
+ss_cold (band_start, section 12.2), so a PLL that powers the VCO up in a
+narrow band must wait longer, or enable it in code 0 and then write the
+band.
 
 12.2 Band rows
 --------------

@@ -1040,3 +1040,95 @@ were rail 8871 s (the crossings' runs at a lower priority), duty 2176 s,
 swing 1694 s, bands 1538 s, model 1127 s and tune 323 s. A second fresh
 clone at be273cd, whose changes since were comments, tests and documents,
 took 1564 s with the same rows failing.
+
+9.17 Narrow bands silent after enable
+-------------------------------------
+
+With a narrow code held while ``en`` rose, or with ``en`` high and the code
+changed from 0 into a band, the ring gave no edge 200 ns later. On the
+circuit of 686711d (``signoff sim``, schematic ``vtoi`` with the extracted
+core, tt) band 15 at 1.4 V read 100 % on the band_start bench, band 1 at
+0.4 V still had no tail current at 500 ns, and the band_switch run from
+code 0 into band 8 at 0.9 V had none 250 ns after the step. Every bias node
+of the narrow path started from a rail and was slewed by about a
+microampere: ``dcm`` through ``xcq``, ``vgc`` through the 0.6 uA of ``xga``
+with about 2 pF of cascode gates on it, ``nd`` on 1.6 pF of ``xw1`` gate,
+then ``pg3`` and ``vbn``. ``vtoi`` alone reached 1 % of its tail only
+450 to 1200 ns after enable. The startup and vtoi_settle benches run in
+code 0, and band_switch stepped between codes 7 and 8, where the narrow
+path was already running.
+
+The narrow path up to the gain stage now runs whenever the block is
+enabled, in code 0 too, and only its output is held off there, so a change
+from code 0 moves ``pg3`` and ``vbn`` alone; ``vtoi`` draws 33 to 81 uA
+more for it in code 0. Floors on those two diodes
+pull them to about a third of band 1's current at once. A first version of
+the ``pg3`` floor, an NMOS sink behind an inverter, oscillated with the
+``vbn`` floor while the gain stage was still off at enable; the floor is now
+a PMOS follower. Running in code 0, the gain stage's cascodes loaded the
+floor's ``vcn`` and delayed its settling from enable at ss_cold to 104 ns
+against the 100 ns of bias_start, so they have a bias ``vcg`` of their own.
+``vgc``'s bias is eight units, since one unit took about 300 ns to recover
+from the charge that the band cascodes draw when a band is entered. The
+cascode gates' switches of band0 and band1 are lvt PMOS: with standard
+ones ``g0`` crept onto ``vgc`` for over 100 ns at ss_cold.
+
+From enable, the floor's kick now pulls ``vgc``, ``pcx`` and ``pg1`` down
+and lifts ``dcm`` and ``vcg``, a comparator of ``xcm`` against ``xcb``
+charges ``dcm`` until the I0 loop conducts, and a cascoded comparator of
+``xw1`` against ``xp2`` lifts ``nd``. With ``xw1``'s gate behind the offset
+resistor the diode had a second pole and rang for about 100 ns after each
+step, and the tail overshot up to 8.5 times its final value after enable
+(``vtoi`` alone at tt). The offset now sits on the output side, where it is
+a plain lag: three times ``xcx``'s current runs from ``nd`` through three
+resistors in parallel into a cascoded sink, and ``xpz`` returns it. With
+an uncascoded sink, whose drain sat on ``ga`` about 0.1 V below the
+diode's, the offset read 2 % low and band_above read 1.1999 in code 14 at
+ss_cold (bands bench). The cascoded sink and ``xrx`` at 26.2 um give the
+former offset within 0.2 % at the three corners.
+
+Trial decks of ``vtoi`` alone with its gate loads, under the corner
+headers that ``signoff sim`` writes, read the tail within 1 % of its final
+value 31 to 112 ns after a step from code 0 into band 1 at 0.4 V, band 8 at
+0.9 V or band 15 at 1.4 V at tt, ss_cold and ff_hot, and 169 to 208 ns
+after enable with band 1 at 0.4 V or band 15 at 1.4 V held, with no
+overshoot. Their final tail currents are within 0.2 % of the former
+circuit's. A step of 0.1 uA into ``dcm`` in band 8 at 0.9 V moves ``gcm``
+by 2.2 to 2.7 mV without overshoot, within 2 % after 44 to 71 ns, as
+before, so the I0 loop keeps the damping that ``xcq`` gives it.
+
+band_start, the frequency error 200 ns after enable with the code held, is
+still missed at tt and ss_cold. Three circuits were run through ``signoff
+sim`` with band_start (band 1 at 0.4 V, band 15 at 1.4 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Circuit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Narrow path running in code 0, entry floors, ``dcm`` and ``nd``
+       starts
+     - not run
+     - 20.8 %, 4.0 %
+     - not run
+   * - The same with the kick's pulls, ``vcg`` and eight ``vgc`` units
+     - 4.50 %, 1.48 %
+     - 32.7 %, 3.02 %
+     - 0.28 %, 0.18 %
+   * - The same with the offset on the gain stage's output side, the
+       circuit now in place
+     - 1.05 %, 0.054 %
+     - 28.3 %, 7.25 %
+     - 0.18 %, 0.33 %
+
+In the last circuit at ss_cold the tail is within 1 % of its final value
+175 ns after enable in band 1, but the frequency then reads 56 % low and,
+at 300 ns, 37 % high. It follows the replica loop, which starts with
+``vbp`` at VDD and, in the narrow bands, a quarter of the OTA's fixed share
+(9.9); ``vbp`` was not probed in these runs. The row stays on the pending
+list with these figures. A change from code 0 into a band starts with ``vbp`` near its
+operating point, and band_settle, which now also steps from code 0 into
+band 8 and back, reads 0.012 to 0.034 % at the three corners.

@@ -285,8 +285,8 @@ which simulate the extracted core.
 The switched band and the supply-noise injection bench were added to the
 plan and read by a reviewer who had the specification, the plan and the
 measured figures of the wide mode. Findings 27 to 29 came from trial runs on
-the wide-mode circuit. The table below gives findings 22 to 29 in the same
-form as the earlier tables. Findings 25 to 28 belong to the supply-noise
+the wide-mode circuit, and finding 30 from runs of the built band. The table
+below gives findings 22 to 30 in the same form as the earlier tables. Findings 25 to 28 belong to the supply-noise
 bench and the drawn delay cell, which are not built yet, and stay open.
 
 .. list-table::
@@ -390,6 +390,12 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        stage common to I0 and the native current now sets that coefficient
        (design notes 9.7), and band_drift reads 7.8 % at tt (``.ci/run`` at
        12bef56).
+   * - 30
+     - serious
+     - A band entered from enable or code 0 gives no edge 200 ns later.
+     - Narrow path running in code 0, diode floors, start pulses.
+     - band_start, band_switch (CI).
+     - Open at tt and ss_cold (design notes 9.17).
 
 4. Checked and found sound
 ==========================

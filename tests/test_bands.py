@@ -243,6 +243,18 @@ def test_switch_worst_step_either_order(tmp_path, capsys, slow, share):
     assert figures(capsys)["settle_pct"] == [pytest.approx(100 * abs(share), abs=0.01)]
 
 
+def test_switch_entry_from_the_wide_mode_is_judged(tmp_path, capsys):
+    switch_run(tmp_path, codes=((0, 0), (UP, 8), (DOWN, 0)), off=(0.0, -0.02, 0.004),
+               lands=(0.0, 225e-9, 225e-9))
+    post.band_switch(str(tmp_path))
+    output = capsys.readouterr().out
+    # the final window ends at the pins' step back, half a nanosecond into
+    # code 0's frequency, which reads it 0.06 % low
+    assert "code 0 to 8 at 20.6 ns: error -1.9" in output
+    assert "code 8 to 0 at 290.5 ns: error 0.4" in output
+    assert figures_of(output)["settle_pct"] == [pytest.approx(2.0, abs=0.1)]
+
+
 def test_switch_final_is_each_steps_own(tmp_path, capsys):
     switch_run(tmp_path, final=(0.79, 0.95, 0.70))
     post.band_switch(str(tmp_path))
@@ -254,7 +266,7 @@ def test_switch_final_is_each_steps_own(tmp_path, capsys):
 
 @pytest.mark.parametrize("codes", [((0, 7), (UP, 8)), ((0, 7), (UP, 9), (DOWN, 7)),
                                    ((0, 8), (UP, 7), (DOWN, 8)), ((0, 7), (UP, 8), (DOWN, 6)),
-                                   ((0, 15), (UP, 0), (DOWN, 15))])
+                                   ((0, 15), (UP, 0), (DOWN, 15)), ((0, 0), (UP, 8), (DOWN, 1))])
 def test_switch_wrong_steps_fail(tmp_path, capsys, codes):
     switch_run(tmp_path, codes=codes)
     with pytest.raises(MeasureError):
@@ -285,6 +297,114 @@ def test_switch_bad_run_fails(tmp_path, case):
 def test_switch_exit_code_on_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "band_switch"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# band_start
+# ------------------------------------------------------------------------------
+# Enable rises at 5 ns with the code held from the start. The ring runs at
+# its opening frequency until it lands on its final one.
+
+ENABLE     = 5e-9
+START_STOP = 510e-9
+
+
+def start_run(folder, code=1, opening=0.0, lands=100e-9, final=0.5, tail=20.0, pin_level=None,
+              rises=None):
+    """rises = (moment, period) puts the opening's rising edges at moment plus whole periods."""
+    time = np.arange(0, START_STOP, STEP)
+    ghz = np.where(time < ENABLE + lands, opening, final)
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(ghz[:-1] * 1e9 * STEP)
+    if rises is not None:
+        moment, period = rises
+        ghz = np.where(time < ENABLE + lands, 1e-9 / period, final)
+        phase[1:] = np.cumsum(ghz[:-1] * 1e9 * STEP)
+        # clock() rises where the phase is a quarter short of a whole number
+        at = np.interp(moment, time, phase)
+        phase += np.ceil(at) - 0.25 - at
+    columns = {
+        "v(drive)": np.where(time > ENABLE, VDD, 0.0),
+        "v(vdd)": np.full_like(time, VDD),
+        "v(out)": clock(phase, 0.5),
+        "i(vsense)": np.full_like(time, -tail * 1e-6),
+        **pins(time, [(0, code)]),
+    }
+    if pin_level is not None:
+        columns["v(band1)"] = np.full_like(time, pin_level)
+    write_run(folder / "band_start.txt", post.START_COLUMNS, time, columns)
+
+
+def test_start_landed_ring_reads_nothing(tmp_path, capsys):
+    start_run(tmp_path, opening=0.45, code=15)
+    post.band_start(str(tmp_path))
+    output = capsys.readouterr().out
+    assert "code 15: error" in output
+    assert figures_of(output)["settle_pct"] == [pytest.approx(0.0, abs=0.01)]
+
+
+@pytest.mark.parametrize("opening, error", [(0.48, 4.0), (0.53, 6.0)])
+def test_start_late_landing_reads_its_error_either_side(tmp_path, capsys, opening, error):
+    start_run(tmp_path, opening=opening, lands=300e-9)
+    post.band_start(str(tmp_path))
+    assert figures(capsys)["settle_pct"] == [pytest.approx(error, abs=0.01)]
+
+
+def test_start_silent_ring_reads_the_whole_frequency(tmp_path, capsys):
+    start_run(tmp_path, opening=0.0, lands=300e-9)
+    post.band_start(str(tmp_path))
+    assert figures(capsys)["settle_pct"] == [pytest.approx(100.0)]
+
+
+def test_start_slow_ring_reads_the_period_that_holds_the_moment(tmp_path, capsys):
+    # edges at 190 and 230 ns, none in the 20 ns judged from 205 ns
+    start_run(tmp_path, rises=(190e-9, 40e-9), lands=300e-9)
+    wave = post.read_table(str(tmp_path / "band_start.txt"), post.START_COLUMNS)
+    edges = post.crossings(wave["time"], wave["v(out)"], VDD / 2, "rise")
+    assert not np.any((edges > 205e-9) & (edges < 225e-9))
+    assert np.any(np.abs(edges - 190e-9) < 0.1e-9) and np.any(np.abs(edges - 230e-9) < 0.1e-9)
+    post.band_start(str(tmp_path))
+    assert figures(capsys)["settle_pct"] == [pytest.approx(95.0, abs=0.01)]
+
+
+def test_start_stopped_ring_reads_the_whole_frequency(tmp_path):
+    start_run(tmp_path, opening=0.5)
+    wave = post.read_table(str(tmp_path / "band_start.txt"), post.START_COLUMNS)
+    wave["v(out)"] = np.where(wave["time"] < 150e-9, wave["v(out)"], VDD)
+    assert post.settle_error(wave, ENABLE, 100e-9, 140e-9)[0] == -100.0
+
+
+@pytest.mark.parametrize("code", [0])
+def test_start_wide_code_fails(tmp_path, capsys, code):
+    start_run(tmp_path, code=code)
+    with pytest.raises(MeasureError, match="not a narrow band"):
+        post.band_start(str(tmp_path))
+    assert "settle_pct" not in figures(capsys)
+
+
+def test_start_pin_between_levels_fails(tmp_path):
+    start_run(tmp_path, pin_level=VDD / 2)
+    with pytest.raises(MeasureError, match="between levels"):
+        post.band_start(str(tmp_path))
+
+
+def test_start_dead_bias_gives_no_figure(tmp_path, capsys):
+    start_run(tmp_path, tail=2.0)
+    with pytest.raises(MeasureError, match="bias dead"):
+        post.band_start(str(tmp_path))
+    assert "settle_pct" not in figures(capsys)
+
+
+@pytest.mark.parametrize("case", ["band_start_garbled.txt", "band_start_missing_column.txt"])
+def test_start_bad_run_fails(tmp_path, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "band_start.txt")
+    with pytest.raises(MeasureError):
+        post.band_start(str(tmp_path))
+
+
+def test_start_exit_code_on_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "band_start"]) == 1
 
 
 # ------------------------------------------------------------------------------
