@@ -215,7 +215,7 @@ xgw    sgs    en     vss    vss sky130_fd_pr__nfet_01v8     w=4     l=0.15      
 
 * cascode bias of the gain stage
 * A copy of the floor's vcn branch at a quarter of its current, with xv2's
-* length set so that vcg sits within 8 mV of vcn at the three corners. On
+* length set so that vcg sits within 11 mV of vcn at the three corners. On
 * vcn itself, the gain stage's cascodes, which run in code 0 as well, slowed
 * the floor's settling from enable at ss_cold past the 100 ns of bias_start.
 xv1    vcg    pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1     l=1           ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -367,20 +367,21 @@ xo11   nd     enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15      
 * band diode floor
 * pg3 leaves VDD when a band is entered and would fall with xw2's current
 * alone, 2.7 uA for band 1 at ss_cold into about 1 pF. Until two units of
-* the diode carry the 65 nA of xqp5, kp stays low and xqp3 pulls pg3 down,
-* which leaves the diode at about a third of band 1's current and below
-* that of every other band. A sink behind an inverter in xqp3's place
-* oscillated with the vbn floor while the gain stage was still off.
+* the diode carry the 58 nA of xqp5 (tt), kp stays low and xqp3 pulls pg3
+* down, which leaves the diode at about a quarter of band 1's current at the
+* three corners. At L 4 um xqp5 carried 290 nA at ff_hot, and xqp3 stayed
+* on in codes 4 and 5 at 0.4 V there. A sink behind an inverter in xqp3's
+* place oscillated with the vbn floor while the gain stage was still off.
 xqp2   kp     pg3    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=2 m=2
-xqp5   kp     nref   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=4    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqp5   kp     nref   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=16   ad=0.12   as=0.12   pd=1.42  ps=1.42
 xqp3   fp     kp     pg3    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xqp4   fp     nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 
 * tail diode floor
-* Likewise lifts vbn until a 1 um copy of xd1 carries the 0.26 uA of xqv5,
-* about a third of band 1's tail.
+* Likewise lifts vbn until a 1 um copy of xd1 carries the 0.13 uA of xqv5
+* (tt), about a fifth of band 1's tail.
 xqv2   kv     vbn    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xqv5   kv     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqv5   kv     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4    ad=0.12   as=0.12   pd=1.42  ps=1.42
 xqv3   fv     kv     vbn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
 xqv4   fv     narb   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 

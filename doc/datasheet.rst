@@ -1226,7 +1226,7 @@ three ratios after the gain stage read within 0.7 % of their counts there.
 
 I0, the native transconductor and the gain stage run whenever ``en`` is
 high, in code 0 as well, where only the band mirror is held off. In code 0
-``vtoi`` alone draws 33 to 81 uA more for it at the three corners and both
+``vtoi`` alone draws 37 to 83 uA more for it at the three corners and both
 control ends (trial decks of ``vtoi`` with its gate loads). A change from code 0 into a band therefore moves
 only the band mirror's diode and ``vbn``, and floors in ``vtoi`` pull both
 to about a third of band 1's current as the band is entered. From enable

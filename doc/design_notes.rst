@@ -1060,7 +1060,7 @@ path was already running.
 
 The narrow path up to the gain stage now runs whenever the block is
 enabled, in code 0 too, and only its output is held off there, so a change
-from code 0 moves ``pg3`` and ``vbn`` alone; ``vtoi`` draws 33 to 81 uA
+from code 0 moves ``pg3`` and ``vbn`` alone; ``vtoi`` draws 37 to 83 uA
 more for it in code 0. Floors on those two diodes
 pull them to about a third of band 1's current at once. A first version of
 the ``pg3`` floor, an NMOS sink behind an inverter, oscillated with the
@@ -1087,15 +1087,26 @@ diode's, the offset read 2 % low and band_above read 1.1999 in code 14 at
 ss_cold (bands bench). The cascoded sink and ``xrx`` at 26.2 um give the
 former offset within 0.2 % at the three corners.
 
+The first ``.ci/run`` of this circuit, at 07a3b2c, missed band_below at
+ff_hot in codes 4 and 5 (0.865 and 0.808). ``xqp5``, at L 4 um then,
+carried 290 nA there, four times its current at tt, and the ``pg3`` floor
+stayed on at 0.4 V and added 13 % to the tail. The trial decks had run
+without the ``.spiceinit`` that ``signoff`` writes (ngspice's HSPICE
+compatibility mode), which moves ``vcn`` by 22 mV at ff_hot and had read
+the floor just off. ``xqp5`` is now L 16 um (52 to 74 nA over the three
+corners) and ``xqv5`` L 4 um, and the trial decks run with that
+``.spiceinit``.
+
 Trial decks of ``vtoi`` alone with its gate loads, under the corner
-headers that ``signoff sim`` writes, read the tail within 1 % of its final
-value 31 to 112 ns after a step from code 0 into band 1 at 0.4 V, band 8 at
-0.9 V or band 15 at 1.4 V at tt, ss_cold and ff_hot, and 169 to 208 ns
-after enable with band 1 at 0.4 V or band 15 at 1.4 V held, with no
-overshoot. Their final tail currents are within 0.2 % of the former
-circuit's. A step of 0.1 uA into ``dcm`` in band 8 at 0.9 V moves ``gcm``
-by 2.2 to 2.7 mV without overshoot, within 2 % after 44 to 71 ns, as
-before, so the I0 loop keeps the damping that ``xcq`` gives it.
+headers and the ``.spiceinit`` that ``signoff sim`` writes, read the tail
+within 1 % of its final value 40 to 87 ns after a step from code 0 into
+band 1 at 0.4 V, band 8 at 0.9 V or band 15 at 1.4 V at tt, ss_cold and
+ff_hot, and 166 to 209 ns after enable with band 1 at 0.4 V or band 15 at
+1.4 V held, with no overshoot. Their final tail currents are within -0.22
+to +0.34 % of the former circuit's. A step of 0.1 uA into ``dcm`` in band 8
+at 0.9 V moves ``gcm`` by 2.3 to 2.9 mV without overshoot, within 2 % after
+47 to 77 ns against 49 to 77 ns before, so the I0 loop keeps the damping
+that ``xcq`` gives it.
 
 band_start, the frequency error 200 ns after enable with the code held, is
 still missed at tt and ss_cold. Three circuits were run through ``signoff
@@ -1118,8 +1129,8 @@ sim`` with band_start (band 1 at 0.4 V, band 15 at 1.4 V):
      - 4.50 %, 1.48 %
      - 32.7 %, 3.02 %
      - 0.28 %, 0.18 %
-   * - The same with the offset on the gain stage's output side, the
-       circuit now in place
+   * - The same with the offset on the gain stage's output side, with
+       ``xqp5`` at L 4 um
      - 1.05 %, 0.054 %
      - 28.3 %, 7.25 %
      - 0.18 %, 0.33 %

@@ -374,9 +374,8 @@ def test_start_stopped_ring_reads_the_whole_frequency(tmp_path):
     assert post.settle_error(wave, ENABLE, 100e-9, 140e-9)[0] == -100.0
 
 
-@pytest.mark.parametrize("code", [0])
-def test_start_wide_code_fails(tmp_path, capsys, code):
-    start_run(tmp_path, code=code)
+def test_start_wide_code_fails(tmp_path, capsys):
+    start_run(tmp_path, code=0)
     with pytest.raises(MeasureError, match="not a narrow band"):
         post.band_start(str(tmp_path))
     assert "settle_pct" not in figures(capsys)
