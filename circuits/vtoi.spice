@@ -366,24 +366,28 @@ xo11   nd     enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15      
 
 * band diode floor
 * pg3 leaves VDD when a band is entered and would fall with xw2's current
-* alone, 2.7 uA for band 1 at ss_cold into about 1 pF. Until two units of
-* the diode carry the 58 nA of xqp5 (tt), kp stays low and xqp3 pulls pg3
-* down, which leaves the diode at about a quarter of band 1's current at the
-* three corners. At L 4 um xqp5 carried 290 nA at ff_hot, and xqp3 stayed
-* on in codes 4 and 5 at 0.4 V there. A sink behind an inverter in xqp3's
-* place oscillated with the vbn floor while the gain stage was still off.
-xqp2   kp     pg3    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=2 m=2
-xqp5   kp     nref   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=16   ad=0.12   as=0.12   pd=1.42  ps=1.42
+* alone, 2.7 uA for band 1 at ss_cold into about 1 pF. Until eight units of
+* the diode carry the current of xqp5, 0.15 to 0.29 uA over the corners, kp
+* stays low and xqp3 pulls pg3 down, which leaves the diode at about a
+* quarter of band 1's current. With two units xqp3 stayed on at 0.4 V in
+* codes 4 and 5 at ff_hot, and a longer xqp5 slowed nref and bias_start. A
+* sink behind an inverter in xqp3's place oscillated with the vbn floor
+* while the gain stage was still off.
+xqp2   kp     pg3    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.5   l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58  mult=8 m=8
+xqp5   kp     nref   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=4    ad=0.12   as=0.12   pd=1.42  ps=1.42
 xqp3   fp     kp     pg3    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35 ad=0.12   as=0.12   pd=1.42  ps=1.42
 xqp4   fp     nar    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 
 * tail diode floor
-* Likewise lifts vbn until a 1 um copy of xd1 carries the 0.13 uA of xqv5
-* (tt), about a fifth of band 1's tail.
-xqv2   kv     vbn    vss    vss sky130_fd_pr__nfet_01v8     w=1     l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xqv5   kv     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4    ad=0.12   as=0.12   pd=1.42  ps=1.42
-xqv3   fv     kv     vbn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
-xqv4   fv     narb   vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+* Likewise lifts vbn until a one-finger copy of xd1 carries the current of
+* xqv5, which leaves xd1 at about an eighth of band 1's tail. xqv3 and
+* xqn3 hang from VDD, and their comparators are held low when idle. With a
+* switch at xqv3's drain that node floated in code 0, and two mismatch
+* samples of the swing bench at ff_cold lost their operating point.
+xqv2   kv     vbn    vss    vss sky130_fd_pr__nfet_01v8     w=3     l=1    ad=0.87   as=0.87   pd=6.58  ps=6.58
+xqv5   kv     pref   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42  l=2    ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqv3   vdd    kv     vbn    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqv4   kv     narb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 
 * start pulses
 * The floor's kick, buffered so that its own rise is not slowed, pulls vgc,
@@ -420,8 +424,7 @@ xqd6   kd     enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.
 xqn1   kn     pg1    vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    ad=0.435  as=0.435  pd=3.58  ps=3.58
 xqn2   cn     nd     vss    vss sky130_fd_pr__nfet_01v8     w=4.21  l=2    ad=1.221  as=1.221  pd=9.0   ps=9.0   mult=5 m=5
 xqn6   kn     vcg    cn     vss sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xqn3   fn     kn     nd     vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
-xqn4   fn     enb    vdd    vdd sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
+xqn3   vdd    kn     nd     vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.12   as=0.12   pd=1.42  ps=1.42
 xqn5   kn     enb    vss    vss sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42
 
 * estimated wire load
