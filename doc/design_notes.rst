@@ -1088,22 +1088,38 @@ ss_cold (bands bench). The cascoded sink and ``xrx`` at 26.2 um give the
 former offset within 0.2 % at the three corners.
 
 The first ``.ci/run`` of this circuit, at 07a3b2c, missed band_below at
-ff_hot in codes 4 and 5 (0.865 and 0.808). ``xqp5``, at L 4 um then,
-carried 290 nA there, four times its current at tt, and the ``pg3`` floor
-stayed on at 0.4 V and added 13 % to the tail. The trial decks had run
-without the ``.spiceinit`` that ``signoff`` writes (ngspice's HSPICE
+ff_hot in codes 4 and 5 (0.865 and 0.808). ``xqp5`` carried 290 nA there,
+and with two diode units in the floor's copy the ``pg3`` floor stayed on
+at 0.4 V and added 13 % to the tail. The trial decks behind its sizing had
+run without the ``.spiceinit`` that ``signoff`` writes (ngspice's HSPICE
 compatibility mode), which moves ``vcn`` by 22 mV at ff_hot and had read
-the floor just off. ``xqp5`` is now L 16 um (52 to 74 nA over the three
-corners) and ``xqv5`` L 4 um, and the trial decks run with that
-``.spiceinit``.
+the floor just off. A longer ``xqp5`` (L 16 um, at 8341dcc) loaded
+``nref`` and moved bias_start at ss_cold to 162 ns. The copy is now eight
+units with ``xqp5`` at L 4 um, and the floor stops at about a quarter of
+band 1's current. The run at 8341dcc also lost two mismatch samples of the
+swing bench at the ff_cold crossing to a transient operating point and the
+30-minute limit: the ``vbn`` floor's follower, switched at its drain, left
+that node floating in code 0. It now hangs from VDD with its comparator
+held low when idle, as the ``nd`` follower does, and both samples converge
+by gmin stepping in 5 s. The trial decks now run with that ``.spiceinit``.
+
+The ``.ci/run`` at 8302538 lost two crossing runs at ff, -40 C, 1.89 V.
+Sample 4 of the swing bench fell back to a transient operating point and
+ran out of its 30 minutes: an operating point alone of all 200 swing decks
+of that run (140 at the crossings, 60 at the corners) failed in that sample
+only, and in none with the crossings' gmin at 1e-13 beside the 1 TOhm
+shunts, which the crossings' configuration now sets. The rail bench there,
+three whole circuits, took 12 minutes run alone (``signoff sim``) and had
+not ended after 40 while the seven crossings ran beside the corners'
+benches; its limit in that configuration is now 60 minutes.
 
 Trial decks of ``vtoi`` alone with its gate loads, under the corner
 headers and the ``.spiceinit`` that ``signoff sim`` writes, read the tail
-within 1 % of its final value 40 to 87 ns after a step from code 0 into
+within 1 % of its final value 29 to 90 ns after a step from code 0 into
 band 1 at 0.4 V, band 8 at 0.9 V or band 15 at 1.4 V at tt, ss_cold and
-ff_hot, and 166 to 209 ns after enable with band 1 at 0.4 V or band 15 at
-1.4 V held, with no overshoot. Their final tail currents are within -0.22
-to +0.34 % of the former circuit's. A step of 0.1 uA into ``dcm`` in band 8
+ff_hot, and 167 to 204 ns after enable with band 1 at 0.4 V or band 15 at
+1.4 V held, with no overshoot. Their final tail currents are within -0.23
+to +0.39 % of the former circuit's. A step of 0.1 uA into ``dcm`` in band 8
 at 0.9 V moves ``gcm`` by 2.3 to 2.9 mV without overshoot, within 2 % after
 47 to 77 ns against 49 to 77 ns before, so the I0 loop keeps the damping
 that ``xcq`` gives it.
