@@ -26,6 +26,14 @@ cload    out 0  10f
 vsense   sense    0  0.6
 xsense   sense xdut.vbn 0 0  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=28.64 ps=28.16
 
+* gmin ten times below ngspice's default. With the default, the whole
+* circuit's operating point failed gmin and source stepping in sample 4 at
+* the ff, -40 C, 1.89 V crossing and fell back to a transient one, which
+* never settles on a running ring; with this gmin all 200 samples of the
+* corners and crossings converge (design notes 9.17). It is set here and
+* not for the crossings' every bench, where it slowed the V-to-I's start.
+.option gmin=1e-13
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1228,8 +1228,9 @@ I0, the native transconductor and the gain stage run whenever ``en`` is
 high, in code 0 as well, where only the band mirror is held off. In code 0
 ``vtoi`` alone draws 37 to 83 uA more for it at the three corners and both
 control ends (trial decks of ``vtoi`` with its gate loads). A change from code 0 into a band therefore moves
-only the band mirror's diode and ``vbn``, and floors in ``vtoi`` pull both
-to about a third of band 1's current as the band is entered. From enable
+only the band mirror's diode and ``vbn``, and floors in ``vtoi`` pull them
+to about a quarter and an eighth of band 1's current as the band is
+entered. From enable
 the floor reference's start-up pulse also sets the narrow path's diodes near
 their operating points, and two comparators charge the I0 loop and the gain
 stage's input until each conducts. A PLL may therefore change the band at

@@ -1107,11 +1107,16 @@ The ``.ci/run`` at 8302538 lost two crossing runs at ff, -40 C, 1.89 V.
 Sample 4 of the swing bench fell back to a transient operating point and
 ran out of its 30 minutes: an operating point alone of all 200 swing decks
 of that run (140 at the crossings, 60 at the corners) failed in that sample
-only, and in none with the crossings' gmin at 1e-13 beside the 1 TOhm
-shunts, which the crossings' configuration now sets. The rail bench there,
-three whole circuits, took 12 minutes run alone (``signoff sim``) and had
-not ended after 40 while the seven crossings ran beside the corners'
-benches; its limit in that configuration is now 60 minutes.
+only, and in none with gmin at 1e-13. The rail bench there, three whole
+circuits, took 12 minutes run alone (``signoff sim``) and had not ended
+after 40 while the seven crossings ran beside the corners' benches; its
+limit in that configuration is now 60 minutes. The ``.ci/run`` at 4ef2f1e
+set that gmin for every bench of the crossings, and bias_start then read
+100.6 ns at the ss, -40 C, low R and C crossing and 100.0 ns at sf, against
+91.0 and 90.2 ns without it (``signoff sim`` of vtoi_settle): like the
+shunts of 9.14, a smaller gmin leaves the disabled ``vtoi`` further from
+its operating point. The gmin is now an option of the swing deck alone, an
+operating point, with which all 200 decks of the 4ef2f1e run converge.
 
 Trial decks of ``vtoi`` alone with its gate loads, under the corner
 headers and the ``.spiceinit`` that ``signoff sim`` writes, read the tail
