@@ -225,7 +225,7 @@ The rows of the specification are given in the next table.
      - tune
    * - Power at 1.0 GHz (power)
      - at most 7 mW, tt
-     - 1.98 mW
+     - 2.09 mW
      -
      -
      - tune
@@ -249,9 +249,9 @@ The rows of the specification are given in the next table.
      - supply
    * - Frequency error 200 ns after enable (settle)
      - at most 1 %
-     - 0.002 to 0.006 %
-     - 0.074 to 0.604 %
-     - 0.004 to 0.009 %
+     - 0.010 to 0.022 %
+     - 0.090 to 0.365 %
+     - 0.007 to 0.025 %
      - startup
    * - Model against transistors at 0.9 V (model_agreement)
      - at most 5 %
@@ -272,9 +272,11 @@ The rows of the specification are given in the next table.
      - 13.0 mV, missed
      - swing
 
-Every binding row is met at the three corners. The swing error's stretch
-bound of 10 mV is missed at tt and at ff_hot, by one sample of twenty at
-each.
+The power and settle rows are from ``.ci/run`` in a fresh clone at
+7c33fb5, where ``vtoi`` runs its narrow path in code 0 as well (section
+12.1); the other rows are from the run before the band was added. Every
+binding row is met at the three corners. The swing error's stretch bound
+of 10 mV is missed at tt and at ff_hot, by one sample of twenty at each.
 
 5.2 Ring, rails and bias
 ------------------------
@@ -513,9 +515,12 @@ about 90 mV above saturation (section 7).
 6.2 Long transients
 -------------------
 
-The long transients (tune, startup and supply) run once at every crossing
-with ``make crossings``, outside CI. The next table is from that run, made
-with the circuits and the extracted core of section 5.
+The long transients (tune, startup, supply, band_start and band_switch)
+run once at every crossing with ``make crossings``, outside CI. The next
+table is from that run at revision 7c33fb5 (schematic ``vtoi``, delay
+cells and buffer with the extracted core). The band rows give band_start
+in band 1 at 0.4 V and band 15 at 1.4 V, and band_settle from code 7 up
+one code and from code 0 into band 8, and back.
 
 .. list-table::
    :header-rows: 1
@@ -541,22 +546,22 @@ with the circuits and the extracted core of section 5.
      - 0.301
    * - f at 0.9 V (GHz)
      -
-     - 0.678
-     - 0.965
-     - 0.958
-     - 0.816
+     - 0.677
+     - 0.964
+     - 0.957
+     - 0.815
      - 0.801
      - 0.878
-     - 0.715
+     - 0.714
    * - band_high (GHz)
      - at least 1.0
-     - 1.211
-     - 1.680
-     - 1.862
-     - 1.590
-     - 1.398
-     - 1.540
-     - 1.388
+     - 1.209
+     - 1.675
+     - 1.855
+     - 1.585
+     - 1.395
+     - 1.536
+     - 1.385
    * - tunes (steps)
      - at least 10
      - 10
@@ -568,61 +573,82 @@ with the circuits and the extracted core of section 5.
      - 10
    * - duty (%)
      - 45 to 55
-     - 49.56 to 49.77
-     - 49.84 to 49.90
-     - 49.81 to 49.91
-     - 50.39 to 50.60
-     - 49.18 to 49.50
-     - 50.32 to 50.44
-     - 49.15 to 49.54
+     - 49.53 to 49.76
+     - 49.80 to 49.87
+     - 49.78 to 49.89
+     - 50.38 to 50.59
+     - 49.12 to 49.47
+     - 50.29 to 50.43
+     - 49.11 to 49.52
    * - power at 1.0 GHz (mW)
      -
-     - 1.85
-     - 2.01
-     - 2.16
-     - 1.79
-     - 2.22
-     - 1.96
-     - 2.04
+     - 1.94
+     - 2.15
+     - 2.32
+     - 1.89
+     - 2.36
+     - 2.08
+     - 2.15
    * - ring_follows (mV)
      - -50 to 200
      - 10 to 51
      - 33 to 59
-     - 51 to 132
+     - 52 to 132
      - 20 to 100
-     - 37 to 64
+     - 37 to 63
      - 44 to 130
      - 8 to 31
    * - ring_swing (%)
      - at least 65
-     - 87.1 to 89.7
+     - 87.1 to 90.1
      - 77.3 to 79.8
      - 66.7 to 72.4
-     - 76.3 to 84.7
-     - 76.6 to 78.9
+     - 76.3 to 84.6
+     - 76.6 to 78.8
      - 70.0 to 75.4
-     - 87.4 to 89.5
+     - 87.4 to 89.4
    * - supply_shift (%)
      - at most 4
-     - 2.48 to 2.81
-     - 2.46 to 2.74
-     - 2.54 to 3.15
-     - 2.65 to 3.17
-     - 2.44 to 2.88
-     - 2.35 to 2.71
-     - 2.69 to 3.30
+     - 2.48 to 2.77
+     - 2.45 to 2.73
+     - 2.53 to 3.14
+     - 2.64 to 3.16
+     - 2.44 to 2.84
+     - 2.34 to 2.68
+     - 2.68 to 3.25
    * - settle (%)
      - at most 1
-     - 0.038 to 0.287
-     - 0.004 to 0.021
-     - 0.003 to 0.020
-     - 0.001 to 0.021
-     - 0.017 to 0.028
-     - 0.015 to 0.019
-     - 0.001 to 0.005
+     - 0.041 to 0.273
+     - 0.004 to 0.045
+     - 0.005 to 0.103
+     - 0.005 to 0.063
+     - 0.031 to 0.051
+     - 0.014 to 0.051
+     - 0.011 to 0.033
+   * - band_start (%)
+     - at most 1
+     - 1.84 to 24.6
+     - 0.364 to 1.32
+     - 0.0744 to 1.85
+     - 0.386 to 34.9
+     - 1.19 to 13.8
+     - 0.499 to 30.7
+     - 0.499 to 27.2
+   * - band_settle (%)
+     - at most 1
+     - 0.019
+     - 0.031 to 0.034
+     - 0.052 to 0.072
+     - 0.021 to 0.025
+     - 0.027 to 0.032
+     - 0.018 to 0.025
+     - 0.004 to 0.028
 
-Every row of the long transients holds at every crossing. The ring's swing
-at ff_cold, 66.7 % against 65 %, is the thinnest margin of the design.
+Every row of the long transients holds at every crossing but band_start,
+which is missed in band 1 at every crossing (1.32 to 34.9 %) and in band 15
+at ss_hot and ff_hot_rc_high (1.84 and 1.19 %), as at the corners (section
+12.1). The ring's swing at ff_cold, 66.7 % against 65 %, is the thinnest
+margin of the design.
 
 7. Headroom
 ===========
@@ -1227,31 +1253,38 @@ three ratios after the gain stage read within 0.7 % of their counts there.
 I0, the native transconductor and the gain stage run whenever ``en`` is
 high, in code 0 as well, where only the band mirror is held off. In code 0
 ``vtoi`` alone draws 37 to 83 uA more for it at the three corners and both
-control ends (trial decks of ``vtoi`` with its gate loads). A change from code 0 into a band therefore moves
-only the band mirror's diode and ``vbn``, and floors in ``vtoi`` pull them
-to about a quarter and an eighth of band 1's current as the band is
-entered. From enable
-the floor reference's start-up pulse also sets the narrow path's diodes near
-their operating points, and two comparators charge the I0 loop and the gain
+control ends (trial decks of ``vtoi`` with its gate loads). A change from
+code 0 into a band therefore moves only the band mirror's diode and
+``vbn``, and floors in ``vtoi`` pull them to about a quarter and an eighth
+of band 1's current as the band is entered. From enable the floor
+reference's start-up pulse also sets the narrow path's diodes near their
+operating points, and two comparators charge the I0 loop and the gain
 stage's input until each conducts. A PLL may therefore change the band at
 any time, from code 0 as well, and its frequency is within 1 % of the new
 band's 200 ns later (band_settle). With a narrow code held while ``en``
-rises, the frequency is within 1 % after 200 ns at ff_hot but not at tt and
-ss_cold (band_start, section 12.2), so a PLL that powers the VCO up in a
-narrow band must wait longer, or enable it in code 0 and then write the
-band.
+rises, the frequency 200 ns later is 1.2 to 44 % off in band 1 at 0.4 V at
+the three corners and 5.8 % off in band 15 at 1.4 V at ss_cold (band_start,
+section 12.2). In those runs every period is within 1 % of the final
+frequency from 169 ns after enable (band 15 at ff_hot) to 371 ns (band 1 at
+ss_cold), and at the crossings from 155 to 282 ns (periods read from the
+band_start waveforms of the ``.ci/run`` and of ``make crossings`` at
+7c33fb5 with the post's own period and frequency functions, by a script
+that is not committed). A PLL that powers the VCO up in a narrow band must
+therefore wait 400 ns, or enable it in code 0 and then write the band.
 
 12.2 Band rows
 --------------
 
 The band rows are given in the next table, from ``.ci/run`` in a fresh
-clone at revision 12bef56 (``signoff run signoff/mamvco.toml``, schematic
+clone at revision 7c33fb5 (``signoff run signoff/mamvco.toml``, schematic
 ``vtoi``, delay cells and buffer with the extracted core), except
 model_band_agreement, which is the model's. Ranges run over codes 1 to 15
-(band_step 1 to 14), both loop ends and both step directions. band_drift
-runs at tt alone. The tail current stays inside 14 to 141 uA in every code:
-the same run reads 14.2 uA in band 1 at 0.4 V at ss_cold and 138.4 uA in
-band 15 at 1.4 V at ff_hot, the two ends.
+(band_step 1 to 14), both loop ends, both step directions of band_settle
+(7 to 8 and 0 to 8, and back) and the two runs of band_start (band 1 at
+0.4 V and band 15 at 1.4 V). band_drift runs at tt alone. The tail current
+stays inside 14 to 141 uA in every code: the same run reads 14.3 uA in
+band 1 at 0.4 V at ss_cold and 138.1 uA in band 15 at 1.4 V at ff_hot, the
+two ends.
 
 .. list-table::
    :header-rows: 1
@@ -1264,59 +1297,68 @@ band 15 at 1.4 V at ff_hot, the two ends.
      - ff_hot
    * - f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below)
      - at most 0.80
-     - 0.771 to 0.779
-     - 0.771 to 0.785
-     - 0.775 to 0.783
+     - 0.771 to 0.780
+     - 0.772 to 0.786
+     - 0.776 to 0.784
    * - f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above)
      - at least 1.20
      - 1.212 to 1.218
-     - 1.202 to 1.214
-     - 1.209 to 1.216
+     - 1.201 to 1.213
+     - 1.208 to 1.215
    * - Relative Kvco, codes 1 to 15 (band_kvco)
      - at most 0.45 /V
-     - 0.433 to 0.448 /V
-     - 0.417 to 0.443 /V
-     - 0.426 to 0.438 /V
+     - 0.432 to 0.446 /V
+     - 0.416 to 0.441 /V
+     - 0.424 to 0.437 /V
    * - Step between bands at 0.9 V (band_step)
      - 1.06 to 1.10
-     - 1.076 to 1.082
-     - 1.074 to 1.084
+     - 1.076 to 1.081
+     - 1.074 to 1.083
      - 1.078 to 1.085
    * - Band 1 at 0.9 V (band_union_low)
      - at most 0.5 GHz
      - 0.402 GHz
      - 0.362 GHz
-     - 0.468 GHz
+     - 0.467 GHz
    * - Band 15 at 0.9 V (band_union_high)
      - at least 1.0 GHz
      - 1.170 GHz
-     - 1.049 GHz
-     - 1.394 GHz
+     - 1.050 GHz
+     - 1.393 GHz
    * - Power in band 15 at 1.4 V (band_power)
      - at most 3 mW, tt
-     - 2.39 mW
+     - 2.41 mW
      - -
      - -
    * - Error 200 ns after a band step (band_settle)
      - at most 1 %
-     - 0.037 %
-     - 0.150 %
-     - 0.020 %
+     - 0.017 to 0.018 %
+     - 0.012 to 0.038 %
+     - 0.019 to 0.038 %
+   * - Error 200 ns after enable in a band (band_start)
+     - at most 1 %
+     - 0.051 to 9.36 %, missed
+     - 5.78 to 44.1 %, missed
+     - 0.343 to 1.20 %, missed
    * - Drift, -40 to 100 C, codes 1, 8, 15 (band_drift)
      - at most 10 %, tt
-     - 7.8 %
+     - 8.1 %
      - -
      - -
    * - Loop margin, band 1 and 15 (loop_pm_narrow)
      - at least 55 deg
      - 66.8 to 92.7 deg
-     - 78.2 to 98.3 deg
+     - 78.3 to 98.3 deg
      - 56.4 to 85.2 deg
    * - Model against transistors, band 8 (model_band_agreement)
      - at most 5 %
      - 0.63 %
      - 0.59 %
      - 0.83 %
+
+band_start is missed in band 1 at every corner and in band 15 at ss_cold,
+and stands on the pending list (section 12.1 gives the wait that a PLL
+needs; design notes 9.17 the circuits tried).
 
 12.3 Every code
 ---------------
@@ -1354,170 +1396,171 @@ bands bench, both at a 20 ps step, which reads the top of the band about
      - 0.310
      - 0.402
      - 0.490
-     - 0.279
+     - 0.280
      - 0.362
-     - 0.439
-     - 0.363
-     - 0.468
-     - 0.568
+     - 0.440
+     - 0.362
+     - 0.467
+     - 0.567
    * - 2
      - 0.336
      - 0.434
      - 0.527
-     - 0.302
-     - 0.390
+     - 0.303
+     - 0.391
      - 0.473
      - 0.396
-     - 0.508
-     - 0.614
+     - 0.507
+     - 0.612
    * - 3
      - 0.363
      - 0.469
      - 0.571
-     - 0.327
-     - 0.423
+     - 0.328
+     - 0.424
      - 0.513
      - 0.426
      - 0.547
-     - 0.663
+     - 0.662
    * - 4
-     - 0.392
-     - 0.505
+     - 0.393
+     - 0.506
      - 0.613
-     - 0.354
-     - 0.455
-     - 0.550
+     - 0.355
+     - 0.456
+     - 0.551
      - 0.463
-     - 0.592
-     - 0.716
+     - 0.591
+     - 0.714
    * - 5
-     - 0.423
+     - 0.424
      - 0.546
-     - 0.664
-     - 0.383
-     - 0.493
+     - 0.663
+     - 0.384
+     - 0.494
      - 0.597
-     - 0.498
-     - 0.638
-     - 0.773
+     - 0.497
+     - 0.637
+     - 0.772
    * - 6
-     - 0.458
+     - 0.459
      - 0.589
      - 0.714
-     - 0.414
-     - 0.531
-     - 0.641
-     - 0.542
-     - 0.692
-     - 0.836
+     - 0.415
+     - 0.532
+     - 0.642
+     - 0.541
+     - 0.690
+     - 0.834
    * - 7
      - 0.494
      - 0.636
      - 0.773
-     - 0.447
-     - 0.575
-     - 0.694
-     - 0.582
-     - 0.745
-     - 0.904
+     - 0.448
+     - 0.576
+     - 0.695
+     - 0.581
+     - 0.744
+     - 0.902
    * - 8
-     - 0.534
+     - 0.535
      - 0.686
-     - 0.832
-     - 0.483
-     - 0.619
+     - 0.831
+     - 0.485
+     - 0.620
      - 0.746
-     - 0.633
-     - 0.808
-     - 0.978
+     - 0.632
+     - 0.806
+     - 0.976
    * - 9
      - 0.576
      - 0.741
      - 0.900
-     - 0.522
-     - 0.669
-     - 0.807
+     - 0.523
+     - 0.670
+     - 0.808
      - 0.679
-     - 0.871
-     - 1.058
+     - 0.870
+     - 1.056
    * - 10
      - 0.623
      - 0.799
-     - 0.969
-     - 0.563
-     - 0.720
-     - 0.867
+     - 0.968
+     - 0.565
+     - 0.721
+     - 0.868
      - 0.739
-     - 0.945
-     - 1.145
+     - 0.943
+     - 1.142
    * - 11
      - 0.671
      - 0.863
-     - 1.049
-     - 0.608
-     - 0.778
-     - 0.938
-     - 0.794
-     - 1.019
-     - 1.238
+     - 1.048
+     - 0.609
+     - 0.779
+     - 0.939
+     - 0.793
+     - 1.018
+     - 1.236
    * - 12
-     - 0.724
+     - 0.725
      - 0.929
      - 1.127
-     - 0.655
-     - 0.836
-     - 1.005
-     - 0.862
-     - 1.103
-     - 1.338
+     - 0.657
+     - 0.837
+     - 1.006
+     - 0.861
+     - 1.101
+     - 1.335
    * - 13
      - 0.780
      - 1.004
-     - 1.221
-     - 0.706
-     - 0.903
-     - 1.088
+     - 1.220
+     - 0.708
+     - 0.904
+     - 1.089
      - 0.926
-     - 1.191
-     - 1.447
+     - 1.189
+     - 1.445
    * - 14
-     - 0.843
+     - 0.844
      - 1.082
-     - 1.315
-     - 0.762
-     - 0.971
-     - 1.167
-     - 1.009
-     - 1.292
-     - 1.567
+     - 1.314
+     - 0.764
+     - 0.973
+     - 1.168
+     - 1.008
+     - 1.290
+     - 1.563
    * - 15
-     - 0.908
+     - 0.909
      - 1.170
-     - 1.424
-     - 0.821
-     - 1.049
-     - 1.263
-     - 1.084
-     - 1.394
-     - 1.694
+     - 1.423
+     - 0.823
+     - 1.050
+     - 1.264
+     - 1.083
+     - 1.393
+     - 1.691
 
 .. figure:: bands.png
 
    Frequency against control of every narrow band at tt, every 0.1 V
    (``make bands``, band_sweep bench, schematic vtoi with the extracted core,
-   at revision c6cc0af).
+   at revision 7c33fb5).
 
 12.4 Full sweep
 ---------------
 
 ``make bands`` ran every code at every 0.1 V of control at the three
 corners and the seven crossings (band_sweep bench, schematic ``vtoi`` with
-the extracted core, at revision c6cc0af). The next table gives the ranges
+the extracted core, at revision 7c33fb5). The next table gives the ranges
 over codes 1 to 15 (the step over 1 to 14) that the band rows judge at the
-corners. The crossings are not rows of CI, and three of them miss: the
-relative Kvco reaches 0.472 at fs, 0.465 at ss_hot and 0.452 at
-ff_hot_rc_high against 0.45, and band 15 at 0.9 V reads 0.999 GHz at
-ss_hot against 1.0 GHz. These misses stand on the pending list.
+corners, worked out from the run's table of frequency against control,
+which gives four digits. The crossings are not rows of CI, and three of
+them miss: the relative Kvco reaches 0.471 at fs, 0.463 at ss_hot and
+0.451 at ff_hot_rc_high against 0.45, and band 15 at 0.9 V reads 0.997 GHz
+at ss_hot against 1.0 GHz. These misses stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -1531,75 +1574,75 @@ ss_hot against 1.0 GHz. These misses stand on the pending list.
      - Band 1 at 0.9 V (GHz)
      - Band 15 at 0.9 V (GHz)
    * - tt
-     - 0.771 to 0.779
-     - 1.213 to 1.218
-     - 0.434 to 0.448
-     - 1.076 to 1.082
+     - 0.771 to 0.780
+     - 1.212 to 1.218
+     - 0.432 to 0.446
+     - 1.076 to 1.081
      - 0.402
      - 1.172
    * - ss_cold
-     - 0.771 to 0.784
-     - 1.203 to 1.215
-     - 0.418 to 0.443
-     - 1.074 to 1.084
+     - 0.772 to 0.785
+     - 1.202 to 1.214
+     - 0.416 to 0.441
+     - 1.074 to 1.083
      - 0.362
-     - 1.050
+     - 1.052
    * - ff_hot
-     - 0.775 to 0.783
-     - 1.209 to 1.217
-     - 0.426 to 0.440
-     - 1.078 to 1.086
-     - 0.468
-     - 1.397
-   * - ss_hot
-     - 0.761 to 0.771
-     - 1.220 to 1.226
-     - 0.449 to 0.465
-     - 1.079 to 1.085
-     - 0.328
-     - 0.999
-   * - ff_hot_low
-     - 0.773 to 0.782
-     - 1.209 to 1.215
-     - 0.427 to 0.440
+     - 0.776 to 0.784
+     - 1.208 to 1.216
+     - 0.425 to 0.438
      - 1.078 to 1.085
+     - 0.467
+     - 1.395
+   * - ss_hot
+     - 0.762 to 0.772
+     - 1.219 to 1.225
+     - 0.447 to 0.463
+     - 1.080 to 1.085
+     - 0.327
+     - 0.997
+   * - ff_hot_low
+     - 0.774 to 0.783
+     - 1.208 to 1.215
+     - 0.425 to 0.439
+     - 1.079 to 1.085
      - 0.455
-     - 1.362
+     - 1.360
    * - ff_cold
-     - 0.775 to 0.782
-     - 1.212 to 1.221
-     - 0.430 to 0.444
+     - 0.776 to 0.783
+     - 1.211 to 1.220
+     - 0.428 to 0.443
      - 1.074 to 1.081
-     - 0.479
-     - 1.367
+     - 0.480
+     - 1.369
    * - ss_cold_rc_low
-     - 0.775 to 0.785
-     - 1.204 to 1.212
-     - 0.418 to 0.437
-     - 1.073 to 1.083
-     - 0.464
-     - 1.332
+     - 0.776 to 0.786
+     - 1.203 to 1.211
+     - 0.417 to 0.435
+     - 1.074 to 1.083
+     - 0.463
+     - 1.331
    * - ff_hot_rc_high
-     - 0.767 to 0.782
+     - 0.768 to 0.783
      - 1.209 to 1.219
-     - 0.428 to 0.452
-     - 1.077 to 1.088
+     - 0.426 to 0.451
+     - 1.078 to 1.088
      - 0.367
      - 1.098
    * - sf
-     - 0.780 to 0.787
-     - 1.203 to 1.210
-     - 0.416 to 0.428
-     - 1.073 to 1.077
+     - 0.781 to 0.788
+     - 1.202 to 1.209
+     - 0.415 to 0.426
+     - 1.074 to 1.077
      - 0.431
      - 1.196
    * - fs
-     - 0.758 to 0.775
-     - 1.218 to 1.230
-     - 0.444 to 0.472
-     - 1.080 to 1.087
-     - 0.374
-     - 1.150
+     - 0.759 to 0.776
+     - 1.217 to 1.230
+     - 0.442 to 0.471
+     - 1.079 to 1.088
+     - 0.373
+     - 1.149
 
 12.5 Simulation time
 --------------------
@@ -1610,7 +1653,13 @@ was added, 3453 s at f307b14 with the cascaded mirror (two operating points
 fell back to transient ones there), 2202 s at 860b1b0 with the rail, duty,
 supply, start-up and tune benches at a 20 ps step, and 1502 s at 12bef56,
 where tune and supply start each point from its operating point, rail runs
-300 ns and the band benches step at 20 ps (design notes 9.16). In that run
-the band benches took (summed over runs) bands 1538 s, band_switch 294 s,
-band_temp 157 s and loop_narrow 18 s, and the crossings' rail runs, at a
-lower priority than the corners, ended last.
+300 ns and the band benches step at 20 ps (design notes 9.16), and 2221 s
+at 7c33fb5, where ``vtoi`` runs its narrow path in code 0 with its start
+circuits, band_switch also steps from code 0 and band_start is added
+(design notes 9.17). That is over the 30 minutes that the specification
+aims at. In the 7c33fb5 run the band benches took (summed over runs)
+bands 1817 s, band_switch 994 s, band_start 799 s, band_temp 182 s and
+loop_narrow 24 s, and the whole-circuit benches ran longer than at 12bef56:
+rail 13963 s against 8871 s, duty 3148 s against 2176 s, swing 2405 s
+against 1694 s and the model 1551 s against 1127 s. The crossings' rail
+runs, at a lower priority than the corners, ended last.

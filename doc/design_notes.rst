@@ -1130,8 +1130,9 @@ at 0.9 V moves ``gcm`` by 2.3 to 2.9 mV without overshoot, within 2 % after
 that ``xcq`` gives it.
 
 band_start, the frequency error 200 ns after enable with the code held, is
-still missed at tt and ss_cold. Three circuits were run through ``signoff
-sim`` with band_start (band 1 at 0.4 V, band 15 at 1.4 V):
+still missed. Four circuits were run with band_start (band 1 at 0.4 V,
+band 15 at 1.4 V), the first three through ``signoff sim`` and the fourth,
+the present one, in the ``.ci/run`` at 7c33fb5:
 
 .. list-table::
    :header-rows: 1
@@ -1155,12 +1156,22 @@ sim`` with band_start (band 1 at 0.4 V, band 15 at 1.4 V):
      - 1.05 %, 0.054 %
      - 28.3 %, 7.25 %
      - 0.18 %, 0.33 %
+   * - The same with larger copies in both floors (eight units in the
+       ``pg3`` floor's), and the ``vbn`` floor's follower hung from VDD
+     - 9.36 %, 0.051 %
+     - 44.1 %, 5.78 %
+     - 1.20 %, 0.34 %
 
-In the last circuit at ss_cold the tail is within 1 % of its final value
+In the third circuit at ss_cold the tail is within 1 % of its final value
 175 ns after enable in band 1, but the frequency then reads 56 % low and,
 at 300 ns, 37 % high. It follows the replica loop, which starts with
 ``vbp`` at VDD and, in the narrow bands, a quarter of the OTA's fixed share
-(9.9); ``vbp`` was not probed in these runs. The row stays on the pending
-list with these figures. A change from code 0 into a band starts with ``vbp`` near its
-operating point, and band_settle, which now also steps from code 0 into
-band 8 and back, reads 0.012 to 0.034 % at the three corners.
+(9.9); ``vbp`` was not probed in these runs. The fourth, whose ``pg3``
+floor lets go at a quarter of the third's current (eight units in its copy
+against two), reads band 1 further off at every corner; which node lags
+there was not traced. In its run every period is within 1 % of the final
+frequency from 169 ns after enable (band 15 at ff_hot) to 371 ns (band 1
+at ss_cold). The row stays on the pending list with these figures. A change from code 0 into a band starts with
+``vbp`` near its operating point, and band_settle, which now also steps
+from code 0 into band 8 and back, reads 0.012 to 0.038 % at the three
+corners in the same run.

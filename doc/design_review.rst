@@ -233,8 +233,8 @@ which simulate the extracted core.
        almost nothing in the kit, and self-cascoded tails broke bias_start
        or bias_supply (design notes 1.3). No change is in the circuit.
      - supply bench at every corner (CI) and at every crossing outside CI.
-     - Target missed, row met. The shift is at most 3.40 % at ss_cold and
-       3.30 % at fs, at the 0.4 V end. It is on the pending list.
+     - Target missed, row met. The shift is at most 3.35 % at ss_cold and
+       3.25 % at fs at 7c33fb5, at the 0.4 V end. It is on the pending list.
    * - 18
      - moderate
      - The loop bench copied the core's netlist by hand and would miss the
@@ -311,7 +311,7 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        at the three corners (CI); ``make bands`` at every control step and
        crossing.
      - Covered. The three rows are met in every code at the three corners
-       (datasheet section 12, ``.ci/run`` at 12bef56).
+       (datasheet section 12, ``.ci/run`` at 7c33fb5).
    * - 23
      - serious
      - With three band bits a union row written at 1.4 V can be met while
@@ -334,14 +334,17 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        separate runs; drift on codes 1, 8 and 15 only; full sweeps in
        ``make bands``.
      - CI wall time and each bench's time, printed by ``.ci/run``.
-     - Covered. The band runs start from operating points and run side by
-       side, and the band mirror is four cascaded ratios with no decoder.
+     - Covered for the band benches. The band runs start from operating
+       points and run side by side, and the band mirror is four cascaded
+       ratios with no decoder.
        The band's devices still make every whole-circuit time step about
        1.5 times as costly, and ``.ci/run`` took 2202 s at 860b1b0; with
        tune and supply run from operating points, rail shortened and the
        band benches at a 20 ps step it took 1502 s at 12bef56, against
        1135 s before the band (design notes 9.11, 9.14 and 9.16,
-       datasheet section 12.5).
+       datasheet section 12.5). With the narrow path's start circuits and
+       band_start it took 2221 s at 7c33fb5, over the 30 minutes aimed at,
+       and stands on the pending list.
    * - 25
      - serious
      - A supply sensitivity of 0.5 %/% gives 2.4 ps of period jitter for
@@ -388,14 +391,15 @@ bench and the drawn delay cell, which are not built yet, and stay open.
        temperature coefficient to that of 1/R, and every resistor of the
        kit rises with temperature (design notes 9.1). A weak-inversion gain
        stage common to I0 and the native current now sets that coefficient
-       (design notes 9.7), and band_drift reads 7.8 % at tt (``.ci/run`` at
-       12bef56).
+       (design notes 9.7), and band_drift reads 8.1 % at tt (``.ci/run`` at
+       7c33fb5).
    * - 30
      - serious
      - A band entered from enable or code 0 gives no edge 200 ns later.
      - Narrow path running in code 0, diode floors, start pulses.
      - band_start, band_switch (CI).
-     - Open at tt and ss_cold (design notes 9.17).
+     - Closed from code 0. Open from enable in band 1 at every corner and
+       in band 15 at ss_cold (design notes 9.17).
 
 4. Checked and found sound
 ==========================

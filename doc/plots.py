@@ -30,7 +30,10 @@ class PlotError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_values(path):
-    """Rows of signoff's values.csv as {(row, corner): [(sample, value), ...]}."""
+    """Rows of signoff's values.csv as {(row, place): [(sample, value), ...]}.
+
+    The place is the corner, followed by a row's parameters where it has any
+    ("tt code=3"), so that those values stay apart from the corner's own."""
     if not os.path.isfile(path):
         raise PlotError(f"{path}: no such file; run signoff first")
     table = {}
@@ -39,7 +42,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise PlotError(f"{path}: not a values table (columns {reader.fieldnames})")
         for line in reader:
-            match = re.fullmatch(r"(\w+)(?: sample (\d+))?", line["where"])
+            match = re.fullmatch(r"(\w+(?: \w+=[\w.+-]+)*)(?: sample (\d+))?", line["where"])
             if not match:
                 raise PlotError(f"{path}: unreadable place {line['where']!r}")
             try:

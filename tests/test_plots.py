@@ -25,6 +25,13 @@ def test_values_by_row_corner_and_sample_in_file_order():
     assert plots.values_of(table, "swing_error", "tt") == [4.5, -1.5, -2.0, 3.0]
 
 
+def test_values_with_row_parameters_stay_apart_from_the_corner():
+    table = plots.read_values(case("plots_values.csv"))
+    assert table[("band_settle", "tt code=0")] == [(0, 0.017)]
+    assert table[("band_settle", "tt code=7")] == [(0, 0.018)]
+    assert ("band_settle", "tt") not in table
+
+
 def test_wrong_count_of_values_fails():
     table = plots.read_values(case("plots_values.csv"))
     with pytest.raises(plots.PlotError):
@@ -33,7 +40,8 @@ def test_wrong_count_of_values_fails():
         plots.values_of(table, "band_high", "tt")
 
 
-@pytest.mark.parametrize("name", ["plots_values_garbled.csv", "plots_values_columns.csv", "no_such_file.csv"])
+@pytest.mark.parametrize("name", ["plots_values_garbled.csv", "plots_values_columns.csv", "plots_values_place.csv",
+                                  "no_such_file.csv"])
 def test_bad_values_table_fails(name):
     with pytest.raises(plots.PlotError):
         plots.read_values(case(name))

@@ -27,46 +27,50 @@ pins, `band_cal`, is not built yet.
 ```
 
 The main results are given in the next table. The figures come from
-`.ci/run` in a fresh clone at revision 12bef56 (`signoff run
+`.ci/run` in a fresh clone at revision 7c33fb5 (`signoff run
 signoff/mamvco.toml`), on the whole circuit with the core extracted from its
 layout and `vtoi`, the delay cells and the buffer as schematics, except
 model_agreement, jitter and model_band_agreement, which are the model's
 (the jitter an estimate from the delay cell's `.noise`). Ranges run over
 the control ends, the codes, the mismatch samples or the temperatures that
-a row takes. That run took 1502 s on 8 cores. Section 5 of the datasheet
-gives every row of the wide mode from the run before the band was added,
-and section 12 the band's.
+a row takes. That run took 2221 s on 8 cores. Section 5 of the datasheet
+gives every row of the wide mode from the run before the band was added
+(its power and settle rows from this one), and section 12 the band's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Frequency at 0.9 V, code 0 (function_tt) | 0.5 to 1.0 GHz, tt | 0.794 GHz | - | - |
 | Frequency at 0.4 V, code 0 (band_low) | at most 0.5 GHz | 0.332 GHz | 0.279 GHz | 0.451 GHz |
 | Frequency at 1.4 V, code 0 (band_high) | at least 1.0 GHz | 1.465 GHz | 1.295 GHz | 1.721 GHz |
-| Swing error, 20 samples (swing_error) | within 25 mV | -6.0 to 8.7 mV | -7.4 to 6.7 mV | -6.5 to 9.8 mV |
+| Swing error, 20 samples (swing_error) | within 25 mV | -4.9 to 7.3 mV | -6.0 to 5.2 mV | -5.7 to 8.6 mV |
 | Loop phase margin (loop_pm) | at least 55 deg | 69.1 to 92.4 deg | 81.0 to 82.8 deg | 59.6 to 88.6 deg |
 | Supply shift (supply_shift) | at most 4 % | 2.48 to 2.91 % | 2.61 to 3.35 % | 2.45 to 2.73 % |
-| Error 200 ns after enable (settle) | at most 1 % | 0.011 to 0.021 % | 0.086 to 0.355 % | 0.010 to 0.028 % |
+| Error 200 ns after enable, code 0 (settle) | at most 1 % | 0.010 to 0.022 % | 0.090 to 0.365 % | 0.007 to 0.025 % |
 | Duty cycle (duty) | 45 to 55 % | 49.7 to 49.9 % | 50.2 to 50.3 % | 49.3 to 49.6 % |
-| Power at 1.0 GHz (power) | at most 7 mW, tt | 1.99 mW | - | - |
+| Power at 1.0 GHz (power) | at most 7 mW, tt | 2.09 mW | - | - |
 | Model against transistors (model_agreement) | at most 5 % | 0.56 % | 0.67 % | 0.74 % |
 | Period jitter, estimate (jitter, stretch) | at most 2 ps | 1.33 ps | 1.24 ps | 1.43 ps |
-| f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below) | at most 0.80 | 0.771 to 0.779 | 0.771 to 0.785 | 0.775 to 0.783 |
-| f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above) | at least 1.20 | 1.212 to 1.218 | 1.202 to 1.214 | 1.209 to 1.216 |
-| Relative Kvco, codes 1 to 15 (band_kvco) | at most 0.45 /V | 0.433 to 0.448 /V | 0.417 to 0.443 /V | 0.426 to 0.438 /V |
-| Step between bands at 0.9 V (band_step) | 1.06 to 1.10 | 1.076 to 1.082 | 1.074 to 1.084 | 1.078 to 1.085 |
-| Band 1 at 0.9 V (band_union_low) | at most 0.5 GHz | 0.402 GHz | 0.362 GHz | 0.468 GHz |
-| Band 15 at 0.9 V (band_union_high) | at least 1.0 GHz | 1.170 GHz | 1.049 GHz | 1.394 GHz |
-| Power in band 15 at 1.4 V (band_power) | at most 3 mW, tt | 2.39 mW | - | - |
-| Error 200 ns after a band step (band_settle) | at most 1 % | 0.037 % | 0.150 % | 0.020 % |
-| Drift, -40 to 100 C, codes 1, 8, 15 (band_drift) | at most 10 %, tt | 7.8 % | - | - |
-| Loop margin, band 1 and 15 (loop_pm_narrow) | at least 55 deg | 66.8 to 92.7 deg | 78.2 to 98.3 deg | 56.4 to 85.2 deg |
+| f(0.4 V)/f(0.9 V), codes 1 to 15 (band_below) | at most 0.80 | 0.771 to 0.780 | 0.772 to 0.786 | 0.776 to 0.784 |
+| f(1.4 V)/f(0.9 V), codes 1 to 15 (band_above) | at least 1.20 | 1.212 to 1.218 | 1.201 to 1.213 | 1.208 to 1.215 |
+| Relative Kvco, codes 1 to 15 (band_kvco) | at most 0.45 /V | 0.432 to 0.446 /V | 0.416 to 0.441 /V | 0.424 to 0.437 /V |
+| Step between bands at 0.9 V (band_step) | 1.06 to 1.10 | 1.076 to 1.081 | 1.074 to 1.083 | 1.078 to 1.085 |
+| Band 1 at 0.9 V (band_union_low) | at most 0.5 GHz | 0.402 GHz | 0.362 GHz | 0.467 GHz |
+| Band 15 at 0.9 V (band_union_high) | at least 1.0 GHz | 1.170 GHz | 1.050 GHz | 1.393 GHz |
+| Power in band 15 at 1.4 V (band_power) | at most 3 mW, tt | 2.41 mW | - | - |
+| Error 200 ns after a band step, 7 and 0 to 8 and back (band_settle) | at most 1 % | 0.017 to 0.018 % | 0.012 to 0.038 % | 0.019 to 0.038 % |
+| Error 200 ns after enable, band 1 at 0.4 V and 15 at 1.4 V (band_start) | at most 1 % | 0.051 to 9.36 %, missed | 5.78 to 44.1 %, missed | 0.343 to 1.20 %, missed |
+| Drift, -40 to 100 C, codes 1, 8, 15 (band_drift) | at most 10 %, tt | 8.1 % | - | - |
+| Loop margin, band 1 and 15 (loop_pm_narrow) | at least 55 deg | 66.8 to 92.7 deg | 78.3 to 98.3 deg | 56.4 to 85.2 deg |
 | Model against transistors, band 8 (model_band_agreement) | at most 5 % | 0.63 % | 0.59 % | 0.83 % |
 
 What is still missed stands in `signoff/pending` with its best figures:
+band_start (the frequency 200 ns after enable with a narrow code held,
+within 1 % of final only from 169 to 371 ns after enable in these runs),
 duty_mismatch (the specification's duty limits under mismatch), the
-stretch bound of 10 mV on the swing error at the crossings, and the band's
+stretch bound of 10 mV on the swing error at the crossings, the band's
 relative Kvco and band 15 at some crossings of `make bands`, which are not
-rows of CI. The band logic's rows wait for `band_cal`.
+rows of CI, and CI's time, over the 30 minutes aimed at. The band logic's
+rows wait for `band_cal`.
 
 ## 1 Blocks
 
@@ -85,7 +89,8 @@ specification and at their crossings, the headroom of the critical devices,
 the loop's predicted and measured phase margins, the model's figures and the
 layout, the switched band with a table of every code at the three corners,
 each figure with the run that made it. Every row of the specification is
-met at every corner with the core extracted from its layout, and the
+met at every corner with the core extracted from its layout, except the
+settle row with a narrow code held while `en` rises (band_start), and the
 stretch bound of 10 mV on the swing error everywhere but one crossing
 (10.9 mV). The project's
 own row duty_mismatch, the specification's duty limits under mismatch, is
@@ -123,20 +128,20 @@ model and writes `logic/band_table.txt`, the model's frequency of every
 band code at every 0.1 V of control at the three corners, which the band
 logic's bench reads. `make curves` remakes the
 datasheet's plots from the last `make test` and `make bands`. `make crossings` runs the long
-transients (tune, startup, supply) once at every crossing, and is not part
-of CI. `make bands` runs every narrow band at every 0.1 V of control at the
-corners and the crossings and prints a table of frequency against control
-for each of them. It took about 50 minutes on 8 cores at c6cc0af and is not part
-of CI either.
+transients (tune, startup, supply, band_start, band_switch) once at every
+crossing, and is not part of CI. `make bands` runs every narrow band at
+every 0.1 V of control at the corners and the crossings and prints a table of frequency against control
+for each of them. It took 49 minutes on 8 cores at 7c33fb5 and is not
+part of CI either.
 
 `make test` is what `.ci/run` calls after installing what it needs. It runs
 the unit tests, then the three configurations side by side, the crossings at
 a lower priority, and then prints the flow's predicted loop margins beside
 the measured ones (`make report`). In a fresh clone `.ci/run`, which
 installs the Python packages and then calls `make test`, took 1135 s on 8
-cores before the band was added. With the band it has not yet finished
-within an hour (design notes 9.11). It needs `signoff`, the
-project's sign-off tool, installed on the machine, together with ngspice,
+cores before the band was added and 2221 s at 7c33fb5, over the 30
+minutes that the specification aims at (datasheet section 12.5). It needs
+`signoff`, the project's sign-off tool, installed on the machine, together with ngspice,
 Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line
 of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which
