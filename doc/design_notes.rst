@@ -1171,7 +1171,7 @@ floor lets go at a quarter of the third's current (eight units in its copy
 against two), reads band 1 further off at every corner; which node lags
 there was not traced. In its run every period is within 1 % of the final
 frequency from 169 ns after enable (band 15 at ff_hot) to 371 ns (band 1
-at ss_cold). The row stays on the pending list with these figures. A change from code 0 into a band starts with
-``vbp`` near its operating point, and band_settle, which now also steps
-from code 0 into band 8 and back, reads 0.012 to 0.038 % at the three
-corners in the same run.
+at ss_cold). The row stays on the pending list with these figures. A
+change from code 0 into a band starts with ``vbp`` near its operating
+point, and band_settle, which now also steps from code 0 into band 8 and
+back, reads 0.012 to 0.038 % at the three corners in the same run.
