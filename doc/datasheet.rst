@@ -168,10 +168,13 @@ high), sf and fs (1.80 V, 27 C, typical passives).
 5. Electrical characteristics
 =============================
 
-The figures in this section are from ``signoff run signoff/mamvco.toml``
-(``make test``) at the revision of this datasheet. The benches simulate the
-whole VCO on transistors, with the core extracted from its layout
-(capacitance only) and ``vtoi``, the delay cells and the buffer as
+The figures in this section are from ``.ci/run`` (``signoff run
+signoff/mamvco.toml``) in a fresh clone at revision 2564c4e, before the
+band was added, except the power, settle and bias_off rows, which are from
+``.ci/run`` in a fresh clone at 7c33fb5, the present circuit, where
+``vtoi`` runs its narrow path in code 0 as well (section 12.1). The benches
+simulate the whole VCO on transistors, with the core extracted from its
+layout (capacitance only) and ``vtoi``, the delay cells and the buffer as
 schematics with estimated wire loads. Where a bench gives several values at
 a corner (both control ends, both duty frequencies, each control step or
 each mismatch sample), the range is given. The bench of each figure is
@@ -272,11 +275,12 @@ The rows of the specification are given in the next table.
      - 13.0 mV, missed
      - swing
 
-The power and settle rows are from ``.ci/run`` in a fresh clone at
-7c33fb5, where ``vtoi`` runs its narrow path in code 0 as well (section
-12.1); the other rows are from the run before the band was added. Every
-binding row is met at the three corners. The swing error's stretch bound
-of 10 mV is missed at tt and at ff_hot, by one sample of twenty at each.
+Every binding row is met at the three corners. The swing error's stretch
+bound of 10 mV is missed at the corners: at 2564c4e by one sample of twenty
+at tt and at ff_hot, and the model's three-sigma swing error is 12 to 15 mV
+(section 9). The twenty samples of the run at 7c33fb5 read -6.0 to 8.6 mV
+over the three corners, which with an offset sigma of 2.9 to 3.3 mV does not
+show the bound met.
 
 5.2 Ring, rails and bias
 ------------------------
@@ -351,9 +355,9 @@ input pair at the loop's operating point (section 7).
      - vtoi_staircase
    * - V-to-I supply current, enable low (bias_off)
      - at most 1 uA
+     - 0.0029 uA
      - 0.0006 uA
-     - 0.00004 uA
-     - 0.29 uA
+     - 0.93 uA
      - vtoi_off
    * - OTA pair VDS above VDSsat (pair_headroom)
      - at least 100 mV
@@ -379,11 +383,11 @@ still sees feedback edges.
 6.1 Short benches
 -----------------
 
-The short benches run at every crossing in CI, in
-``signoff run signoff/crossings.toml``, whose rows repeat the limits of the
-specification and of section 5.2. The next table is from that run at the
-revision of section 5, with the core extracted. loop_pm gives the smaller
-of the two control ends.
+The short benches run at every crossing in CI, in ``signoff run
+signoff/crossings.toml``, whose rows repeat the limits of the specification
+and of section 5.2. The next table is from that run in ``.ci/run`` at
+2564c4e, with the core extracted, except bias_off, which is from the run at
+7c33fb5. loop_pm gives the smaller of the two control ends.
 
 .. list-table::
    :header-rows: 1
@@ -490,13 +494,13 @@ of the two control ends.
      - 0.53
    * - bias_off (uA)
      - at most 1
-     - 0.008
-     - 0.28
-     - 0.0001
-     - 0.00004
-     - 0.29
-     - 0.0001
-     - 0.03
+     - 0.019
+     - 0.86
+     - 0.0018
+     - 0.0014
+     - 0.93
+     - 0.0016
+     - 0.15
    * - swing_error_tight, stretch (mV)
      - within 10
      - 11.6

@@ -264,10 +264,10 @@ which simulate the extracted core.
        at 39 to 40 dB (design notes 2.9).
      - swing bench, swing_error_tight (stretch) at every corner and
        crossing (CI).
-     - Open, stretch row. swing_error_tight misses by up to 4.0 mV (worst
-       14.0 mV at the ff, 100 C, 1.89 V, high R and C crossing). The
-       systematic error was at most 6.8 mV on the schematic core. It is on
-       the pending list.
+     - Open, stretch row, missed at corners and crossings: 13.0 mV at
+       ff_hot, 14.0 mV at the ff, 100 C, 1.89 V, high R and C crossing
+       (2564c4e); at most 9.6 mV in twenty samples at 7c33fb5. On the
+       pending list.
    * - 21
      - moderate
      - With B = 0.5 the slew of ``vbp`` alone took 152 ns at ss_cold and

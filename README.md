@@ -34,8 +34,9 @@ model_agreement, jitter and model_band_agreement, which are the model's
 (the jitter an estimate from the delay cell's `.noise`). Ranges run over
 the control ends, the codes, the mismatch samples or the temperatures that
 a row takes. That run took 2221 s on 8 cores. Section 5 of the datasheet
-gives every row of the wide mode from the run before the band was added
-(its power and settle rows from this one), and section 12 the band's.
+gives every row of the wide mode from `.ci/run` at 2564c4e, before the band
+was added (its power, settle and bias_off rows from this one), and section
+12 the band's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -66,11 +67,11 @@ gives every row of the wide mode from the run before the band was added
 What is still missed stands in `signoff/pending` with its best figures:
 band_start (the frequency 200 ns after enable with a narrow code held,
 within 1 % of final only from 169 to 371 ns after enable in these runs),
-duty_mismatch (the specification's duty limits under mismatch), the
-stretch bound of 10 mV on the swing error at the crossings, the band's
-relative Kvco and band 15 at some crossings of `make bands`, which are not
-rows of CI, and CI's time, over the 30 minutes aimed at. The band logic's
-rows wait for `band_cal`.
+duty_mismatch (the specification's duty limits under mismatch), the stretch
+bound of 10 mV on the swing error at the corners and the crossings, the
+band's relative Kvco and band 15 at some crossings of `make bands`, which
+are not rows of CI, and CI's time, over the 30 minutes aimed at. The band
+logic's rows wait for `band_cal`.
 
 ## 1 Blocks
 
@@ -86,16 +87,17 @@ the pins are in sections 2 and 3 of the datasheet.
 The datasheet, `doc/datasheet.rst`, gives the pins, the operating
 conditions, the electrical characteristics at the corners of the
 specification and at their crossings, the headroom of the critical devices,
-the loop's predicted and measured phase margins, the model's figures and the
-layout, the switched band with a table of every code at the three corners,
-each figure with the run that made it. Every row of the specification is
-met at every corner with the core extracted from its layout, except the
-settle row with a narrow code held while `en` rises (band_start), and the
-stretch bound of 10 mV on the swing error everywhere but one crossing
-(10.9 mV). The project's
-own row duty_mismatch, the specification's duty limits under mismatch, is
-missed and stands on the pending list with its reasons, as do the band's
-misses at some crossings (datasheet section 12.4).
+the loop's predicted and measured phase margins, the model's figures and
+the layout, the switched band with a table of every code at the three
+corners, each figure with the run that made it. Every row of the
+specification is met at every corner with the core extracted from its
+layout, except the settle row with a narrow code held while `en` rises
+(band_start) and the stretch bound of 10 mV on the swing error, which is
+missed at the corners as well as at the crossings (datasheet sections 5.1
+and 6.1). The project's own row duty_mismatch, the specification's duty
+limits under mismatch, is missed and stands on the pending list with its
+reasons, as do the band's misses at some crossings (datasheet section
+12.4).
 
 ## 3 Design flow and model
 
