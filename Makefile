@@ -9,7 +9,7 @@ CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,sf,fs
 CODES      := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 JOBS       ?= 4
 
-.PHONY: all layout picture curves tune flow model band-table test unit signoff report crossings bands clean
+.PHONY: all layout npc-check picture curves tune flow model band-table test unit signoff report crossings bands clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -49,6 +49,11 @@ band-table: model
 layout:
 	$(PYTHON) layout/core.py build/gds/core.gds
 
+# The nitride poly cut's enclosure of the poly contacts (the kit's licon.15),
+# which the DRC of signoff run does not judge on a GDS.
+npc-check: layout
+	$(PYTHON) layout/npc_check.py build/gds/core.gds
+
 picture: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
@@ -61,7 +66,7 @@ curves:
 # Tests
 # ------------------------------------------------------------------------------
 
-test: layout unit signoff report
+test: layout npc-check unit signoff report
 
 unit:
 	$(PYTHON) -m pytest -q tests

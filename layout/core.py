@@ -33,6 +33,7 @@ TRACK     = 0.30     # second metal track, wide enough for via2
 TRUNK     = 0.40
 IMPLANT   = 0.125
 LVT       = 0.18
+NPC_OVER  = 0.10     # nitride poly cut beyond a poly contact on every side (licon.15)
 
 # cut sizes and spacings, and the half sizes of the pads around a lone via
 CUTS      = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.20, "via3": 0.20}
@@ -67,7 +68,8 @@ class Drawing:
         self.box(layer, x - half, y - half, x + half, y + half)
 
     def cut_row(self, layer, x0, x1, y, vertical=False):
-        """Cuts centred in [x0, x1] at y (or along y at x when vertical)."""
+        """Cuts centred in [x0, x1] at y (or along y at x when vertical); returns
+        the span that they take along the row."""
         size, space = CUTS[layer], CUT_SPACE[layer]
         count = max(1, int((x1 - x0 - size) / (size + space) + 1e-6) + 1)
         span = count * size + (count - 1) * space
@@ -78,6 +80,7 @@ class Drawing:
                 self.cut(layer, y, position)
             else:
                 self.cut(layer, position, y)
+        return start - size / 2, start + span - size / 2
 
     def cut_array(self, layer, x0, y0, x1, y1, pitch):
         size = CUTS[layer]
@@ -221,18 +224,19 @@ class Row:
             y_cut = self.side_y(side, 0.275)
             if poly_bar:
                 d.box("poly", left, self.side_y(side, 0.09), right, self.side_y(side, HEAD))
-                d.cut_row("licon", left + 0.05, right - 0.05, y_cut)
+                spans = [d.cut_row("licon", left + 0.05, right - 0.05, y_cut)]
                 cut_left, cut_right = left + 0.05, right - 0.05
             else:
                 members = [i for i in range(first, last + 1) if self.fingers[i][1] == net]
+                spans = []
                 for i in members:
                     g0, g1 = self.gates[i]
-                    d.cut_row("licon", g0 + 0.05, g1 - 0.05, y_cut)
+                    spans.append(d.cut_row("licon", g0 + 0.05, g1 - 0.05, y_cut))
                 cut_left, cut_right = self.gates[members[0]][0], self.gates[members[-1]][1]
             d.box("li", left - 0.1, self.side_y(side, HEAD_CUT[0]), right + 0.1,
                   self.side_y(side, HEAD_CUT[1]))
-            d.box("npc", cut_left - 0.05, self.side_y(side, 0.09), cut_right + 0.05,
-                  self.side_y(side, 0.46))
+            self.npc(side, min(cut_left - 0.05, spans[0][0] - NPC_OVER),
+                     max(cut_right + 0.05, spans[-1][1] + NPC_OVER))
 
         # gate pads onto the gate tracks
         for side, i in self.pads:
@@ -249,12 +253,20 @@ class Row:
             g0, g1 = self.gates[i]
             centre = (g0 + g1) / 2
             strip = self.strips[k]
-            d.cut_row("licon", g0 + 0.05, g1 - 0.05, self.side_y(side, 0.275))
+            low, high = d.cut_row("licon", g0 + 0.05, g1 - 0.05, self.side_y(side, 0.275))
             far = g1 + 0.1 if strip < centre else g0 - 0.1
             d.box("li", strip, self.side_y(side, HEAD_CUT[0]), far, self.side_y(side, HEAD_CUT[1]))
             d.box("li", strip - 0.085, self.side_y(side, 0), strip + 0.085,
                   self.side_y(side, HEAD_CUT[1]))
-            d.box("npc", g0 - 0.05, self.side_y(side, 0.09), g1 + 0.05, self.side_y(side, 0.46))
+            self.npc(side, min(g0 - 0.05, low - NPC_OVER), max(g1 + 0.05, high + NPC_OVER))
+
+    def npc(self, side, x0, x1):
+        """Nitride poly cut over a row of gate contacts, NPC_OVER beyond the cuts,
+        which span HEAD_CUT beyond the diffusion; x0 and x1 are its ends along
+        the row, at least NPC_OVER beyond the outer cuts and 0.05 um beyond the
+        poly that they contact."""
+        self.d.box("npc", x0, self.side_y(side, HEAD_CUT[0] - NPC_OVER), x1,
+                   self.side_y(side, HEAD_CUT[1] + NPC_OVER))
 
 
 # ------------------------------------------------------------------------------
