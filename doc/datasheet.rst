@@ -1167,7 +1167,8 @@ ends of their rows. A substrate ring surrounds the block, a well ring the
 n-well, and two substrate strips flank the tail row.
 
 ``signoff run signoff/core.toml`` judges the core alone. The next table
-gives its results from the run of section 5.
+gives its results from that run at revision 1642d59, and the nitride cut's
+enclosure from ``make npc-check`` on the same layout.
 
 .. list-table::
    :header-rows: 1
@@ -1175,8 +1176,11 @@ gives its results from the run of section 5.
 
    * - Check
      - Result
-   * - DRC, Magic full rules and the kit's KLayout deck
+   * - DRC, Magic full rules and the kit's sky130A_mr KLayout deck
      - no error
+   * - Nitride poly cut beyond each poly contact (the kit's licon.15), at
+       least 0.1 um, ``layout/npc_check.py``
+     - 0.100 um at least, over 324 poly contacts
    * - LVS, netgen
      - match
    * - Area
@@ -1191,6 +1195,13 @@ replica_level runs the extracted core with the ring as its load and the
 tail and floor biases from bench currents: 14 and 141 uA, the lowest and
 highest tail currents of the whole circuit at the control ends over the
 three corners, and 3.8 uA of floor current.
+
+Neither DRC of ``signoff run`` judges licon.15 on a GDS: the sky130A_mr
+deck checks the nitride cut over poly contacts only inside the core area
+marker, which the core does not draw, and Magic ignores a drawn nitride
+cut and grows its own around its poly contacts. ``make npc-check``, which
+``make test`` runs before the unit tests, measures it instead; section 6
+of the README lists it.
 
 12. Switched band
 =================

@@ -545,6 +545,19 @@ the order of their rows and the rail runs are the longest, and the
 crossings run at a lower priority than the corners, whose planted faults
 start only once their benches are done. ``make test`` then took 1291 s.
 
+5.8 Nitride cut short of the outer poly contacts
+------------------------------------------------
+
+The nitride poly cut over each row of gate contacts was drawn 0.05 um beyond
+the poly bar or the gates that it covered, and the contacts, centred in the
+bar at their pitch, started 0.02 um further in. At both ends of the poly
+bars of the OTA's two PMOS mirror rows the outer contacts therefore had
+0.07 um of cut beyond them, against the 0.1 um of the kit's licon.15, which
+neither DRC of ``signoff run`` judges on a GDS. Each row of contacts now
+gives the span of its cuts, and the nitride cut reaches 0.1 um beyond it
+along the row as it did across; ``make npc-check`` measures every poly
+contact of the core.
+
 6. gm/ID flow
 =============
 

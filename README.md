@@ -119,11 +119,12 @@ Two commands set everything up.
 
 ```
 make          # the core's layout, the gm/ID flow against the loop bench, the typical tune bench
-make test     # the core's layout, unit tests, then signoff run on every configuration in signoff/
+make test     # the core's layout and its nitride cut check, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` writes the core's GDS alone, and `make picture` remakes the
-layout picture in `doc/`. `make flow` runs the gm/ID flow and the loop bench
+`make layout` writes the core's GDS alone, `make npc-check` measures the
+nitride cut over its poly contacts (section 6), and `make picture` remakes
+the layout picture in `doc/`. `make flow` runs the gm/ID flow and the loop bench
 at the three corners and prints the predicted margins beside the measured
 ones, and `make model` runs the model there. `make band-table` runs the
 model and writes `logic/band_table.txt`, the model's frequency of every
@@ -154,7 +155,7 @@ is the one list of what is not met yet.
 | Path | Contents |
 |---|---|
 | `circuits/` | block subcircuits |
-| `layout/` | the core's layout script and the picture script |
+| `layout/` | the core's layout script, the nitride cut check and the picture script |
 | `benches/` | ngspice benches and their measurements in Python |
 | `flow/` | the gm/ID flow of the OTA |
 | `model/` | the model of frequency, swing error and jitter, and the band table's generator |
@@ -164,3 +165,28 @@ is the one list of what is not met yet.
 | `doc/` | datasheet with its plots and their script, design review findings, design notes |
 
 The benches are listed in section 10 of the datasheet.
+
+## 6 Known issues
+
+A known issue is a rule of the kit or a limit of the project that the core
+or the circuit misses although `signoff run` does not show it. It stands
+here by its name in the sign-off's terms, with its figure. None is open.
+
+One rule of the kit is judged outside `signoff run`. core:drc:core/licon.15,
+the nitride poly cut (95/20) at least 0.1 um beyond each poly contact, is
+judged by neither of its DRC runs on a GDS: the sky130A_mr KLayout deck
+checks the cut over poly contacts only inside the core area marker, and
+Magic ignores a drawn cut. `make npc-check` (`layout/npc_check.py`), which
+`make test` runs before the unit tests and which fails below 0.1 um, reads
+0.100 um at least over the core's 324 poly contacts at revision 1642d59.
+
+The kit's other KLayout deck, sky130A.lydrc, run once on the core at that
+revision with its front-end rules on and not part of CI, reports no
+licon.15 item and 15 items of four other rules, none of which is a miss of
+the rule itself: licon.7 (tap around a contact) on the twelve 0.19 by 2 um
+contact slots of Rz, which lie on poly, not on a tap; licon.12 (5.7 um of
+source or drain without a contact) on the NMOS mirror's 8 um diffusion,
+whose every strip is contacted along its width; and m3.3ab and m4.5ab
+(spacing of metal wider than 3 um) at two places where a wire joins a plate
+of the MIM, where the deck measures 0 um between two parts of one piece of
+metal.
