@@ -1677,4 +1677,8 @@ bands 1817 s, band_switch 994 s, band_start 799 s, band_temp 182 s and
 loop_narrow 24 s, and the whole-circuit benches ran longer than at 12bef56:
 rail 13963 s against 8871 s, duty 3148 s against 2176 s, swing 2405 s
 against 1694 s and the model 1551 s against 1127 s. The crossings' rail
-runs, at a lower priority than the corners, ended last.
+runs, at a lower priority than the corners, ended last. On a machine about
+half as fast, which ran the ff, -40 C, 1.89 V rail run alone in 23 minutes
+against 12, ``.ci/run`` at 987279c took 4467 s and failed: that crossing's
+rail run was stopped by the bench's time-out, then 60 minutes, which is now
+120 (``signoff/crossings.toml``).
