@@ -235,8 +235,7 @@ class Row:
                 cut_left, cut_right = self.gates[members[0]][0], self.gates[members[-1]][1]
             d.box("li", left - 0.1, self.side_y(side, HEAD_CUT[0]), right + 0.1,
                   self.side_y(side, HEAD_CUT[1]))
-            self.npc(side, min(cut_left - 0.05, spans[0][0] - NPC_OVER),
-                     max(cut_right + 0.05, spans[-1][1] + NPC_OVER))
+            self.npc(side, (cut_left, cut_right), (spans[0][0], spans[-1][1]))
 
         # gate pads onto the gate tracks
         for side, i in self.pads:
@@ -258,13 +257,14 @@ class Row:
             d.box("li", strip, self.side_y(side, HEAD_CUT[0]), far, self.side_y(side, HEAD_CUT[1]))
             d.box("li", strip - 0.085, self.side_y(side, 0), strip + 0.085,
                   self.side_y(side, HEAD_CUT[1]))
-            self.npc(side, min(g0 - 0.05, low - NPC_OVER), max(g1 + 0.05, high + NPC_OVER))
+            self.npc(side, (g0, g1), (low, high))
 
-    def npc(self, side, x0, x1):
-        """Nitride poly cut over a row of gate contacts, NPC_OVER beyond the cuts,
-        which span HEAD_CUT beyond the diffusion; x0 and x1 are its ends along
-        the row, at least NPC_OVER beyond the outer cuts and 0.05 um beyond the
-        poly that they contact."""
+    def npc(self, side, covered, cuts):
+        """Nitride poly cut over a row of gate contacts, whose cuts span `cuts`
+        along the row and HEAD_CUT beyond the diffusion: NPC_OVER beyond the
+        cuts every way, and along the row at least 0.05 um beyond `covered`."""
+        x0 = min(covered[0] - 0.05, cuts[0] - NPC_OVER)
+        x1 = max(covered[1] + 0.05, cuts[1] + NPC_OVER)
         self.d.box("npc", x0, self.side_y(side, HEAD_CUT[0] - NPC_OVER), x1,
                    self.side_y(side, HEAD_CUT[1] + NPC_OVER))
 

@@ -5,9 +5,10 @@
 # The kit's rule licon.15: the nitride poly cut (npc, 95/20) encloses every
 # contact on poly (licon 66/44 where it lies over poly 66/20) by 0.1 um.
 # Neither DRC of `signoff run` judges it on a GDS: the kit's sky130A_mr
-# KLayout deck checks npc over poly contacts only inside the core area marker
-# (its licon.6, at 0.045 um), which this layout does not draw, and Magic ignores a drawn nitride cut when
-# it reads a GDS and grows its own around its poly contacts.
+# KLayout deck checks npc over poly contacts only inside the core area
+# marker (its licon.6, at 0.045 um), which this layout does not draw, and
+# Magic ignores a drawn nitride cut when it reads a GDS and grows its own
+# around its poly contacts.
 #
 # The enclosure of one contact is the largest distance d, in steps of the
 # 5 nm grid, for which the contact grown by d in every direction (round
